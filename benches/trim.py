@@ -1,0 +1,138 @@
+#!/usr/bin/env python3
+"""Kalvo benches trim and tc (commands): the production trim at DC, with the product arithmetic.
+
+trim: the analog IP at its corner's process and supply and at 27 C (the production trim
+temperature, at every corner), selects forced at the level-shifter inputs (no serial key at
+DC), the test pin loaded by 10 MOhm. At code 0 it reads VREF, VBE1 (node A) and VBE2 (node E2)
+on the pin, computes the code with kalvo.trim (the step of each code from the design's ratios and
+the measured P), then reads VREF on the pin at that code and its neighbours and keeps the code
+whose reading is nearest 1.200 V [F4]. It also reads VREF (test mode off) at every code.
+Figures: vref_mv (VREF at the chosen code, test mode off), code, code_predicted, vref0_mv,
+reach_p7_mv and reach_m8_mv (VREF at +7 and -8 less VREF at code 0), max_step_mv.
+
+tc (--tc): the same trim at 27 C, then VREF at the chosen code from -20 to 85 C in 5 C steps at
+the corner's process and supply. Figures: tc_ppm (box method), code, vref27_mv.
+
+It runs ngspice on $SIGNOFF_HEADER (models, temperature, seed) and $SIGNOFF_NETLIST (the leaves)
+in $SIGNOFF_DIR, with the hand-written levels of spice/; all of one corner and mismatch sample.
+Every operating point is checked (VREF within 100 mV of 1.2 V, start-up off); a wrong one, a
+failed simulation or a bad reading exits non-zero with no figure.
+"""
+
+import argparse
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from kalvo import trim  # noqa: E402
+
+CODES = trim.CODES
+TEMPS = [-20 + 5 * k for k in range(22)]
+
+
+def bits(code):
+    value = trim.to_bits(code)
+    return [(value >> k) & 1 for k in range(4)]
+
+
+def levels(route, code, vccd):
+    """DC values of the seven level-shifter inputs: SEL0 VREF, SEL1 VBE1, SEL2 VBE2, CODE0..3."""
+    sel = {"none": (0, 0, 0), "vref": (1, 0, 0), "vbe1": (0, 1, 0), "vbe2": (0, 0, 1)}[route]
+    return {**{f"vs{k}": v * vccd for k, v in enumerate(sel)}, **{f"vc{k}": b * vccd for k, b in enumerate(bits(code))}}
+
+
+def deck(folder, steps, vdd, vccd):
+    """A deck that runs one operating point a step, each step a dict of source levels, temperature
+    and what to read; the sources change by alter, so the mismatch sample never changes."""
+    spice = folder / "spice"
+    spice.mkdir(exist_ok=True)
+    for name in ("kalvo.spice", "kalvo_tmctl.spice"):
+        text = (ROOT / "spice" / name).read_text().replace("$ROOT", str(ROOT))
+        (spice / name).write_text(text)
+    lines = [f"* Kalvo trim bench, {len(steps)} operating points",
+             f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {spice / 'kalvo.spice'}",
+             "Xdut vdda 0 vccd vref tpin s0 s1 s2 c0 c1 c2 c3 a a sns sns out out kalvo_ana",
+             f"Vdd vdda 0 {vdd}", f"Vccd vccd 0 {vccd}",
+             *(f"V{name} {name[1:]} 0 0" for name in ("vs0", "vs1", "vs2", "vc0", "vc1", "vc2", "vc3")),
+             "Rpin tpin 0 10meg", "Cload vref 0 2p", ".control"]
+    for number, step in enumerate(steps):
+        if "temp" in step:
+            lines.append(f"option temp={step['temp']}")
+        lines += [f"alter V{name} dc={value:.6g}" for name, value in step["levels"].items()]
+        lines += ["op", f"let sx{number} = v(xdut.xsu.sx)", f"let vr{number} = v(vref)", f"let vp{number} = v(tpin)",
+                  f'echo "STEP {number} $&vr{number} $&vp{number} $&sx{number}"']
+    lines += [".endc", ".end"]
+    path = folder / "trim_deck.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def simulate(folder, steps, vdd, vccd, tag):
+    path = deck(folder, steps, vdd, vccd)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{tag}.log").write_text(done.stdout + done.stderr)
+    found = {int(n): (float(vr), float(vp), float(sx)) for n, vr, vp, sx in re.findall(r"^STEP (\d+) (\S+) (\S+) (\S+)$", done.stdout, re.M)}
+    if done.returncode or len(found) != len(steps) or re.search(r"(?m)^Error|singular|Timestep too small", done.stdout + done.stderr):
+        raise SystemExit(f"trim bench: ngspice failed in {tag} ({len(found)} of {len(steps)} points); see {folder / (tag + '.log')}")
+    for number, (vr, _, sx) in found.items():
+        # Within 100 mV of 1.2 V at code 0; another code may move VREF by up to 45 mV more.
+        window = 0.1 if steps[number].get("code", 0) == 0 else 0.15
+        if abs(vr - 1.2) > window or sx > 0.5:
+            raise SystemExit(f"trim bench: operating point {number} of {tag} is not the working one (VREF {vr:.4f} V, start-up node {sx:.3f} V)")
+    return [found[n] for n in range(len(steps))]
+
+
+def trim_die(folder, vdd, vccd, temp=None):
+    """Readings at code 0, the predicted code, the neighbour read; VREF at every code."""
+    core = trim.Core.load(ROOT / "kalvo" / "core.toml")
+    first = {"temp": temp} if temp is not None else {}
+    steps = [{**first, "levels": levels("vref", 0, vccd)}, {"levels": levels("vbe1", 0, vccd)}, {"levels": levels("vbe2", 0, vccd)}]
+    steps += [{"code": code, "levels": levels(route, code, vccd)} for code in CODES for route in ("none", "vref")]
+    out = simulate(folder, steps, vdd, vccd, "trim")
+    readings = trim.Readings(vref=out[0][1], vbe1=out[1][1], vbe2=out[2][1])
+    predicted = trim.choose_code(core, readings)
+    product = {code: out[3 + 2 * k][0] for k, code in enumerate(CODES)}
+    on_pin = {code: out[4 + 2 * k][1] for k, code in enumerate(CODES)}
+    chosen = trim.choose_from_neighbours({c: on_pin[c] for c in trim.neighbour_codes(predicted.code)})
+    return readings, predicted, chosen, product
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--tc", action="store_true", help="trim at 27 C, then sweep -20..85 C")
+    args = parser.parse_args()
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd, vccd = float(os.environ["SIGNOFF_VDD"]), float(os.environ.get("SIGNOFF_VCCD", "1.8"))
+    try:
+        readings, predicted, chosen, product = trim_die(folder, vdd, vccd, temp=trim.TRIM_TEMP_C)
+    except trim.TrimError as error:
+        raise SystemExit(f"trim bench: {error}")
+    print(f"vbe1_pin_mv = {readings.vbe1 * 1e3:.4f}")
+    print(f"vbe2_pin_mv = {readings.vbe2 * 1e3:.4f}")
+    print(f"vref0_pin_mv = {readings.vref * 1e3:.4f}")
+    print(f"code_predicted = {predicted.code}")
+    print(f"code = {chosen}")
+    if not args.tc:
+        steps = [product[c + 1] - product[c] for c in CODES[:-1]]
+        print(f"vref0_mv = {product[0] * 1e3:.4f}")
+        print(f"vref_mv = {product[chosen] * 1e3:.4f}")
+        print(f"reach_p7_mv = {(product[7] - product[0]) * 1e3:.4f}")
+        print(f"reach_m8_mv = {(product[-8] - product[0]) * 1e3:.4f}")
+        print(f"max_step_mv = {max(steps) * 1e3:.4f}")
+        print(f"min_step_mv = {min(steps) * 1e3:.4f}")
+        return
+    sweep = [{"temp": t, "code": chosen, "levels": levels("none", chosen, vccd)} for t in TEMPS]
+    out = simulate(folder, sweep, vdd, vccd, "tc")
+    vrefs = [vr for vr, _, _ in out]
+    print(f"vref27_mv = {(vrefs[9] + 0.4 * (vrefs[10] - vrefs[9])) * 1e3:.4f}")
+    print(f"tc_ppm = {(max(vrefs) - min(vrefs)) / (1.2 * 105) * 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,60 @@
+#!/usr/bin/env python3
+"""Writes benches/testmode_stim.inc, the tester's serial sequence of the testmode bench.
+
+The file is generated: run `python3 tools/testmode_stim.py` (tests/test_testmode_stim.py checks
+that the committed copy is current). TCK runs at 333 kHz (the break-before-make gap is one TCK, longer than the VREF switch's slowed opening); every frame is nine TCK edges.
+
+Pass 1: key, route VREF, VBE1, VBE2, each held until settled and read on the pin, then route VREF
+        again (exit is accepted only from the VREF route or none) and exit.
+Pass 2: key, route VREF, exit straight from the VREF route [F11].
+Pass 3: key, load the trim override +1, exit with no route: VREF must keep the override's step
+        across the exit [F12].
+Named times (.csparam, seconds): t_entry (before the first key), t_read_vref, t_read_vbe1,
+t_read_vbe2 (end of each settled route), t_exit1, t_exit2, t_exit3 (the exit frames' 9th edge),
+t_before3 (before exit 3), t_stop (end of the sequence).
+"""
+
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from kalvo import serial  # noqa: E402
+from kalvo.serial import CMD_EXIT, CMD_ROUTE_VBE1, CMD_ROUTE_VBE2, CMD_ROUTE_VREF, KEY, Wait  # noqa: E402
+
+PERIOD = 3e-6   # one TCK of break-before-make must outlast the VREF switch's slowed opening (1.8 us at ss_cold)
+START = 40e-6
+SETTLE_VREF, SETTLE_VBE = 100e-6, 150e-6
+AFTER_EXIT = 60e-6
+
+SEQUENCE = [
+    ("key1", KEY), ("vref1", CMD_ROUTE_VREF), ("hold_vref", Wait(SETTLE_VREF)),
+    ("vbe1", CMD_ROUTE_VBE1), ("hold_vbe1", Wait(SETTLE_VBE)),
+    ("vbe2", CMD_ROUTE_VBE2), ("hold_vbe2", Wait(SETTLE_VBE)),
+    ("vref1b", CMD_ROUTE_VREF), ("hold_vref1b", Wait(SETTLE_VREF)),
+    ("exit1", CMD_EXIT), ("after1", Wait(AFTER_EXIT)),
+    ("key2", KEY), ("vref2", CMD_ROUTE_VREF), ("hold_vref2", Wait(SETTLE_VREF)),
+    ("exit2", CMD_EXIT), ("after2", Wait(AFTER_EXIT)),
+    ("key3", KEY), ("override3", serial.override(1)), ("hold_override3", Wait(AFTER_EXIT)),
+    ("exit3", CMD_EXIT), ("after3", Wait(AFTER_EXIT)),
+]
+NAMED = {"t_read_vref": "hold_vref", "t_read_vbe1": "hold_vbe1", "t_read_vbe2": "hold_vbe2",
+         "t_exit1": "exit1", "t_exit2": "exit2", "t_exit3": "exit3", "t_before3": "hold_override3"}
+
+
+def text():
+    stim = serial.build([frame for _, frame in SEQUENCE], PERIOD, START)
+    marks = dict(zip((name for name, _ in SEQUENCE), stim.marks))
+    body = serial.include_text(stim, "vccd", ("Vtck", "tck", "0"), ("Vtdi", "tdi", "0"), ("Vrst", "rst_n", "0"),
+                               origin="tools/testmode_stim.py")
+    lines = [body.rstrip("\n"), f"* Named times of the sequence (s); generated with the sources above."]
+    named = {"t_entry": START - 5e-6, **{name: marks[slot] for name, slot in NAMED.items()}, "t_stop": stim.stop}
+    for name, value in named.items():
+        lines += [f".param {name} = {value:.12g}", f".csparam {name} = {value:.12g}"]
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    (ROOT / "benches" / "testmode_stim.inc").write_text(text())
+    print("wrote benches/testmode_stim.inc")
