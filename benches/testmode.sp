@@ -5,7 +5,9 @@
 * each node just before test mode) [F7], exit_shift_mv (largest move of VREF from its value before
 * test mode, from the exit frame's last TCK edge to 20 us later, worst of pass 1 and pass 2; pass 2
 * exits straight from the VREF route) [F11], override_exit_mv (pass 3: move of VREF across an exit
-* with a trim override loaded: the override stays [F12]), err_vref_mv, err_vbe1_mv, err_vbe2_mv.
+* with a trim override loaded: the override stays [F12]), vbe_exit_move_mv (move of VREF 20 us
+* after an exit sent from the VBE1 route, which the controller refuses; second review, case 2),
+* err_vref_mv, err_vbe1_mv, err_vbe2_mv.
 .param vdd=3.3 vccd=1.8
 .include ../spice/kalvo.spice
 .include testmode_stim.inc
@@ -17,7 +19,7 @@ Rpin tpin 0 10meg
 Cpin tpin 0 10p
 .control
 save v(vref) v(tpin) v(xdut.a) v(xdut.xopen.xana.e2)
-tran 50n 1.25m
+tran 50n 1.3m
 let t1 = t_entry
 meas tran vref0 find v(vref) at=$&t1
 meas tran a0 find v(xdut.a) at=$&t1
@@ -28,6 +30,10 @@ let t3 = t_read_vbe1
 meas tran pin_vbe1 find v(tpin) at=$&t3
 let t4 = t_read_vbe2
 meas tran pin_vbe2 find v(tpin) at=$&t4
+let r1 = t_refused + 20e-6
+meas tran vr_refused find v(vref) at=$&r1
+meas tran vr_before_refused find v(vref) at=$&t3
+let vbe_exit_move_mv = 1000*abs(vr_refused - vr_before_refused)
 let x1 = t_exit1
 let x1e = t_exit1 + 20e-6
 meas tran hi1 max v(vref) from=$&x1 to=$&x1e
@@ -64,6 +70,6 @@ if exit2_mv gt exit_shift_mv
 end
 let override_step_mv = 1000*(vb3 - vref0)
 let override_exit_mv = 1000*(va3 - vb3)
-print err_vref_mv err_vbe1_mv err_vbe2_mv route_err_mv exit1_mv exit2_mv exit_shift_mv override_step_mv override_exit_mv
+print vbe_exit_move_mv err_vref_mv err_vbe1_mv err_vbe2_mv route_err_mv exit1_mv exit2_mv exit_shift_mv override_step_mv override_exit_mv
 .endc
 .end

@@ -21,4 +21,5 @@ are in the Kalvo design review, second round (doc/design_review.rst).
 | F12 exit dropped the override | kalvo_tmctl keeps the override across exit; bench `testmode` pass 3 prints `override_exit_mv` (0 at tt) after a +1 override; tb/tmctl_cosim.sp checks it at the RTL | answered |
 | F13 faults in a drawn leaf | the OTA-swap fault patches the SPICE top (tests/faults/ota_inputs_swapped.patch) | answered; the layout fault waits for the drawn core |
 | F14 trim reach | bench `trim` measures VREF at +7 and -8: own rows `trim_reach_up` (>= 37 mV), `trim_reach_down` (<= -40 mV) at 27 C at each corner's process and supply | answered at tt (+42.3 / -41.7 mV) |
+| F12b / second review case 2 | kalvo_tmctl refuses an exit from a VBE route; bench `testmode` sends one from VBE1: own row `exit_from_vbe_refused` (VREF moves 0 mV; it sits 9.4 mV low while VBE1 is loaded, tt, so an accepted exit would step it) | answered |
 | F15 h_amp of a mirror-loaded folded cascode | NMOS mirror at the folding nodes, PMOS cascode loads with bypassed gates; bench `loop` prints `t0_db` and `h0_db`: own rows `loop_gain_dc` (>= 60 dB), `supply_gain_dc` (<= -6 dB) | answered at tt (74 dB, -25.6 dB) |

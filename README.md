@@ -1,0 +1,65 @@
+# Kalvo
+
+Kalvo is a trimmed 1.200 V Kuijk bandgap reference IP for the 3.3 V analog domain of a SKY130
+image sensor. Two diode-connected pnp_05v5 at 1:8 sit under res_high_po strings; a folded-cascode
+OTA with a PMOS input pair holds their emitters' taps equal and drives the core through a native
+NMOS follower; a 4-bit fuse code picks one of 16 taps on R2 (80 mV of span); a serial-unlocked
+test mode routes VBE1, VBE2 and VREF to a test pin so that the production tester can measure and
+trim each die. Its main figure is the supply-noise attenuation (PSNA), -50 dB or lower at DC at
+the worst corner. The product specification and the architecture are the project's shared
+documents; this repository is the IP.
+
+```
+ VDDA ─┬──────────────┬───────────────────────────┬─────────────┐
+   kalvo_bias ─vb*─> kalvo_amp: OTA ─OUT═GATE─> follower ─> VREF (top of core) ─> VREF pin
+   (own start-up)    INP═A ^   ^ INN═SNS                    │           │
+                           │   └── kalvo_trimsel <── taps T0..T15 ┤     │
+   kalvo_startup ─kick─> GATE      ^ C[3:0]      kalvo_core: R1-A-Q1 ; R2a-segment-R3-E2-Q2
+                                   │             Q1 x1, Q2 x8 (3x3 common centroid)
+ VCCD: kalvo_tmctl (RTL) ─> kalvo_ls x7 (1.8->3.3 V) ─> S[2:0] ─> kalvo_mux ─> TPIN
+        TCK TDI RST_N TRIM[3:0]                            (VREF, VBE1 = A, VBE2 = E2)
+ ═ : a loop connection that kalvo_open brings out as two ports and kalvo joins
+```
+
+The leaves (kalvo_core, kalvo_trimsel, kalvo_amp, kalvo_bias, kalvo_startup, kalvo_mux,
+kalvo_ls) are xschem schematics in `xschem/`, drawn by `tools/schgen.py` from their block
+sources in `xschem/src/` (each device with the reason for its size); `spice/kalvo.spice` is the
+hand-written top (`kalvo_ana`, `kalvo_open`, `kalvo`); `rtl/kalvo_tmctl.sv` is the test-mode
+controller, run in every transient bench through ngspice's d_cosim (Icarus); `kalvo/trim.py` is
+the product trim arithmetic; `benches/` holds the benches; `signoff/` the sign-off
+configuration and the list of open items; `notes/` the design failures met, with cause and fix;
+`docs/review.md` the review table.
+
+## Results
+
+Sign-off configuration signoff/kalvo.toml, all on the schematic netlists (nothing is drawn yet),
+at the corners of the specification: tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -20 C, res and cap
+high) and ff_hot (ff, 3.6 V, 85 C, res and cap low); mismatch rows on 30 fixed-seed samples at
+tt. Figures from RUN_NAME.
+
+RESULTS_TABLE
+
+Not built yet, and so unmet (signoff/pending lists each with its reason): the model and its
+match row, the logic bench and reset test, the OpenROAD flow of the controller, the drawn core
+and amplifier (the PSNA rows therefore run on the schematic core, not the extracted one), the
+three other planted faults and the datasheet. One row is measured and unmet: the box TC after
+trim over the 30 mismatch samples (the project's own row from the second review).
+
+## Set up and run
+
+The project uses the machine's ngspice 45 (with XSPICE and ivlng), xschem, Icarus Verilog, the
+SKY130 kit under `$PDK_ROOT` and the `signoff` command; Python 3.11 with pytest, numpy and
+scipy (`.ci/run` installs those). The project root's path must have no capital letters: ngspice
+lowercases the d_cosim model's path to the compiled controller.
+
+    make bench CORNER=ss TEMP=-20 VDD=2.7   # the whole reference at one corner
+    make test                               # pytest, then signoff run on each configuration
+
+`make all` builds everything from source (schematics, leaf netlists, the controller);
+`make psna` prints T(s), h(s), h/(1+T) and PSNA against frequency; `make trim` runs the tester's
+trim in transients (serial key, VREF then VBE1 then VBE2 on the pin, the code, a check against
+4 mV). `make layout`, `pex`, `model` and `datasheet` are not built yet and say so.
+
+`signoff` is a tool this project needs: it is the project's sign-off, and only a last line of
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
+CI (`.ci/run`) runs `make test` on a clean clone; CI_TIME.
