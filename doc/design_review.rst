@@ -8,7 +8,8 @@ plan. Each names the run or file that answers it.
    A die's offset Vos reaches VREF as (1 + G) Vos; the trim cancels it at 27 C with a PTAT step,
    which leaves (1 + G) Vos (dT / T) of slope over -20..85 C. The tc bench ran only the nominal
    die. The project's own row ``tc_trimmed_samples`` now runs the tc bench on 30 fixed-seed
-   mismatch samples at tt: 2 of 30 exceed 60 ppm/C, the worst 80.1 ppm/C, so the case holds.
+   mismatch samples at tt: 4 of 30 exceed 60 ppm/C, the worst 70.5 ppm/C (CI run of commit
+   03497ec), so the case holds.
    Still open and listed (signoff/pending): sigma(Vos) is to fall to about 0.5 mV with the
    amplifier's layout.
 

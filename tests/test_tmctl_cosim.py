@@ -36,3 +36,4 @@ def test_testmode_stimulus_is_current():
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     assert (ROOT / "benches" / "testmode_stim.inc").read_text() == module.text(), "run python3 tools/testmode_stim.py"
+    assert (ROOT / "benches" / "vbe1_first_stim.inc").read_text() == module.text(module.VBE1_FIRST, module.VBE1_FIRST_NAMED)

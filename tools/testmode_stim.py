@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Writes benches/testmode_stim.inc, the tester's serial sequence of the testmode bench.
+"""Writes benches/testmode_stim.inc, the tester's serial sequence of the testmode bench, and
+benches/vbe1_first_stim.inc, the recorded case of a tester that routes VBE1 first [F10].
 
 The file is generated: run `python3 tools/testmode_stim.py` (tests/test_testmode_stim.py checks
 that the committed copy is current). TCK runs at 333 kHz (the break-before-make gap is one TCK, longer than the VREF switch's slowed opening); every frame is nine TCK edges.
@@ -45,13 +46,21 @@ NAMED = {"t_read_vref": "hold_vref", "t_read_vbe1": "hold_vbe1", "t_read_vbe2": 
          "t_exit1": "exit1", "t_exit2": "exit2", "t_exit3": "exit3", "t_before3": "hold_override3"}
 
 
-def text():
-    stim = serial.build([frame for _, frame in SEQUENCE], PERIOD, START)
-    marks = dict(zip((name for name, _ in SEQUENCE), stim.marks))
+# The recorded case [F10]: VBE1 routed first, with the pin's 10 pF at 0 V; then VREF, and exit.
+VBE1_FIRST = [
+    ("key1", KEY), ("vbe1", CMD_ROUTE_VBE1), ("hold_vbe1", Wait(200e-6)),
+    ("vref1", CMD_ROUTE_VREF), ("hold_vref", Wait(SETTLE_VREF)), ("exit1", CMD_EXIT), ("after1", Wait(AFTER_EXIT)),
+]
+VBE1_FIRST_NAMED = {"t_vbe1": "vbe1", "t_read_vbe1": "hold_vbe1", "t_exit1": "exit1"}
+
+
+def text(sequence=SEQUENCE, named_slots=NAMED):
+    stim = serial.build([frame for _, frame in sequence], PERIOD, START)
+    marks = dict(zip((name for name, _ in sequence), stim.marks))
     body = serial.include_text(stim, "vccd", ("Vtck", "tck", "0"), ("Vtdi", "tdi", "0"), ("Vrst", "rst_n", "0"),
                                origin="tools/testmode_stim.py")
     lines = [body.rstrip("\n"), f"* Named times of the sequence (s); generated with the sources above."]
-    named = {"t_entry": START - 5e-6, **{name: marks[slot] for name, slot in NAMED.items()}, "t_stop": stim.stop}
+    named = {"t_entry": START - 5e-6, **{name: marks[slot] for name, slot in named_slots.items()}, "t_stop": stim.stop}
     for name, value in named.items():
         lines += [f".param {name} = {value:.12g}", f".csparam {name} = {value:.12g}"]
     return "\n".join(lines) + "\n"
@@ -59,4 +68,5 @@ def text():
 
 if __name__ == "__main__":
     (ROOT / "benches" / "testmode_stim.inc").write_text(text())
-    print("wrote benches/testmode_stim.inc")
+    (ROOT / "benches" / "vbe1_first_stim.inc").write_text(text(VBE1_FIRST, VBE1_FIRST_NAMED))
+    print("wrote benches/testmode_stim.inc and benches/vbe1_first_stim.inc")

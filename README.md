@@ -35,9 +35,31 @@ configuration and the list of open items; `notes/` the design failures met, with
 Sign-off configuration signoff/kalvo.toml, all on the schematic netlists (nothing is drawn yet),
 at the corners of the specification: tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -20 C, res and cap
 high) and ff_hot (ff, 3.6 V, 85 C, res and cap low); mismatch rows on 30 fixed-seed samples at
-tt. Figures from RUN_NAME.
+tt. Figures from the CI run (`bash .ci/run`, empty HOME) on a clean clone of commit 03497ec, 2026-12-25; the commits after it change documents only.
 
-RESULTS_TABLE
+| Row | Limit | Worst (where) | Range over corners or samples | Status |
+|---|---|---|---|---|
+| tc_trimmed: box TC after trim at 27 C | <= 60 ppm/C | 27.9 ppm/C (ss_cold) | 8.8-27.9 | met |
+| vref_untrimmed: VREF at code 0, 30 samples | 1160-1240 mV | 1226.3 mV (tt, sample 5) | 1181.0-1226.3 | met |
+| vref_trimmed: VREF after trim, 30 samples | 1196-1204 mV | 1202.7 mV (tt, sample 2) | 1197.5-1202.7 | met |
+| psna_dc: PSNA at 1 Hz | <= -50 dB | -82.0 dB (ss_cold) | -98.2 to -82.0 | met (schematic core) |
+| psna_100k: PSNA at 100 kHz | <= -32 dB | -39.2 dB (ss_cold) | -40.2 to -39.2 | met (schematic core) |
+| psna_10meg (stretch) | <= -20 dB | -37.5 dB (ff_hot) | -40.5 to -37.5 | met (schematic core) |
+| settle: error 20 us after the ramp | <= 1 % | 0.0001 % (ss_cold) | 0-0.0001 | met |
+| bias_startup: bias current 20 us after the ramp | <= 5 % | 0 % | 0 | met |
+| supply_current (tt) | <= 80 uA | 43.8 uA |  | met |
+| loop_stability: phase margin, worse of off / routed | >= 45 deg | 57.9 deg (ff_hot) | 57.9-68.6 | met |
+| testmode_route: pin error into 10 MOhm || 10 pF | <= 2 mV | 1.91 mV (ss_cold) | 1.26-1.91 | met |
+| testmode_exit: VREF move on leaving | <= 1 mV | 0.33 mV (tt) | 0.30-0.33 | met |
+| model_match, logic_bench, logic_reset, flow_* |  | not built yet |  | pending |
+| own: core_zero_tc (core alone, tt) [F1] | 1195-1205 mV | 1201.1 mV |  | met |
+| own: vref_untrimmed_sigma [F6] | <= 10 mV | 9.66 mV |  | met |
+| own: tc_trimmed_samples (second review, case 1) | <= 60 ppm/C | 70.5 ppm/C (tt, sample 25) | 9.6-70.5, 4 of 30 over | unmet, pending |
+| own: exit_from_vbe_refused (case 2) | <= 1 mV | 0 mV |  | met |
+| own: trim reach +7 / -8, largest step [F14, F4] | >= 37 / <= -40 / <= 6.8 mV | 41.9 / -41.4 / 6.49 mV |  | met |
+| own: loop_gain_dc / supply_gain_dc [F15] | >= 60 / <= -6 dB | 60.4 dB (ff_hot) / -11.3 dB (ss_cold) |  | met |
+| own: injector_off [F8] | <= 100 nA | 93.1 nA (ff_hot) | 41.5-93.1 | met |
+| own: VCCD late: settle / TPIN undriven [F9] | <= 1 % / <= 50 mV | 0.0001 % / 9.9 mV (ff_hot) |  | met |
 
 Not built yet, and so unmet (signoff/pending lists each with its reason): the model and its
 match row, the logic bench and reset test, the OpenROAD flow of the controller, the drawn core
@@ -62,4 +84,4 @@ trim in transients (serial key, VREF then VBE1 then VBE2 on the pin, the code, a
 
 `signoff` is a tool this project needs: it is the project's sign-off, and only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
-CI (`.ci/run`) runs `make test` on a clean clone; CI_TIME.
+CI (`.ci/run`) runs `make test` on a clean clone; that run took 152 s for `make test` (pytest 7 s, `signoff run` about 145 s) on 8 cores.
