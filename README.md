@@ -35,7 +35,7 @@ configuration and the list of open items; `notes/` the design failures met, with
 Sign-off configuration signoff/kalvo.toml, all on the schematic netlists (nothing is drawn yet),
 at the corners of the specification: tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -20 C, res and cap
 high) and ff_hot (ff, 3.6 V, 85 C, res and cap low); mismatch rows on 30 fixed-seed samples at
-tt. Figures from the CI run (`bash .ci/run`, empty HOME) on a clean clone of commit 03497ec, 2026-12-25; the commits after it change documents only.
+tt. Figures from the CI runs (`bash .ci/run`, empty HOME) on clean clones of commits 03497ec and f447c0d, 2026-12-25, which gave the same figures; the commit after them changes documents only.
 
 | Row | Limit | Worst (where) | Range over corners or samples | Status |
 |---|---|---|---|---|
@@ -84,4 +84,4 @@ trim in transients (serial key, VREF then VBE1 then VBE2 on the pin, the code, a
 
 `signoff` is a tool this project needs: it is the project's sign-off, and only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
-CI (`.ci/run`) runs `make test` on a clean clone; that run took 152 s for `make test` (pytest 7 s, `signoff run` about 145 s) on 8 cores.
+CI (`.ci/run`) runs `make test` on a clean clone; the run of f447c0d took 178 s in all, 176 s of it `make test` (pytest 7 s, `signoff run` about 165 s), on 8 cores.
