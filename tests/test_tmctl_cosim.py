@@ -29,11 +29,3 @@ def test_cosim_harness_follows_the_protocol(tmp_path):
     assert found, done.stdout[-3000:] + done.stderr[-2000:]
     assert float(found[-1]) == 0, done.stdout[-3000:]
 
-
-def test_testmode_stimulus_is_current():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("testmode_stim", ROOT / "tools" / "testmode_stim.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    assert (ROOT / "benches" / "testmode_stim.inc").read_text() == module.text(), "run python3 tools/testmode_stim.py"
-    assert (ROOT / "benches" / "vbe1_first_stim.inc").read_text() == module.text(module.VBE1_FIRST, module.VBE1_FIRST_NAMED)

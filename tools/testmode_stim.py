@@ -3,7 +3,8 @@
 benches/vbe1_first_stim.inc, the recorded case of a tester that routes VBE1 first [F10].
 
 The file is generated: run `python3 tools/testmode_stim.py` (tests/test_testmode_stim.py checks
-that the committed copy is current). TCK runs at 333 kHz (the break-before-make gap is one TCK, longer than the VREF switch's slowed opening); every frame is nine TCK edges.
+that the committed copies are current). TCK runs at 333 kHz: the break-before-make gap is one
+TCK, longer than the VREF switch's slowed opening. Every frame is nine TCK edges.
 
 Pass 1: key, route VREF, VBE1, VBE2, each held until settled and read on the pin, then route VREF
         again (exit is accepted only from the VREF route or none) and exit. After VBE1 an exit is
@@ -12,8 +13,8 @@ Pass 2: key, route VREF, exit straight from the VREF route [F11].
 Pass 3: key, load the trim override +1, exit with no route: VREF must keep the override's step
         across the exit [F12].
 Named times (.csparam, seconds): t_entry (before the first key), t_read_vref, t_read_vbe1,
-t_read_vbe2 (end of each settled route), t_refused (the refused exit's 9th edge), t_exit1, t_exit2, t_exit3 (the exit frames' 9th edge),
-t_before3 (before exit 3), t_stop (end of the sequence).
+t_read_vbe2 (end of each settled route), t_refused (the refused exit's 9th edge), t_exit1,
+t_exit2, t_exit3 (the exit frames' 9th edge), t_before3 (before exit 3), t_stop (the end).
 """
 
 import pathlib

@@ -66,7 +66,7 @@ def draw(block):
                 g_upper, g_lower = f"C{bit}P", f"C{bit}B"
             for node, gate, tag in ((upper, g_upper, "u"), (lower, g_lower, "l")):
                 why = (f"pass switch W {SW_W} L {SW_L}: Ron about 2 k at ss_cold (4 in series about 8 k, under the 20 k INN-pole limit [F5]); "
-                       "off leakage pA at ff_hot; source and drain near 0.8 V, gate at VDDA or VSS") if first else \
+                       "off leakage pA at ff_hot; source and drain near 0.8 V, gate at VG (VDDA filtered) or VSS") if first else \
                       f"level {level} switch ({'bit not C3' if level == 4 else f'bit C{bit}'}), {node} to {out[j]}"
                 first = False
                 hv(block, "nfet_g5v0d10v5", f"MS{level}_{j}{tag}", out[j], gate, node, SW_W, SW_L, why)

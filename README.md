@@ -35,7 +35,7 @@ configuration and the list of open items; `notes/` the design failures met, with
 Sign-off configuration signoff/kalvo.toml, all on the schematic netlists (nothing is drawn yet),
 at the corners of the specification: tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -20 C, res and cap
 high) and ff_hot (ff, 3.6 V, 85 C, res and cap low); mismatch rows on 30 fixed-seed samples at
-tt. Figures from the CI runs (`bash .ci/run`, empty HOME) on clean clones of commits 03497ec and f447c0d, 2026-12-25, which gave the same figures; the commit after them changes documents only.
+tt. Figures from the CI runs (`bash .ci/run`, empty HOME) on clean clones of commits 03497ec and f447c0d, 2026-12-25, which gave the same figures; the commits after them change documents, comments and tests only (the leaf netlists are the same).
 
 | Row | Limit | Worst (where) | Range over corners or samples | Status |
 |---|---|---|---|---|
