@@ -23,18 +23,18 @@ def draw(block):
     for name in ["VREF", "A", "E2", *[f"T{k}" for k in range(taps)], "VSS"]:
         block.port(name)
     block.device("pnp_05v5", "Q1", {"C": "VSS", "B": "VSS", "E": "A"}, {},
-                 "Q1: one W0p68L0p68 unit at the array centre; 2.5 uA keeps it below 10 % of ikf (33 uA) [F1]")
+                 "Q1: one W0p68L0p68 unit at the array centre; about 2.9 uA, below 10 % of ikf (33 uA), and 30 times the test pin's 10 MOhm load [F1, L4]")
     for k in range(CORE["area_ratio"]):
         block.device("pnp_05v5", f"Q2_{k + 1}", {"C": "VSS", "B": "VSS", "E": "E2"}, {},
                      f"Q2 unit {k + 1} of {CORE['area_ratio']}: own instance for its own mismatch draw, common centroid around Q1")
     ru = f"Ru W {CORE['ru_w_um']} um L {CORE['ru_l_um']} um, about 4.2 k"
     string(block, "R1", "VREF", "A", CORE["r1_units"],
-           f"R1: {CORE['r1_units']} x {ru}; sets I1 = P/R1 = 2.5 uA for a 1.200 V zero-TC point [F1]")
+           f"R1: {CORE['r1_units']} x {ru}; sets I1 = P/R1 = 2.9 uA at the 1.200 V zero-TC point [F1, L4]")
     string(block, "R2A", "VREF", "T0", CORE["r2a_units"],
            f"R2a: {CORE['r2a_units']} Ru above the trim segment; R2a about R1 so I2 about I1")
     for k, units in enumerate(CORE["seg_shunt_strings"]):
         string(block, f"RS{k + 1}", "T0", f"T{taps - 1}", units,
-               f"trim shunt string {k + 1}: {units} Ru; the strings in parallel with the ladder make one step 0.053 Ru, about 5.8 mV, "
+               f"trim shunt string {k + 1}: {units} Ru; the strings in parallel with the ladder make one step 0.044 Ru, about 5.5 mV, "
                "so -8 reaches -40 mV and no step exceeds 6.8 mV [F4, F14]")
     for k in range(CORE["ladder_units"]):
         block.device("res_high_po", f"RL_{k + 1}", {"P": f"T{k}", "M": f"T{k + 1}", "B": "VSS"},
@@ -45,7 +45,7 @@ def draw(block):
         string(block, "R2B", below, "r2b_bot", CORE["r2b_units"], "R2b: fixed part of R2 below the segment")
         below = "r2b_bot"
     string(block, "R3", below, "E2", CORE["r3_units"],
-           f"R3: {CORE['r3_units']} Ru; dVBE about 58 mV across R3 and the part of the segment below the tap sets I2")
+           f"R3: {CORE['r3_units']} Ru; dVBE about 55 mV across R3 and the part of the segment below the tap sets I2 = 3.0 uA")
     for k in (1, 2):
         block.device("res_high_po", f"RD_{k}", {"P": "VSS", "M": "VSS", "B": "VSS"},
                      {"W": CORE["ru_w_um"], "L": CORE["ru_l_um"], "mult": 1},
