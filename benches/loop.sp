@@ -8,8 +8,12 @@
 * reset values: no route, code 0, as in case 1).
 * h: VREF/VDDA with INP and INN held at their operating values (1 GH from A and SNS, 1 F to VSS),
 * so that closed-loop PSNA = h/(1 + T) [Giustolisi and Palumbo, Section IV, equation (24)].
+* Case 4: the closed loop in the same deck (level-shifter inputs at the reset values, as case 3),
+* VDDA ac 1 on its own supply: the transistors' PSNA, set against h/(1 + T) from cases 1 and 3.
+* psna_match_db is the largest |closed-loop PSNA - h/(1 + T)| in dB from 1 Hz to 1 MHz: a supply
+* path that the h bench cannot see (the trim selector's switches, design review L3) shows there.
 * Figures: t0_db, ugf_hz, pm_deg (worse of the two cases), pm_off_deg, pm_routed_deg, h0_db,
-* h100k_db; printed only when every operating point is the working one.
+* h100k_db, psna_match_db; printed only when every operating point is the working one.
 .param vdd=3.3 vccd=1.8
 .include ../spice/kalvo.spice
 * Case 1: whole IP, loop broken at OUT/GATE.
@@ -37,7 +41,13 @@ Ch2 inn3 0 1
 Cl3 vref3 0 2p
 Rp3 tpin3 0 10meg
 Cp3 tpin3 0 10p
+* Case 4: closed loop, supply with ac 1.
+X4 vddc 0 vccd vref4 tpin4 0 0 0 0 0 0 0 a4 a4 sns4 sns4 out4 out4 kalvo_ana
+Cl4 vref4 0 2p
+Rp4 tpin4 0 10meg
+Cp4 tpin4 0 10p
 Vdd vdda 0 dc {vdd}
+Vddc vddc 0 dc {vdd} ac 1
 Vddh vddh 0 dc {vdd} ac 1
 Vccd vccd 0 {vccd}
 .control
@@ -48,8 +58,9 @@ ac dec 40 1 1g
 let ok1 = (abs(op1.v(vref1) - 1.2) lt 0.1) and (op1.v(x1.xana.xsu.sx) lt 0.5)
 let ok2 = (abs(op1.v(vref2) - 1.2) lt 0.1) and (op1.v(x2.xsu.sx) lt 0.5)
 let ok3 = (abs(op1.v(vref3) - 1.2) lt 0.1) and (op1.v(x3.xsu.sx) lt 0.5)
+let ok4 = (abs(op1.v(vref4) - 1.2) lt 0.1) and (op1.v(x4.xsu.sx) lt 0.5)
 setplot ac1
-if ok1 and ok2 and ok3
+if ok1 and ok2 and ok3 and ok4
   echo "op_ok = 1"
   let t1 = -v(out1)/v(gate1)
   let t2 = -v(out2)/v(gate2)
@@ -71,6 +82,13 @@ if ok1 and ok2 and ok3
   let hre = real(v(vref3))
   let him = imag(v(vref3))
   wrdata loop_table.txt t1re t1im hre him
+* 40 points a decade from 1 Hz: index 240 is 1 MHz.
+  let pclosed = db(v(vref4))
+  let pmodel = db(v(vref3)/(1 + t1))
+  let pdiff = abs(pclosed - pmodel)
+  let pdiff6 = pdiff[0,240]
+  let psna_match_db = vecmax(pdiff6)
+  print psna_match_db
   let pm_deg = pm_off_deg
   if pm_routed_deg lt pm_off_deg
     let pm_deg = pm_routed_deg

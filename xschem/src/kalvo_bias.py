@@ -22,18 +22,18 @@ def draw(block):
     # Beta multiplier: MN1 diode at 1x, MN2 at 4x over RS; PMOS mirror MP1 (diode, MN2 side) : MP2.
     nmos(block, "MN1", "VBN", "VBN", "VSS", 2, 4, "MN1: 1x unit W/L 2/4, diode; its VGS at 2.5 uA is vbn, copied by the OTA's sinks")
     nmos(block, "MN2", "VBP", "VBN", "RS_TOP", 8, 4, "MN2: 4x MN1 (K = 4): the VGS difference across RS sets the current")
-    pmos(block, "MP1", "VBP", "VBP", "VDDA", 2, 4, "MP1: 1x PMOS unit W/L 2/4, diode: vbp, copied by the OTA's tail and loads")
-    pmos(block, "MP2", "VBN", "VBP", "VDDA", 2, 4, "MP2: 1x, mirrors MP1 into MN1 so both branches carry 2.5 uA")
+    pmos(block, "MP1", "VBP", "VBP", "VDDA", 8, 4, "MP1: 1x PMOS unit W/L 8/4, diode: vbp, copied by the OTA's tail and loads; overdrive about 0.25 V at 2.5 uA, for the loads' headroom at 2.7 V [L1]")
+    pmos(block, "MP2", "VBN", "VBP", "VDDA", 8, 4, "MP2: 1x (8/4), mirrors MP1 into MN1 so both branches carry 2.5 uA")
     for k in range(1, RS_UNITS + 1):
         a, b = ("RS_TOP" if k == 1 else f"rs_{k - 1}"), ("VSS" if k == RS_UNITS else f"rs_{k}")
         block.device("res_high_po", f"RS_{k}", {"P": a, "M": b, "B": "VSS"}, RU,
                      f"RS: {RS_UNITS} Ru in series; 2.5 uA x RS = the VGS gap of MN1 and MN2 at K = 4" if k == 1 else f"RS unit {k}")
     # vbnc: a 1x PMOS copy into a weak NMOS diode, VGS of a quarter-size device.
-    pmos(block, "MP3", "VBNC", "VBP", "VDDA", 2, 4, "MP3: 1x copy of the bias current for the NMOS cascode bias")
-    nmos(block, "MN3", "VBNC", "VBNC", "VSS", 0.42, 12, "MN3: W/L 0.42/12 diode (1/14 of the unit): vbnc about 1.85 V, so the OTA's cascodes hold their long sinks (overdrive 0.5 V) in saturation")
+    pmos(block, "MP3", "VBNC", "VBP", "VDDA", 8, 4, "MP3: 1x (8/4) copy of the bias current for the NMOS cascode bias")
+    nmos(block, "MN3", "VBNC", "VBNC", "VSS", 0.42, 8, "MN3: W/L 0.42/8 diode (1/10 of the unit): vbnc = VT + about 1 V, so the OTA cascodes hold their long sinks in saturation, and MP3 keeps 0.5 V or more at 2.7 V, 85 C [L1]")
     # vbpc: a 1x NMOS copy out of a weak PMOS diode.
     nmos(block, "MN4", "VBPC", "VBN", "VSS", 2, 4, "MN4: 1x copy of the bias current for the PMOS cascode bias")
-    pmos(block, "MP4", "VBPC", "VBPC", "VDDA", 0.42, 4, "MP4: W/L 0.42/4 diode (1/5 of the unit), vbpc = VDDA - VSG - about one overdrive, for the OTA's PMOS cascodes")
+    pmos(block, "MP4", "VBPC", "VBPC", "VDDA", 1, 4, "MP4: W/L 1/4 diode, 1/8 of the unit: its overdrive is 2.8x the loads', so vbpc tracks them and leaves each load about 1.8 overdrives of VSD at every corner [L1]")
     # Start-up: SU is pulled up weakly; once vbn rises MN6 pulls it down and MN5 lets go.
     pmos(block, "MP5", "SUU", "VSS", "VDDA", 0.42, 20, "MP5: weak always-on pull-up of SU, two W/L 0.42/20 in series: well under 1 uA, the start-up's only static current")
     pmos(block, "MP6", "SU", "VSS", "SUU", 0.42, 20, "MP6: second half of the weak pull-up")

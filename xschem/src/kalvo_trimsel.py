@@ -1,26 +1,25 @@
-"""kalvo_trimsel: the trim tap selector. A 4-level binary tree of 30 NMOS pass switches connects
-one of the 16 taps T0..T15 of the core's trim ladder to SNS, the op-amp's INN.
+"""kalvo_trimsel: the trim tap selector. One NMOS pass switch a tap connects one of the 16 taps
+T0..T15 of the core's trim ladder to SNS, the op-amp's INN; a one-hot decoder closes exactly one.
 
 C0..C3 is the applied trim code at VDDA levels (from level shifters), two's complement with C3 the
 sign; the tap is code + 8, so the tap index bits are {not C3, C2, C1, C0}: code -8 (1000) selects
-T0, code 0 (an unblown fuse, and the level shifters' unpowered state) T8, code +7 T15. Level 1
-(C0) joins tap pairs, level 4 (C3) sits at SNS, so only two switch drains load SNS.
+T0, code 0 (an unblown fuse, and the level shifters' unpowered state) T8, code +7 T15.
 
-The switch gates are driven from VG, VDDA through an RC low-pass (24 Ru, about 100 k, and a
-2 pF MIM: corner near 800 kHz), not from VDDA itself: an on switch's gate couples supply noise
-into the tap string through its channel capacitance, and the loop takes that as an input signal.
-Each code bit is buffered by two inverters on VG (CkB, then CkP), so no level-shifter output
-reaches a switch gate; the inverters draw only leakage from VG. The filter takes PSNA at 10 MHz
-from -31.8 to -39.2 dB (psna bench, tt). At 100 kHz it is too slow: the 15 on switches' gates
-still set PSNA there (-39.6 dB with VG, -58 dB with the gates on a quiet supply, same bench), an
-open item for the next issue (one-hot selection or a quiet gate supply).
+One on switch [L3]: an on switch's gate couples supply noise into the tap string through its
+channel capacitance, and the loop takes that as an input signal. The first selector, a binary
+tree, had 15 switches on and set PSNA at 100 kHz (-39.6 dB where h/(1+T) gave -54.7 dB); a
+one-hot selector has one, and the 15 off switches' gates sit at VSS. The decoder runs on VG,
+VDDA through an RC low-pass (24 Ru, about 100 k, and a 2 pF MIM: corner near 800 kHz), which
+also filters that one gate at 10 MHz. Each code bit is buffered by two inverters on VG (CkB, then
+CkP); NAND2 predecoders make the active-low lines LOBj (index bits 1..0 = j) and HIBi (index bits
+3..2 = i), and one NOR2 a tap makes SELt = not(HIBi or LOBj), t = 4 i + j. All static CMOS, drawing
+only leakage from VG.
 
 Only the op-amp's gate leakage flows through the path, so Ron sets nothing at DC; it sets the INN
-pole with the tap's own resistance and the path and op-amp capacitance [F5]. Switch W is the
-smallest that keeps 4 Ron well under 20 k at ss_cold; small switches also keep the off leakage
-into SNS and the path capacitance small."""
+pole with the tap's own resistance and the path and op-amp capacitance [F5]. The switches, the
+decoder's NAND2 and NOR2 gates and the tap wiring are a regular array, typed out here."""
 
-ABOUT = "trim tap selector: 4-level tree of 30 nfet_g5v0d10v5 switches, taps T0..T15 to SNS, code {C3..C0} two's complement"
+ABOUT = "trim tap selector: one-hot, 16 nfet_g5v0d10v5 switches (one on), NAND2/NOR2 decoder on a filtered VDDA, code {C3..C0} two's complement"
 
 SW_W, SW_L = 2, 0.5
 
@@ -50,24 +49,29 @@ def draw(block):
                    if k == 0 and stage == 0 else f"buffer stage {stage + 1} of C{k}, on VG")
             hv(block, "pfet_g5v0d10v5", f"MPI{k}{'ab'[stage]}", y, a, "VG", 1, 0.5, why)
             hv(block, "nfet_g5v0d10v5", f"MNI{k}{'ab'[stage]}", y, a, "VSS", 1, 0.5, f"buffer stage {stage + 1} of C{k}, pull-down")
-    # level l joins nodes of level l-1 (level 0 = the taps) in pairs; the odd one of each pair is
-    # closed by C(l-1) = 1, the even one by its complement. At level 4 the bit is not C3: the upper
-    # half (T8..T15) is taken when C3 = 0, so that switch gets C3B and the lower half's gets C3.
-    nodes = [f"T{k}" for k in range(16)]
+    # Decoder: literals of the tap index bits; bit 3 is not C3.
+    lit = {(0, 1): "C0P", (0, 0): "C0B", (1, 1): "C1P", (1, 0): "C1B",
+           (2, 1): "C2P", (2, 0): "C2B", (3, 1): "C3B", (3, 0): "C3P"}
     first = True
-    for level in range(1, 5):
-        bit = level - 1
-        out = ["SNS"] if level == 4 else [f"n{level}_{j}" for j in range(len(nodes) // 2)]
-        for j in range(len(nodes) // 2):
-            upper, lower = nodes[2 * j + 1], nodes[2 * j]
-            if level == 4:
-                g_upper, g_lower = "C3B", "C3P"
-            else:
-                g_upper, g_lower = f"C{bit}P", f"C{bit}B"
-            for node, gate, tag in ((upper, g_upper, "u"), (lower, g_lower, "l")):
-                why = (f"pass switch W {SW_W} L {SW_L}: Ron about 2 k at ss_cold (4 in series about 8 k, under the 20 k INN-pole limit [F5]); "
-                       "off leakage pA at ff_hot; source and drain near 0.8 V, gate at VG (VDDA filtered) or VSS") if first else \
-                      f"level {level} switch ({'bit not C3' if level == 4 else f'bit C{bit}'}), {node} to {out[j]}"
-                first = False
-                hv(block, "nfet_g5v0d10v5", f"MS{level}_{j}{tag}", out[j], gate, node, SW_W, SW_L, why)
-        nodes = out
+    for half, name in ((0, "LOB"), (1, "HIB")):
+        for j in range(4):
+            a, b = lit[(2 * half, j & 1)], lit[(2 * half + 1, j >> 1)]
+            out = f"{name}{j}"
+            why = ("predecoder NAND2 (W/L 1/0.5): active-low line, low when both index literals are high; static" if first
+                   else f"predecoder NAND2 of {out}")
+            first = False
+            hv(block, "pfet_g5v0d10v5", f"MPA_{out}", out, a, "VG", 1, 0.5, why)
+            hv(block, "pfet_g5v0d10v5", f"MPB_{out}", out, b, "VG", 1, 0.5, f"{out} pull-up, second input")
+            hv(block, "nfet_g5v0d10v5", f"MNA_{out}", out, a, f"{out.lower()}_s", 1, 0.5, f"{out} pull-down, first of two in series")
+            hv(block, "nfet_g5v0d10v5", f"MNB_{out}", f"{out.lower()}_s", b, "VSS", 1, 0.5, f"{out} pull-down, second in series")
+    for t in range(16):
+        i, j, sel = t >> 2, t & 3, f"SEL{t}"
+        first = t == 0
+        hv(block, "pfet_g5v0d10v5", f"MPA_{sel}", f"{sel.lower()}_p", f"HIB{i}", "VG", 1, 0.5,
+           "tap NOR2 (W/L 1/0.5, two PMOS in series): SELt high only when HIBi and LOBj are both low; static" if first else f"{sel} pull-up, first in series")
+        hv(block, "pfet_g5v0d10v5", f"MPB_{sel}", sel, f"LOB{j}", f"{sel.lower()}_p", 1, 0.5, f"{sel} pull-up, second in series")
+        hv(block, "nfet_g5v0d10v5", f"MNA_{sel}", sel, f"HIB{i}", "VSS", 1, 0.5, f"{sel} pull-down by HIB{i}")
+        hv(block, "nfet_g5v0d10v5", f"MNB_{sel}", sel, f"LOB{j}", "VSS", 1, 0.5, f"{sel} pull-down by LOB{j}")
+        why = (f"pass switch W {SW_W} L {SW_L}: the only on switch, Ron about 2 k at ss_cold (under the 20 k INN-pole limit [F5]); "
+               "off leakage pA at ff_hot; source and drain near 0.8 V, gate at VG (on) or VSS (off)") if first else f"pass switch of T{t}"
+        hv(block, "nfet_g5v0d10v5", f"MS_{t}", "SNS", sel, f"T{t}", SW_W, SW_L, why)
