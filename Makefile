@@ -5,14 +5,18 @@
 #   make bench CORNER=ss TEMP=-20 VDD=2.7   the whole reference at one corner
 #   make psna                T(s), h(s) and PSNA against frequency, as a table (CORNER= as above)
 #   make trim                the tester's trim: serial key, route VREF, VBE1, VBE2, code, check
-#   make schematics          draw the xschem leaves again from xschem/src/*.py
+#   make schematics          type out the generated xschem leaves again from xschem/src/*.py
 #   make layout | pex | model | datasheet   not built yet: they say so and fail
 
 SHELL := /bin/bash
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := kalvo_core kalvo_trimsel kalvo_amp kalvo_bias kalvo_startup kalvo_mux kalvo_ls
+# Drawn leaves: the .sch and .sym are the sources. Generated leaves: regular arrays (the core's unit
+# strings, the selector tree) and, until they are drawn, the amp and the bias.
+DRAWN := kalvo_startup kalvo_mux kalvo_ls
+GENERATED := kalvo_core kalvo_trimsel kalvo_amp kalvo_bias
+LEAVES := $(GENERATED) $(DRAWN)
 CONFIGS := $(wildcard signoff/kalvo*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
@@ -27,13 +31,16 @@ all: netlists rtl
 
 include rtl/rtl.mk
 
-# The .sch and .sym files are generated from xschem/src/BLOCK.py by tools/schgen.py and committed;
-# `make schematics` draws them again (tests/test_schematics.py checks that they are current).
+# The drawn leaves' .sch and .sym are written in xschem and are their own sources. The generated
+# leaves' .sch and .sym are typed out from xschem/src/BLOCK.py by tools/schgen.py and committed;
+# `make schematics` types them out again (tests/test_schematics.py checks that they are current).
 schematics:
-	$(PYTHON) tools/schgen.py $(LEAVES)
+	$(PYTHON) tools/schgen.py $(GENERATED)
 
-xschem/%.sch xschem/%.sym: xschem/src/%.py tools/schgen.py kalvo/core.toml
+# schgen writes a leaf's .sym together with its .sch.
+$(GENERATED:%=xschem/%.sch): xschem/%.sch: xschem/src/%.py tools/schgen.py kalvo/core.toml
 	$(PYTHON) tools/schgen.py $*
+$(GENERATED:%=xschem/%.sym): xschem/%.sym: xschem/%.sch
 
 netlists: $(NETLISTS)
 
