@@ -8,7 +8,10 @@ on the pin, computes the code with kalvo.trim (the step of each code from the de
 the measured P), then reads VREF on the pin at that code and its neighbours and keeps the code
 whose reading is nearest 1.200 V [F4]. It also reads VREF (test mode off) at every code.
 Figures: vref_mv (VREF at the chosen code, test mode off), code, code_predicted, vref0_mv,
-reach_p7_mv and reach_m8_mv (VREF at +7 and -8 less VREF at code 0), max_step_mv.
+reach_p7_mv and reach_m8_mv (VREF at +7 and -8 less VREF at code 0), max_step_mv, and the pin
+errors of the VBE routes at codes 0 and -8 (the lowest branch current): |pin - node| with the node
+read with no route at the same code, vbe1_pin_err0_mv, vbe2_pin_err0_mv, vbe1_pin_err_m8_mv,
+vbe2_pin_err_m8_mv, and their largest, vbe_pin_err_mv (design review, L4).
 
 tc (--tc): the same trim at 27 C, then VREF at the chosen code from -20 to 85 C in 5 C steps at
 the corner's process and supply. Figures: tc_ppm (box method), code, vref27_mv.
@@ -60,13 +63,17 @@ def deck(folder, steps, vdd, vccd):
              "Xdut vdda 0 vccd vref tpin s0 s1 s2 c0 c1 c2 c3 a a sns sns out out kalvo_ana",
              f"Vdd vdda 0 {vdd}", f"Vccd vccd 0 {vccd}",
              *(f"V{name} {name[1:]} 0 0" for name in ("vs0", "vs1", "vs2", "vc0", "vc1", "vc2", "vc3")),
-             "Rpin tpin 0 10meg", "Cload vref 0 2p", ".control"]
+             "Rpin tpin 0 10meg", "Cload vref 0 2p",
+             # A guess for the first operating point: gmin stepping can otherwise land on a false
+             # solution with VREF above the supply (seen at ss_cold on one mismatch sample).
+             ".nodeset v(vref)=1.2 v(a)=0.75", ".control"]
     for number, step in enumerate(steps):
         if "temp" in step:
             lines.append(f"option temp={step['temp']}")
         lines += [f"alter V{name} dc={value:.6g}" for name, value in step["levels"].items()]
         lines += ["op", f"let sx{number} = v(xdut.xsu.sx)", f"let vr{number} = v(vref)", f"let vp{number} = v(tpin)",
-                  f'echo "STEP {number} $&vr{number} $&vp{number} $&sx{number}"']
+                  f"let va{number} = v(a)", f"let ve{number} = v(xdut.e2)",
+                  f'echo "STEP {number} $&vr{number} $&vp{number} $&sx{number} $&va{number} $&ve{number}"']
     lines += [".endc", ".end"]
     path = folder / "trim_deck.sp"
     path.write_text("\n".join(lines) + "\n")
@@ -77,10 +84,10 @@ def simulate(folder, steps, vdd, vccd, tag):
     path = deck(folder, steps, vdd, vccd)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{tag}.log").write_text(done.stdout + done.stderr)
-    found = {int(n): (float(vr), float(vp), float(sx)) for n, vr, vp, sx in re.findall(r"^STEP (\d+) (\S+) (\S+) (\S+)$", done.stdout, re.M)}
+    found = {int(n): tuple(map(float, rest)) for n, *rest in re.findall(r"^STEP (\d+) (\S+) (\S+) (\S+) (\S+) (\S+)$", done.stdout, re.M)}
     if done.returncode or len(found) != len(steps) or re.search(r"(?m)^Error|singular|Timestep too small", done.stdout + done.stderr):
         raise SystemExit(f"trim bench: ngspice failed in {tag} ({len(found)} of {len(steps)} points); see {folder / (tag + '.log')}")
-    for number, (vr, _, sx) in found.items():
+    for number, (vr, _, sx, _, _) in found.items():
         # Within 100 mV of 1.2 V at code 0; another code may move VREF by up to 45 mV more.
         window = 0.1 if steps[number].get("code", 0) == 0 else 0.15
         if abs(vr - 1.2) > window or sx > 0.5:
@@ -94,13 +101,20 @@ def trim_die(folder, vdd, vccd, temp=None):
     first = {"temp": temp} if temp is not None else {}
     steps = [{**first, "levels": levels("vref", 0, vccd)}, {"levels": levels("vbe1", 0, vccd)}, {"levels": levels("vbe2", 0, vccd)}]
     steps += [{"code": code, "levels": levels(route, code, vccd)} for code in CODES for route in ("none", "vref")]
+    # The VBE routes again at code -8, the lowest branch current (design review, L4).
+    steps += [{"code": -8, "levels": levels(route, -8, vccd)} for route in ("vbe1", "vbe2")]
     out = simulate(folder, steps, vdd, vccd, "trim")
     readings = trim.Readings(vref=out[0][1], vbe1=out[1][1], vbe2=out[2][1])
     predicted = trim.choose_code(core, readings)
     product = {code: out[3 + 2 * k][0] for k, code in enumerate(CODES)}
     on_pin = {code: out[4 + 2 * k][1] for k, code in enumerate(CODES)}
     chosen = trim.choose_from_neighbours({c: on_pin[c] for c in trim.neighbour_codes(predicted.code)})
-    return readings, predicted, chosen, product
+    # Pin errors: the pin's reading on a VBE route against the node with no route, same code.
+    unrouted = {code: out[3 + 2 * k] for k, code in enumerate(CODES)}
+    vbe_m8 = out[3 + 2 * len(CODES):]
+    errors = {"vbe1_pin_err0_mv": out[1][1] - unrouted[0][3], "vbe2_pin_err0_mv": out[2][1] - unrouted[0][4],
+              "vbe1_pin_err_m8_mv": vbe_m8[0][1] - unrouted[-8][3], "vbe2_pin_err_m8_mv": vbe_m8[1][1] - unrouted[-8][4]}
+    return readings, predicted, chosen, product, {k: abs(v) * 1e3 for k, v in errors.items()}
 
 
 def main():
@@ -110,7 +124,7 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd, vccd = float(os.environ["SIGNOFF_VDD"]), float(os.environ.get("SIGNOFF_VCCD", "1.8"))
     try:
-        readings, predicted, chosen, product = trim_die(folder, vdd, vccd, temp=trim.TRIM_TEMP_C)
+        readings, predicted, chosen, product, errors = trim_die(folder, vdd, vccd, temp=trim.TRIM_TEMP_C)
     except trim.TrimError as error:
         raise SystemExit(f"trim bench: {error}")
     print(f"vbe1_pin_mv = {readings.vbe1 * 1e3:.4f}")
@@ -119,6 +133,9 @@ def main():
     print(f"code_predicted = {predicted.code}")
     print(f"code = {chosen}")
     if not args.tc:
+        for name, value in errors.items():
+            print(f"{name} = {value:.4f}")
+        print(f"vbe_pin_err_mv = {max(errors.values()):.4f}")
         steps = [product[c + 1] - product[c] for c in CODES[:-1]]
         print(f"vref0_mv = {product[0] * 1e3:.4f}")
         print(f"vref_mv = {product[chosen] * 1e3:.4f}")
@@ -129,7 +146,7 @@ def main():
         return
     sweep = [{"temp": t, "code": chosen, "levels": levels("none", chosen, vccd)} for t in TEMPS]
     out = simulate(folder, sweep, vdd, vccd, "tc")
-    vrefs = [vr for vr, _, _ in out]
+    vrefs = [point[0] for point in out]
     print(f"vref27_mv = {(vrefs[9] + 0.4 * (vrefs[10] - vrefs[9])) * 1e3:.4f}")
     print(f"tc_ppm = {(max(vrefs) - min(vrefs)) / (1.2 * 105) * 1e6:.4f}")
 

@@ -28,8 +28,15 @@ def draw(block):
         block.device("pnp_05v5", f"Q2_{k + 1}", {"C": "VSS", "B": "VSS", "E": "E2"}, {},
                      f"Q2 unit {k + 1} of {CORE['area_ratio']}: own instance for its own mismatch draw, common centroid around Q1")
     ru = f"Ru W {CORE['ru_w_um']} um L {CORE['ru_l_um']} um, about 4.2 k"
-    string(block, "R1", "VREF", "A", CORE["r1_units"],
+    whole = int(CORE["r1_units"])
+    half = CORE["r1_units"] - whole == 0.5
+    string(block, "R1", "VREF", "r1_p" if half else "A", whole,
            f"R1: {CORE['r1_units']} x {ru}; sets I1 = P/R1 = 2.9 uA at the 1.200 V zero-TC point [F1, L4]")
+    if half:
+        for k in (1, 2):
+            block.device("res_high_po", f"R1H_{k}", {"P": "r1_p", "M": "A", "B": "VSS"},
+                         {"W": CORE["ru_w_um"], "L": CORE["ru_l_um"], "mult": 1},
+                         "R1's half unit: two Ru in parallel; a whole unit moves the zero-TC point by 9 mV" if k == 1 else "second unit of R1's half")
     string(block, "R2A", "VREF", "T0", CORE["r2a_units"],
            f"R2a: {CORE['r2a_units']} Ru above the trim segment; R2a about R1 so I2 about I1")
     for k, units in enumerate(CORE["seg_shunt_strings"]):

@@ -14,3 +14,8 @@ Fix so far: the gates are driven by buffers on VG, VDDA through 100 k and 2 pF: 
 RC = 0.2 us). psna_100k still meets -32 dB at every corner (-39.1 dB worst, ss_cold) but misses
 the architecture's -40 dB budget. Open for the next issue: a one-hot selector (one on switch)
 or a gate supply filtered below 1 kHz.
+
+Fix (second issue, design review L3): a one-hot selector, one NMOS switch a tap and a NAND2/NOR2
+decoder on VG, so one switch is on and the other 15 gates sit at VSS. The loop bench now closes
+the loop in its own deck and prints the largest gap between closed-loop PSNA and h/(1+T), 1 Hz
+to 1 MHz: 0.58 dB at tt, 2.13 dB worst (ff_hot_2v7), signoff sim loop, 2026-12-25.
