@@ -12,10 +12,10 @@ SHELL := /bin/bash
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-# Drawn leaves: the .sch and .sym are the sources. Generated leaves: regular arrays (the core's unit
-# strings, the selector tree) and, until they are drawn, the amp and the bias.
-DRAWN := kalvo_startup kalvo_mux kalvo_ls
-GENERATED := kalvo_core kalvo_trimsel kalvo_amp kalvo_bias
+# Drawn leaves: the .sch and .sym are the sources. Generated leaves: the regular arrays only (the
+# core's unit strings, the selector tree).
+DRAWN := kalvo_amp kalvo_bias kalvo_startup kalvo_mux kalvo_ls
+GENERATED := kalvo_core kalvo_trimsel
 LEAVES := $(GENERATED) $(DRAWN)
 CONFIGS := $(wildcard signoff/kalvo*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

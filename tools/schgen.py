@@ -2,9 +2,9 @@
 """Types out Kalvo's generated leaves as xschem schematics and symbols from their block sources.
 
 It types out only regular arrays: the core's unit resistor strings (kalvo_core) and the trim
-selector's switch tree (kalvo_trimsel); and, for now, the amplifier and the bias (kalvo_amp,
-kalvo_bias), until they are drawn. The other leaves (kalvo_startup, kalvo_mux, kalvo_ls) are drawn
-in xschem: their .sch and .sym are their sources, and this tool refuses them.
+selector's switch tree (kalvo_trimsel). The other leaves (kalvo_amp, kalvo_bias, kalvo_startup,
+kalvo_mux, kalvo_ls) are drawn in xschem: their .sch and .sym are their sources, and this tool
+refuses them.
 
 A block source (xschem/src/BLOCK.py) is the designer's text of the leaf: its ports and one
 device() call for each device, with the pin-to-net map, the sizes and the reason for them. This
@@ -22,7 +22,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 HEADER = "v {xschem version=3.4.5 file_version=1.2}\n"
-GENERATED = ("kalvo_core", "kalvo_trimsel", "kalvo_amp", "kalvo_bias")
+GENERATED = ("kalvo_core", "kalvo_trimsel")
 
 # Pin offsets of the kit's and xschem's symbols (from their B 5 boxes).
 FET = {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)}

@@ -23,10 +23,10 @@ documents; this repository is the IP.
 
 The leaves (kalvo_core, kalvo_trimsel, kalvo_amp, kalvo_bias, kalvo_startup, kalvo_mux,
 kalvo_ls) are xschem schematics in `xschem/`, each device with the reason for its size beside it.
-kalvo_startup, kalvo_mux and kalvo_ls are drawn in xschem: their .sch and .sym are the sources.
-The regular arrays (kalvo_core's unit strings, kalvo_trimsel's switch tree) and, until they are
-drawn, kalvo_amp and kalvo_bias are typed out by `tools/schgen.py` from their block sources in
-`xschem/src/` and committed beside them; `spice/kalvo.spice` is the
+kalvo_amp, kalvo_bias, kalvo_startup, kalvo_mux and kalvo_ls are drawn in xschem: their .sch and
+.sym are the sources. Only the regular arrays (kalvo_core's unit strings, kalvo_trimsel's switch
+tree) are typed out by `tools/schgen.py` from their block sources in `xschem/src/` and committed
+beside them; `spice/kalvo.spice` is the
 hand-written top (`kalvo_ana`, `kalvo_open`, `kalvo`); `rtl/kalvo_tmctl.sv` is the test-mode
 controller, run in every transient bench through ngspice's d_cosim (Icarus); `kalvo/trim.py` is
 the product trim arithmetic; `benches/` holds the benches; `signoff/` the sign-off
