@@ -6,6 +6,7 @@
 #   make psna                T(s), h(s) and PSNA against frequency, as a table (CORNER= as above)
 #   make trim                the tester's trim: serial key, route VREF, VBE1, VBE2, code, check
 #   make schematics          type out the generated xschem leaves again from xschem/src/*.py
+#   make layout-amp | pex-amp | amp-plot   the drawn amplifier: GDS, capacitance-only extraction, PNG
 #   make layout | pex | model | datasheet   not built yet: they say so and fail
 
 SHELL := /bin/bash
@@ -79,6 +80,35 @@ model:
 
 datasheet:
 	@echo "make datasheet: not built yet: pending row 'datasheet' in signoff/pending"; exit 1
+
+# kalvo_amp, drawn: layout/kalvo_amp.tcl places the kit's device generators and straps them
+# (make layout-amp); pex-amp extracts capacitance only; amp-plot draws doc/kalvo_amp_layout.png.
+MAGIC_BATCH := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+.PHONY: layout-amp pex-amp amp-plot
+.DELETE_ON_ERROR:
+layout-amp: build/layout/kalvo_amp.gds
+pex-amp: build/pex/kalvo_amp.spice
+amp-plot: doc/kalvo_amp_layout.png
+# signoff/kalvo_amp.toml judges the drawn amplifier's GDS.
+signoff: layout-amp
+
+build/layout/kalvo_amp.gds: layout/kalvo_amp.tcl
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC_BATCH) ../../layout/kalvo_amp.tcl </dev/null >kalvo_amp.log 2>&1 || { tail -20 kalvo_amp.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@ (build/layout/kalvo_amp.log)"; exit 1; }
+
+build/pex/kalvo_amp.spice: build/layout/kalvo_amp.gds
+	@mkdir -p build/pex
+	cd build/pex && printf '%s\n' 'gds read ../layout/kalvo_amp.gds' 'load kalvo_amp' 'flatten kalvo_amp_flat' \
+	  'load kalvo_amp_flat' 'extract do capacitance' 'extract no resistance' 'extract all' \
+	  'ext2spice format ngspice' 'ext2spice subcircuit top on' 'ext2spice cthresh 0' 'ext2spice -o kalvo_amp.spice kalvo_amp_flat' 'quit -noprompt' \
+	  | $(MAGIC_BATCH) >pex.log 2>&1
+	sed -i 's/kalvo_amp_flat/kalvo_amp/' $@
+	@grep -q '^.subckt' $@ || { echo "no subcircuit in $@ (build/pex/pex.log)"; exit 1; }
+
+doc/kalvo_amp_layout.png: build/layout/kalvo_amp.gds layout/plot_amp.py
+	$(PYTHON_EXE) layout/plot_amp.py $< $@ 900
 
 clean:
 	rm -rf build
