@@ -7,6 +7,8 @@
 #   make trim                the tester's trim: serial key, route VREF, VBE1, VBE2, code, check
 #   make schematics          type out the generated xschem leaves again from xschem/src/*.py
 #   make layout-amp | pex-amp | amp-plot   the drawn amplifier: GDS, capacitance-only extraction, PNG
+#   make crossings           each block's shortest bench at the crossings of benches/crossings.toml
+#                            (outside CI; figures in build/crossings/summary.txt)
 #   make layout | pex | model | datasheet   not built yet: they say so and fail
 
 SHELL := /bin/bash
@@ -26,7 +28,7 @@ VDD ?=
 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all schematics netlists rtl test pytest signoff bench psna trim layout pex model datasheet clean
+.PHONY: all schematics netlists rtl test pytest signoff bench psna trim layout pex model datasheet clean crossings
 
 all: netlists rtl
 
@@ -112,3 +114,12 @@ doc/kalvo_amp_layout.png: build/layout/kalvo_amp.gds layout/plot_amp.py
 
 clean:
 	rm -rf build
+
+# The crossings: every pair of a crossing corner and a bench, four at a time, one line each.
+CROSSINGS := ss_cold_3v6 ff_hot_rc_high ss_cold_rc_low ff_hot_2v7_rc_high ss_hot_2v7_rc_low
+CROSSING_BENCHES := core loop psna trim ramp ramp_late testmode
+crossings: all layout-amp
+	@mkdir -p build/crossings
+	@for c in $(CROSSINGS); do for b in $(CROSSING_BENCHES); do echo "$$b $$c"; done; done | \
+	  xargs -P 4 -n 2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --samples 0 --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; head -1 build/crossings/$$0_$$1.log'
+	@cat build/crossings/*.log | grep -v '^Not a sign-off' > build/crossings/summary.txt

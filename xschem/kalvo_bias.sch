@@ -150,11 +150,14 @@ N 300 550 300 620 {lab=VSS}
 N 300 620 300 690 {lab=VSS}
 N 300 690 300 780 {lab=VSS}
 T {copy for VBNC} 1240 -680 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 -480 0 0 {name=MP3 W=8 L=4 nf=1 model=pfet_g5v0d10v5 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 -480 0 0 {name=MP3 W=16 L=8 nf=1 model=pfet_g5v0d10v5 spiceprefix=X ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018125 nrs=0.018125}
 C {lab_pin.sym} 1300 -480 0 1 {name=l20 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1260 -480 0 0 {name=l21 sig_type=std_logic lab=VBP}
-T {MP3: 1x (8/4) copy of the bias
-current for the NMOS cascode bias} 1440 -500 0 0 0.2 0.2 {}
+T {MP3: 1x copy of the bias current for
+the NMOS cascode bias; W/L 16/8, the unit's
+ratio at twice its L: twice the output
+resistance, so vbnc and the folding nodes
+move half as much with VDDA [L3]} 1440 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 -250 0 0 {name=MN3 W=0.42 L=8 nf=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
 C {lab_pin.sym} 1300 -250 0 1 {name=l22 sig_type=std_logic lab=VSS}
 T {MN3: W/L 0.42/8 diode (1/10 of the unit):

@@ -15,3 +15,7 @@ Fix: the vbnc diode is 0.42/8 (VGS 2.12 V hot): MP3 keeps 0.58 V and the folding
 0.044 of VDDA. The row reads 2.13 dB worst (ff_hot_2v7). A stiffer attempt (1/8 diode, MP3
 cascoded, sinks 24/20) lowered vbnc too far and loaded the mirror node: 4-5.6 dB and phase
 margin 44 deg; reverted.
+
+With the drawn amplifier's extraction the row read 3.03 dB at ff_hot_2v7; MP3 then went from
+8/4 to 16/8 (the same ratio, twice the output resistance): 1.20 dB there, 0.68 dB at tt
+(signoff sim loop with kalvo_amp extracted, 2026-12-25).
