@@ -1,12 +1,15 @@
 # Kalvo: trimmed 1.200 V Kuijk bandgap reference, SKY130, 3.3 V analog domain.
 #
-#   make all                 everything from source: schematics, leaf netlists, the controller's RTL
+#   make all                 everything from source: schematics, leaf netlists, the controller's RTL,
+#                            the drawn leaves' GDS
 #   make test                what CI runs: pytest, then `signoff run` on each configuration
 #   make bench CORNER=ss TEMP=-20 VDD=2.7   the whole reference at one corner
 #   make psna                T(s), h(s) and PSNA against frequency, as a table (CORNER= as above)
 #   make trim                the tester's trim: serial key, route VREF, VBE1, VBE2, code, check
 #   make schematics          draw the xschem leaves again from xschem/src/*.py
-#   make layout | pex | model | datasheet   not built yet: they say so and fail
+#   make layout              the drawn leaves (layout/*.tcl, Magic) into build/layout/, and their picture
+#   make pex                 their extraction, capacitance only, into build/pex/
+#   make model | datasheet   not built yet: they say so and fail
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -20,10 +23,13 @@ TEMP ?=
 VDD ?=
 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all schematics netlists rtl test pytest signoff bench psna trim layout pex model datasheet clean
+.PHONY: all schematics netlists rtl test pytest signoff bench psna trim layout layout-png pex model datasheet clean
 
-all: netlists rtl
+all: netlists rtl $(LAYOUTS:%=build/layout/%.gds)
 
 include rtl/rtl.mk
 
@@ -64,8 +70,31 @@ psna: all
 trim: all
 	$(PYTHON) tools/bench.py --benches tester --corner $(CORNER)
 
-layout pex:
-	@echo "make $@: not built yet: the core and amp layouts (Magic Tcl) come with the next issue; pending row 'drawn_core' in signoff/pending"; exit 1
+# Layout: each layout/CELL.tcl is one Magic script on the kit's generators; it writes
+# build/layout/CELL.gds. The core's picture doc/kalvo_core_layout.png is drawn from that GDS by
+# layout/plot.py (KLayout's Python module in $PYTHON_EXE).
+layout: $(LAYOUTS:%=build/layout/%.gds) doc/kalvo_core_layout.png
+
+build/layout/%.gds: layout/%.tcl kalvo/core.toml
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@grep '^$*:' build/layout/$*.log
+	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; exit 1; }
+
+layout-png: doc/kalvo_core_layout.png
+
+doc/kalvo_core_layout.png: build/layout/kalvo_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@ 1400
+
+# Parasitic extraction of the drawn leaves, capacitance only (Magic ext2spice, no resistance).
+pex: $(LAYOUTS:%=build/pex/%.spice)
+
+build/pex/%.spice: build/layout/%.gds
+	@mkdir -p build/pex
+	cd build/pex && printf '%s\n' 'gds read ../layout/$*.gds' 'load $*' 'select top cell' \
+	  'extract no resistance' 'extract all' 'ext2spice hierarchy off' 'ext2spice subcircuit top on' 'ext2spice cthresh 0' 'ext2spice -o $*.spice' 'quit -noprompt' \
+	  | $(MAGIC) > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "no $@"; exit 1; }
 
 model:
 	@echo "make model: not built yet: pending row kalvo:spec:model_match (and 'model') in signoff/pending"; exit 1

@@ -80,7 +80,10 @@ lowercases the d_cosim model's path to the compiled controller.
 `make all` builds everything from source (schematics, leaf netlists, the controller);
 `make psna` prints T(s), h(s), h/(1+T) and PSNA against frequency; `make trim` runs the tester's
 trim in transients (serial key, VREF then VBE1 then VBE2 on the pin, the code, a check against
-4 mV). `make layout`, `pex`, `model` and `datasheet` are not built yet and say so.
+4 mV). `make layout` draws the core from layout/kalvo_core.tcl (Magic, the kit's generators) into
+build/layout/ with its picture doc/kalvo_core_layout.png, and `make pex` extracts it, capacitance
+only, into build/pex/; signoff/kalvo_core.toml signs the drawn core off alone (DRC, LVS, its
+zero-TC row). `make model` and `datasheet` are not built yet and say so.
 
 `signoff` is a tool this project needs: it is the project's sign-off, and only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
