@@ -1,15 +1,17 @@
 # Kalvo: trimmed 1.200 V Kuijk bandgap reference, SKY130, 3.3 V analog domain.
 #
-#   make all                 everything from source: schematics, leaf netlists, the controller's RTL
+#   make all                 everything from source: schematics, leaf netlists, the controller's RTL,
+#                            the drawn leaves' GDS
 #   make test                what CI runs: pytest, then `signoff run` on each configuration
 #   make bench CORNER=ss TEMP=-20 VDD=2.7   the whole reference at one corner
 #   make psna                T(s), h(s) and PSNA against frequency, as a table (CORNER= as above)
 #   make trim                the tester's trim: serial key, route VREF, VBE1, VBE2, code, check
 #   make schematics          type out the generated xschem leaves again from xschem/src/*.py
-#   make layout-amp | pex-amp | amp-plot   the drawn amplifier: GDS, capacitance-only extraction, PNG
+#   make layout              the drawn leaves (layout/*.tcl, Magic) into build/layout/, and their pictures
+#   make pex                 their extraction, capacitance only, into build/pex/
 #   make crossings           each block's shortest bench at the crossings of benches/crossings.toml
 #                            (outside CI; figures in build/crossings/summary.txt)
-#   make layout | pex | model | datasheet   not built yet: they say so and fail
+#   make model | datasheet   not built yet: they say so and fail
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -27,10 +29,13 @@ TEMP ?=
 VDD ?=
 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all schematics netlists rtl test pytest signoff bench psna trim layout pex model datasheet clean crossings
+.PHONY: all schematics netlists rtl test pytest signoff bench psna trim layout layout-png pex model datasheet clean crossings
 
-all: netlists rtl
+all: netlists rtl $(LAYOUTS:%=build/layout/%.gds)
 
 include rtl/rtl.mk
 
@@ -74,8 +79,37 @@ psna: all
 trim: all
 	$(PYTHON) tools/bench.py --benches tester --corner $(CORNER)
 
-layout pex:
-	@echo "make $@: not built yet: the core and amp layouts (Magic Tcl) come with the next issue; pending row 'drawn_core' in signoff/pending"; exit 1
+# Layout: each layout/CELL.tcl is one Magic script on the kit's generators; it writes
+# build/layout/CELL.gds. The pictures doc/CELL_layout.png are drawn from those GDS files by
+# layout/plot.py and layout/plot_amp.py (KLayout's Python module in $PYTHON_EXE).
+.DELETE_ON_ERROR:
+layout: $(LAYOUTS:%=build/layout/%.gds) layout-png
+
+build/layout/%.gds: layout/%.tcl kalvo/core.toml
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl </dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "layout/$*.tcl wrote no $@ (build/layout/$*.log)"; exit 1; }
+
+layout-png: doc/kalvo_core_layout.png doc/kalvo_amp_layout.png
+
+doc/kalvo_core_layout.png: build/layout/kalvo_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@ 1400
+
+doc/kalvo_amp_layout.png: build/layout/kalvo_amp.gds layout/plot_amp.py
+	$(PYTHON_EXE) layout/plot_amp.py $< $@ 900
+
+# Parasitic extraction of the drawn leaves, capacitance only (Magic ext2spice, no resistance),
+# flattened so that the kit generators' subcells do not become subcircuits.
+pex: $(LAYOUTS:%=build/pex/%.spice)
+
+build/pex/%.spice: build/layout/%.gds
+	@mkdir -p build/pex
+	cd build/pex && printf '%s\n' 'gds read ../layout/$*.gds' 'load $*' 'flatten $*_flat' \
+	  'load $*_flat' 'extract do capacitance' 'extract no resistance' 'extract all' \
+	  'ext2spice format ngspice' 'ext2spice subcircuit top on' 'ext2spice cthresh 0' 'ext2spice -o $*.spice $*_flat' 'quit -noprompt' \
+	  | $(MAGIC) > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	sed -i 's/$*_flat/$*/' $@
+	@grep -q '^.subckt' $@ || { echo "no subcircuit in $@ (build/pex/$*.log)"; exit 1; }
 
 model:
 	@echo "make model: not built yet: pending row kalvo:spec:model_match (and 'model') in signoff/pending"; exit 1
@@ -83,42 +117,13 @@ model:
 datasheet:
 	@echo "make datasheet: not built yet: pending row 'datasheet' in signoff/pending"; exit 1
 
-# kalvo_amp, drawn: layout/kalvo_amp.tcl places the kit's device generators and straps them
-# (make layout-amp); pex-amp extracts capacitance only; amp-plot draws doc/kalvo_amp_layout.png.
-MAGIC_BATCH := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-PYTHON_EXE ?= python3
-.PHONY: layout-amp pex-amp amp-plot
-.DELETE_ON_ERROR:
-layout-amp: build/layout/kalvo_amp.gds
-pex-amp: build/pex/kalvo_amp.spice
-amp-plot: doc/kalvo_amp_layout.png
-# signoff/kalvo_amp.toml judges the drawn amplifier's GDS.
-signoff: layout-amp
-
-build/layout/kalvo_amp.gds: layout/kalvo_amp.tcl
-	@mkdir -p build/layout
-	cd build/layout && $(MAGIC_BATCH) ../../layout/kalvo_amp.tcl </dev/null >kalvo_amp.log 2>&1 || { tail -20 kalvo_amp.log; exit 1; }
-	@test -s $@ || { echo "Magic wrote no $@ (build/layout/kalvo_amp.log)"; exit 1; }
-
-build/pex/kalvo_amp.spice: build/layout/kalvo_amp.gds
-	@mkdir -p build/pex
-	cd build/pex && printf '%s\n' 'gds read ../layout/kalvo_amp.gds' 'load kalvo_amp' 'flatten kalvo_amp_flat' \
-	  'load kalvo_amp_flat' 'extract do capacitance' 'extract no resistance' 'extract all' \
-	  'ext2spice format ngspice' 'ext2spice subcircuit top on' 'ext2spice cthresh 0' 'ext2spice -o kalvo_amp.spice kalvo_amp_flat' 'quit -noprompt' \
-	  | $(MAGIC_BATCH) >pex.log 2>&1
-	sed -i 's/kalvo_amp_flat/kalvo_amp/' $@
-	@grep -q '^.subckt' $@ || { echo "no subcircuit in $@ (build/pex/pex.log)"; exit 1; }
-
-doc/kalvo_amp_layout.png: build/layout/kalvo_amp.gds layout/plot_amp.py
-	$(PYTHON_EXE) layout/plot_amp.py $< $@ 900
-
 clean:
 	rm -rf build
 
 # The crossings: every pair of a crossing corner and a bench, four at a time, one line each.
 CROSSINGS := ss_cold_3v6 ff_hot_rc_high ss_cold_rc_low ff_hot_2v7_rc_high ss_hot_2v7_rc_low
 CROSSING_BENCHES := core loop psna trim ramp ramp_late testmode
-crossings: all layout-amp
+crossings: all
 	@mkdir -p build/crossings
 	@for c in $(CROSSINGS); do for b in $(CROSSING_BENCHES); do echo "$$b $$c"; done; done | \
 	  xargs -P 4 -n 2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --samples 0 --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; head -1 build/crossings/$$0_$$1.log'
