@@ -23,8 +23,8 @@ N 20 300 520 300 {lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=MPU1 W=0.42 L=20 nf=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
 C {lab_pin.sym} 20 -200 0 1 {name=l1 sig_type=std_logic lab=VDDA}
 T {weak pull-up of SX from VBP: two 0.42/20 in series, about
-1/50 of the 2.5 uA unit, so the draw once done is about
-60 nA (<= 100 nA)} 130 -230 0 0 0.2 0.2 {}
+1/190 of the bias unit (8/4 at 2.5 uA), so the draw once done
+is 17-31 nA over the corners (<= 100 nA, ramp bench)} 130 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -100 0 0 {name=MPU2 W=0.42 L=20 nf=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
 C {lab_pin.sym} 20 -100 0 1 {name=l2 sig_type=std_logic lab=VDDA}
 T {second half of the weak pull-up} 130 -110 0 0 0.2 0.2 {}
