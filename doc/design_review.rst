@@ -1,25 +1,233 @@
-Kalvo design review, second round
-=================================
+Kalvo design review table
+=========================
 
-Cases from a second reading of the plan and the specification, kept where they held for the
-plan. Each names the run or file that answers it.
+The one review document of the project. Every round of review and every finding in it, with its
+failing case, its severity, the fix (or why there is none) and the test or run that shows it
+answered, or 'open' with why. "CI" below is ``.ci/run`` on a clean clone with an empty HOME
+(``make test``: pytest, then ``signoff run`` on signoff/kalvo.toml, signoff/kalvo_amp.toml and
+signoff/kalvo_core.toml); figures quoted are from the CI run named in the section's head, at the
+five corners of the locked limits: tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -20 C, res and cap
+high), ff_hot (ff, 3.6 V, 85 C, res and cap low), ff_hot_2v7 (ff, 2.7 V, 85 C, res and cap low)
+and ss_hot_2v7 (ss, 2.7 V, 85 C, res and cap high); mismatch rows on 30 fixed-seed samples at tt.
+Since the second issue the core and the amplifier are drawn and the whole reference simulates
+their extraction (capacitance only); the other leaves are schematics.
 
-1. Trimming the op-amp offset with a PTAT tap adds slope
-   A die's offset Vos reaches VREF as (1 + G) Vos; the trim cancels it at 27 C with a PTAT step,
-   which leaves (1 + G) Vos (dT / T) of slope over -20..85 C. The tc bench ran only the nominal
-   die. The project's own row ``tc_trimmed_samples`` now runs the tc bench on 30 fixed-seed
-   mismatch samples at tt: 4 of 30 exceed 60 ppm/C, the worst 70.5 ppm/C (CI run of commit
-   03497ec), so the case holds.
-   Still open and listed (signoff/pending): sigma(Vos) is to fall to about 0.5 mV with the
-   amplifier's layout.
+Figures: CI run of commit @CI_COMMIT@ (@CI_DATE@), unless another run is named.
 
-2. Leaving test mode from a VBE route steps VREF by several mV
-   The 10 MOhm load on E2 or A raises the branch current, and VREF, while routed; exit removes it.
-   Fixed: kalvo_tmctl accepts exit only from the VREF route or no route (an exit from VBE1 or VBE2
-   is ignored), and the tester routes VREF and lets it settle first. The testmode bench measures
-   the exit move from the exit frame's last TCK edge.
+Round 1: design review of the architecture (F1 to F15)
+------------------------------------------------------
 
-3. A route change needs a ninth clock
-   Fixed: every frame is nine TCK rising edges, eight data bits MSB first and a ninth that
-   completes the frame and is not shifted in; the route change opens all switches on the eighth
-   edge and closes the new one on the ninth. The RTL header, kalvo.serial and every bench use it.
+Held on the first plan by reading; the findings changed the architecture, where they are cited
+as [Fn].
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 40 30 14
+
+   * - Finding
+     - Severity
+     - Failing case, and the fix
+     - Test or run that answers it
+     - Status
+   * - F1 zero-TC point
+     - serious
+     - 5 uA in one pnp unit puts the zero-TC VREF near 1.18 V, 64-100 ppm/C after trim. Branch
+       currents about 3 uA (R1 34.5 Ru, R2a 32, R3 4), zero-TC point set by the core sweep.
+     - bench ``core`` (core alone, ideal amplifier): own row ``core_zero_tc`` at tt in both
+       signoff/kalvo.toml and signoff/kalvo_core.toml (extracted core); ``tc_trimmed`` at the five
+       corners
+     - answered: @CORE_ZTC@; tc_trimmed @TC_TRIMMED@
+   * - F2 loop break needs two nodes
+     - serious
+     - OTA output and follower gate were one net. kalvo_amp has OUT and GATE; kalvo_open brings out
+       A/INP, SNS/INN, OUT/GATE.
+     - bench ``loop`` (T at OUT/GATE, h with INP and INN held, and now the closed loop in the same
+       deck)
+     - answered
+   * - F3 noise through fully-on switches
+     - moderate
+     - The kit's fully-on nfet_g5v0d10v5 has negative thermal noise. The model's .noise deck is to
+       replace the selected selector path by 4 Ron and say so.
+     - the model's noise deck
+     - open: the model comes with the next issue (signoff/pending ``model``). The selector is now
+       one switch (L3), so the deck replaces one switch.
+   * - F4 trim step arithmetic
+     - serious
+     - Steps ran 5.4-7.3 mV. The shunted segment is sized from the real sensitivity (now strings of
+       1, 3 and 6 Ru, 0.667 Ru, with the 15-Ru ladder); kalvo.trim takes each code's step from the
+       design ratios and the measured P and reads the neighbours.
+     - own row ``trim_step`` (<= 6.8 mV), ``vref_trimmed`` (30 samples), pytest cases at the outer
+       codes (tests/cases/trim)
+     - answered: largest step @TRIM_STEP@; trimmed @VREF_TRIMMED@
+   * - F5 phase margin with the pin load
+     - serious
+     - The INN pole ignored the tap's own resistance. Unity gain 0.4-0.8 MHz, pm the worse of test
+       mode off and VREF routed.
+     - bench ``loop``: row ``loop_stability``
+     - answered: @PM@
+   * - F6 untrimmed sigma
+     - serious
+     - The offset reaches VREF as (1 + G) Vos. Pair 1280 um2 a side; own row
+       ``vref_untrimmed_sigma``.
+     - ``vref_untrimmed`` and ``vref_untrimmed_sigma`` (30 samples)
+     - answered: @VREF_UNTRIMMED@; sigma @UNTRIMMED_SIGMA@
+   * - F7 pin error from loading A
+     - serious
+     - 80 nA into the pin moves VBE1. Ron <= 2 k on the VBE1 route; branch currents raised (L4).
+     - bench ``testmode`` (``testmode_route``) and the DC trim bench (own rows ``vbe_pin_error``,
+       ``vbe_pin_error_samples``)
+     - answered: @ROUTE@; @PIN@
+   * - F8 start-up can leave the bias at zero
+     - serious
+     - kalvo_bias has its own start-up; the injector's disable needs vbn.
+     - bench ``ramp``: ``bias_startup``, ``settle``, own row ``injector_off``
+     - answered: @RAMP@
+   * - F9 level shifters with VCCD absent
+     - serious
+     - Defined unpowered state out = 0, out_b = VDDA; VCCD-powered buffers after the bridges.
+     - bench ``ramp_late``: own rows ``late_logic_supply_settle``, ``late_logic_supply_pin``
+     - answered: @LATE@. The code during the late VCCD is L5 (next issue).
+   * - F10 entering with VBE1 first
+     - moderate
+     - The pin's 10 pF pulls A down. The tester routes VREF first; the injector out-kicks the OTA's
+       sink.
+     - bench ``testmode`` (VREF first); the case entering on VBE1 recorded by bench ``vbe1_first``
+       (no row)
+     - answered; ``vbe1_first`` last run at tt, ss_cold, ff_hot with the first landing's amplifier
+       (A to 26-40 mV, recovery 4.4-7.3 us), not run again with the second amplifier
+   * - F11 charge on leaving
+     - serious
+     - A 1 ns gate edge dumps the VREF switch's charge on VREF. The switch's gates ramp in about
+       1 us.
+     - bench ``testmode``: row ``testmode_exit``
+     - answered: @EXIT@
+   * - F12 exit dropped the override
+     - minor
+     - Exit keeps the override.
+     - bench ``testmode`` pass 3 (``override_exit_mv``); tb/tmctl_cosim.sp
+     - answered
+   * - F13 faults in a drawn leaf
+     - minor
+     - A fault in a drawn leaf's schematic cannot move extracted figures. The OTA-swap fault patches
+       the SPICE top; the layout fault patches the core's layout script.
+     - faults ``ota_inputs_swapped`` (vref_untrimmed) and ``core_dummy_joined`` (lvs of
+       signoff/kalvo_core.toml)
+     - answered: both caught
+   * - F14 trim reach
+     - minor
+     - +7 reached only +34 mV. Reach >= +37 and <= -40 mV from code 0.
+     - own rows ``trim_reach_up``, ``trim_reach_down``
+     - answered: @REACH@
+   * - F15 h_amp of a mirror-loaded folded cascode
+     - serious
+     - h_amp about 0 dB. PMOS cascode current-source loads with bypassed gates; T0 >= 60 dB,
+       h0 <= -6 dB.
+     - bench ``loop``: own rows ``loop_gain_dc``, ``supply_gain_dc``
+     - answered: @T0H0@
+
+Round 2: second review of the plan
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 40 30 14
+
+   * - Case
+     - Severity
+     - Failing case, and the fix
+     - Test or run that answers it
+     - Status
+   * - 1. Trimming the op-amp offset with a PTAT tap adds slope
+     - serious
+     - A die's offset reaches VREF as (1 + G) Vos; the PTAT trim leaves (1 + G) Vos dT/T of slope.
+       4 of 30 samples over 60 ppm/C at the first landing (70.5 worst). Now L2.
+     - own row ``tc_trimmed_samples`` (30 samples, tt)
+     - answered: @TC_SAMPLES@
+   * - 2. Leaving test mode from a VBE route steps VREF
+     - serious
+     - kalvo_tmctl refuses an exit from a VBE route; the tester routes VREF first.
+     - own row ``exit_from_vbe_refused``
+     - answered (0 mV); L6 finds that the figure cannot fail: the next issue
+   * - 3. A route change needs a ninth clock
+     - moderate
+     - Every frame is nine TCK edges; the route change is break before make.
+     - bench ``testmode``; tb/tmctl_cosim.sp
+     - answered
+
+Round 3: review of the first landing (L1 to L8)
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 40 30 14
+
+   * - Finding
+     - Severity
+     - Failing case, and the fix
+     - Test or run that answers it
+     - Status
+   * - L1 hot at low supply breaks the amplifier's headroom
+     - serious
+     - ff_hot_2v7: T0 29.7 dB, PSNA(0) -47.9 dB; ss_hot_2v7: h0 -3.6 dB. The PMOS bias unit is 8/4
+       (overdrive about 0.25 V), loads 28/14, cascodes 40/4, vbpc from a diode of one eighth of the
+       unit, the vbnc diode 0.42/8 (notes/amp-headroom-hot-low-supply.md,
+       notes/vbnc-diode-hot.md).
+     - the locked rows at ff_hot_2v7 and ss_hot_2v7: ``psna_dc``, ``loop_gain_dc``,
+       ``supply_gain_dc``
+     - answered: @L1@
+   * - L2 the PTAT trim of a die's offset adds slope
+     - serious
+     - sigma(Vos) about 0.76 mV. Pair 1280 um2 a side (4 units of 80/4, drawn ABBA over BAAB),
+       sinks at the kit's longest L, loads 392 um2 at a low gm. A pair of 1920 um2 a side gave
+       0.48 mV but coupled the tail's supply ripple into the inputs (notes/pair-couples-supply.md).
+     - own rows ``tc_trimmed_samples`` and ``amp_offset_sigma`` (bench ``amp_offset``: kalvo_amp
+       with kalvo_bias alone, 30 samples)
+     - answered: @L2@
+   * - L3 the trim selector is a supply path of its own
+     - serious
+     - 15 on switches with gates on VDDA: PSNA at 100 kHz -39 dB where h/(1+T) gave -51 to -55 dB.
+       One-hot selector: one on switch, the 15 off gates at VSS, the decoder on the RC-filtered VG.
+     - own row ``psna_closed_vs_budget``: the loop bench closes the loop in its own deck and prints
+       the largest gap between closed-loop PSNA and h/(1+T), 1 Hz to 1 MHz, every corner
+     - answered: @L3@
+   * - L4 the pin error on the VBE1 route has no margin
+     - serious
+     - 1.91 mV at ss_cold, 2.08 mV at code -8. Branch currents about 3 uA, zero-TC point
+       re-centred (notes/pin-error-margin.md).
+     - the DC trim bench prints the VBE1 and VBE2 pin errors at codes 0 and -8: own rows
+       ``vbe_pin_error`` (every corner) and ``vbe_pin_error_samples`` (30 samples)
+     - answered: @L4@
+   * - L5 the late-VCCD row cannot fail
+     - moderate
+     - ramp_late ties the fuse code to the level shifters' unpowered code.
+     - ramp and ramp_late with a non-zero code
+     - open: the next issue (model, logic and datasheet) takes it with the datasheet's statement
+   * - L6 the refused exit is judged against a VREF that is already wrong
+     - moderate
+     - exit_from_vbe_refused compares two readings with the same load error.
+     - testmode bench and logic bench
+     - open: the next issue (the controller's logic)
+   * - L7 irregular leaves typed out as grids
+     - serious for a reader
+     - kalvo_amp, kalvo_bias, kalvo_startup, kalvo_mux and kalvo_ls are now drawn in xschem (wires,
+       VDDA at the top, reasons beside the devices); tools/schgen.py types out only kalvo_core's
+       unit strings and kalvo_trimsel's switch and decoder array.
+     - the drawn netlists equal the typed-out ones but for their sch_path line (netgen: circuits
+       match uniquely); tests/test_schematics.py reads the drawn files (wires, a reason within
+       200 units of each device, ports in the symbol's order)
+     - answered
+   * - L8 two review documents
+     - minor
+     - This document is the one review table; docs/ is gone.
+     - this file
+     - answered
+
+Crossings
+---------
+
+Each block's shortest bench, once outside CI, at corners that the specification's ranges allow
+beyond the locked five (benches/crossings.toml, ``make crossings``; @CROSS_RUN@). Slow and cold at
+3.6 V with VCCD at 1.6 V (the level shifters' hardest case); the passives against the transistors
+(res and cap high with ff, low with ss).
+
+@CROSSINGS@

@@ -25,13 +25,14 @@ The leaves (kalvo_core, kalvo_trimsel, kalvo_amp, kalvo_bias, kalvo_startup, kal
 kalvo_ls) are xschem schematics in `xschem/`, each device with the reason for its size beside it.
 kalvo_amp, kalvo_bias, kalvo_startup, kalvo_mux and kalvo_ls are drawn in xschem: their .sch and
 .sym are the sources. Only the regular arrays (kalvo_core's unit strings, kalvo_trimsel's switch
-tree) are typed out by `tools/schgen.py` from their block sources in `xschem/src/` and committed
-beside them; `spice/kalvo.spice` is the
-hand-written top (`kalvo_ana`, `kalvo_open`, `kalvo`); `rtl/kalvo_tmctl.sv` is the test-mode
-controller, run in every transient bench through ngspice's d_cosim (Icarus); `kalvo/trim.py` is
-the product trim arithmetic; `benches/` holds the benches; `signoff/` the sign-off
-configuration and the list of open items; `notes/` the design failures met, with cause and fix;
-`docs/review.md` the review table.
+and decoder array) are typed out by `tools/schgen.py` from their block sources in `xschem/src/`
+and committed beside them. kalvo_core and kalvo_amp are also drawn in Magic (`layout/`, one Tcl
+script each on the kit's device generators; pictures in `doc/`), and the whole reference
+simulates their extraction. `spice/kalvo.spice` is the hand-written top (`kalvo_ana`,
+`kalvo_open`, `kalvo`); `rtl/kalvo_tmctl.sv` is the test-mode controller, run in every transient
+bench through ngspice's d_cosim (Icarus); `kalvo/trim.py` is the product trim arithmetic;
+`benches/` holds the benches; `signoff/` the sign-off configurations and the list of open items;
+`notes/` the design failures met, with cause and fix; `doc/design_review.rst` the review table.
 
 ## Results
 
