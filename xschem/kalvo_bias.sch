@@ -179,12 +179,14 @@ C {lab_pin.sym} 1900 -250 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1860 -250 0 0 {name=l25 sig_type=std_logic lab=VBN}
 T {MN4: 1x copy of the bias current
 for the PMOS cascode bias} 2040 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1880 -480 0 0 {name=MP4 W=1 L=4 nf=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1880 -480 0 0 {name=MP4 W=2 L=4 nf=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
 C {lab_pin.sym} 1900 -480 0 1 {name=l26 sig_type=std_logic lab=VDDA}
-T {MP4: W/L 1/4 diode, 1/8 of the unit: its
-overdrive is 2.8x the loads', so vbpc tracks
-them and leaves each load about 1.8
-overdrives of VSD at every corner [L1]} 2040 -500 0 0 0.2 0.2 {}
+T {MP4: W/L 2/4 diode, 1/4 of the unit: its
+overdrive is 2x the loads', so vbpc tracks
+them, leaves each load about 1.7 overdrives
+of VSD and OUT room up to VDDA - 2 overdrives
+(1/8 put the cascodes in triode at ss, 2.7 V,
+85 C, res low: crossings) [L1]} 2040 -500 0 0 0.2 0.2 {}
 N 1900 -600 1900 -510 {lab=VDDA}
 N 1900 -450 1900 -410 {lab=VBPC}
 N 1900 -410 1900 -370 {lab=VBPC}
