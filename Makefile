@@ -120,11 +120,11 @@ datasheet:
 clean:
 	rm -rf build
 
-# The crossings: every pair of a crossing corner and a bench, four at a time, one line each.
+# The crossings: every pair of a crossing corner and a bench, three at a time, one line each.
 CROSSINGS := ss_cold_3v6 ff_hot_rc_high ss_cold_rc_low ff_hot_2v7_rc_high ss_hot_2v7_rc_low
 CROSSING_BENCHES := core loop psna trim ramp ramp_late testmode
 crossings: all
 	@mkdir -p build/crossings
 	@for c in $(CROSSINGS); do for b in $(CROSSING_BENCHES); do echo "$$b $$c"; done; done | \
-	  xargs -P 4 -n 2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --samples 0 --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; head -1 build/crossings/$$0_$$1.log'
+	  xargs -P 3 -n 2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --samples 0 --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; head -1 build/crossings/$$0_$$1.log'
 	@cat build/crossings/*.log | grep -v '^Not a sign-off' > build/crossings/summary.txt
