@@ -81,13 +81,15 @@ lowercases the d_cosim model's path to the compiled controller.
     make bench CORNER=ss TEMP=-20 VDD=2.7   # the whole reference at one corner
     make test                               # pytest, then signoff run on each configuration
 
-`make all` builds everything from source (schematics, leaf netlists, the controller);
-`make psna` prints T(s), h(s), h/(1+T) and PSNA against frequency; `make trim` runs the tester's
-trim in transients (serial key, VREF then VBE1 then VBE2 on the pin, the code, a check against
-4 mV). `make layout` draws the core from layout/kalvo_core.tcl (Magic, the kit's generators) into
-build/layout/ with its picture doc/kalvo_core_layout.png, and `make pex` extracts it, capacitance
-only, into build/pex/; signoff/kalvo_core.toml signs the drawn core off alone (DRC, LVS, its
-zero-TC row). `make model` and `datasheet` are not built yet and say so.
+`make all` builds everything from source (schematics, leaf netlists, the controller, the drawn
+leaves' GDS); `make psna` prints T(s), h(s), h/(1+T) and PSNA against frequency; `make trim` runs
+the tester's trim in transients (serial key, VREF then VBE1 then VBE2 on the pin, the code, a
+check against 4 mV). `make layout` draws kalvo_core and kalvo_amp from layout/*.tcl (Magic, the
+kit's generators) into build/layout/ with their pictures doc/kalvo_core_layout.png and
+doc/kalvo_amp_layout.png, and `make pex` extracts them, capacitance only, into build/pex/;
+signoff/kalvo_core.toml and signoff/kalvo_amp.toml sign each drawn leaf off alone (DRC, LVS,
+one row on the block). `make crossings` runs each block's shortest bench at the crossings of
+benches/crossings.toml, outside CI. `make model` and `datasheet` are not built yet and say so.
 
 `signoff` is a tool this project needs: it is the project's sign-off, and only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
