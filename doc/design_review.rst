@@ -226,8 +226,67 @@ Crossings
 ---------
 
 Each block's shortest bench, once outside CI, at corners that the specification's ranges allow
-beyond the locked five (benches/crossings.toml, ``make crossings``; @CROSS_RUN@). Slow and cold at
+beyond the locked five (benches/crossings.toml, ``make crossings``; ``make crossings`` on commit aac7d5d, 2026-12-25, with the extracted core and amplifier of that commit (the amplifier before its mirrors were interdigitated)). Slow and cold at
 3.6 V with VCCD at 1.6 V (the level shifters' hardest case); the passives against the transistors
 (res and cap high with ff, low with ss).
 
-@CROSSINGS@
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Crossing
+     - core: zero-TC VREF
+     - loop: T0, pm, h0
+     - loop: closed vs h/(1+T)
+     - psna: DC, 100 kHz, 10 MHz
+     - trim: pin error, reach, step
+     - ramp, ramp_late: settle, injector, TPIN
+     - testmode: route, exit
+   * - ss_cold_3v6 (ss, 3.6 V, -20 C, res/cap high, VCCD 1.6 V)
+     - 1198.6 mV
+     - 83.1 dB, 63.2 deg, -26.3 dB
+     - 0.96 dB
+     - -109.6, -57.3, -43.0 dB
+     - 1.58 mV, +42.2/-41.5 mV, 6.42 mV
+     - 0.0001 %, 17 nA, 3.0 mV
+     - 1.54 mV, 0.34 mV
+   * - ff_hot_rc_high (ff, 3.6 V, 85 C, res/cap high)
+     - 1196.6 mV
+     - 76.5 dB, 62.0 deg, -32.5 dB
+     - 1.57 dB
+     - -109.0, -55.9, -42.5 dB
+     - 1.59 mV, +42.0/-41.4 mV, 6.39 mV
+     - 0.0001 %, 21 nA, 4.6 mV
+     - 1.36 mV, 0.36 mV
+   * - ff_hot_2v7_rc_high (ff, 2.7 V, 85 C, res/cap high)
+     - 1196.6 mV
+     - 75.4 dB, 62.7 deg, -26.7 dB
+     - 2.04 dB
+     - -102.3, -55.2, -42.0 dB
+     - 1.62 mV, +42.0/-41.4 mV, 6.39 mV
+     - 0.0001 %, 19 nA, 4.1 mV
+     - 1.38 mV, 0.32 mV
+   * - ss_cold_rc_low (ss, 2.7 V, -20 C, res/cap low)
+     - 1207.7 mV (the row is tt only)
+     - 83.5 dB, 54.8 deg, -21.9 dB
+     - 1.21 dB
+     - -105.9, -57.3, -39.2 dB
+     - 1.25 mV, +43.4/-42.6 mV, 6.61 mV
+     - 0 %, 24 nA, 2.4 mV
+     - 1.21 mV, 0.22 mV
+   * - ss_hot_2v7_rc_low (ss, 2.7 V, 85 C, res/cap low)
+     - 1207.7 mV (the row is tt only)
+     - 71.9 dB, 50.6 deg, -24.3 dB
+     - **22.1 dB: misses 3 dB**
+     - -96.3, -39.2, -40.7 dB
+     - 1.25 mV, +43.4/-42.6 mV, 6.61 mV
+     - 0 %, 29 nA, 2.9 mV (supply current 88 uA: the row binds at tt only)
+     - 1.08 mV, 0.18 mV
+
+Every locked row these benches print holds at every crossing. One own row misses at one crossing:
+``psna_closed_vs_budget`` at ss_hot_2v7_rc_low, 22.1 dB against 3 dB, with PSNA itself at -96.3 dB
+at DC and -39.2 dB at 100 kHz. Cause and three recorded attempts: notes/crossing-ss-hot-rc-low.md
+(the vbpc diode went from 1/4 to 2/4 for it, which mended h0 there, +0.04 -> -24.3 dB; the vbnc
+source MP3 still leaves saturation, so the folding nodes ride VDDA). Listed: open, and on
+signoff/pending as the project's row ``crossing_ss_hot_2v7_rc_low``; it is not one of the locked
+corners, so no CI row judges it.
