@@ -2,14 +2,16 @@
 # Run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 #   ../../layout/kalvo_amp.tcl   (make layout-amp); writes kalvo_amp.gds there.
 # Plan, top to bottom, centred on x = 0 (the axis of symmetry):
-#   MP1/MP2 loads, MPC1/MPC2 cascodes, MT tail (one VDDA n-well, rings abutted);
+#   MP1/MP2 loads, MPC1|MPC2 cascodes, MT tail (one VDDA n-well, rings abutted);
 #   the input pair, ABBA over BAAB (A = M1x, B = M2x) in its own TAIL n-well, a shorted dummy at
-#   each row end; MC1/MC2 cascodes and MB1/MB2 sinks; MS, MF and CC on the right.
-# Interdigitated by finger, A = the F1 side's device, B = the F2 side's: the loads MP1/MP2 and the
-# sinks MB1/MB2 A B B A, each pair one nf 4 cell whose shared source columns lie between the
-# fingers; the cascodes MC1/MC2 A B B A and MPC1/MPC2 A B B A A B B A, in cells of one or two
-# fingers (each nf 2 cell shares its drain). LVS merges the parallel fingers into the schematic's
-# nf 2 and nf 4 devices.
+#   each row end; MC1|MC2 cascodes and MB1/MB2 sinks; MS, MF and CC on the right.
+# The loads MP1/MP2 and the sinks MB1/MB2 are interdigitated by finger, A B B A (A = the F1 side's
+# device, B = the F2 side's), each pair one nf 4 cell whose shared source columns lie between the
+# fingers; LVS merges each device's two fingers into the schematic's nf 2 device.
+# The cascodes MC1|MC2 and MPC1|MPC2 are matched pairs side by side, mirrored about the axis, each
+# device its own cell: their drains (LEFT, OUT) are the amplifier's high-impedance nodes, and
+# interleaved fingers would put a LEFT column next to an OUT column and couple the two. Side by
+# side, the columns that meet at the axis are sources (P1 beside P2, F1 beside F2).
 # Each device's fingers run vertically; drains and sources reach metal2 tracks across the device
 # (via1 on each column of the track's net); metal3 lines join the tracks: F1 at the left edge and
 # F2 at the right edge, LEFT and OUT at -6 and +6 um, TAIL on the axis, P1 and P2 at -12 and +12 um.
@@ -143,27 +145,22 @@ gate2m3 -45.0 $yg
 m3 0 [expr {$yR2 - 0.6}] [expr {$yMT - 1.4}]
 foreach y [list $yR1 $yR2 [expr {$yMT - 2.0}]] { via via2 0 $y 0.5 0.8 }
 
-# --- PMOS cascodes MPC1/MPC2 40/4 and loads MP1/MP2 28/14, each pair interdigitated ---
-# The cascodes' eight 10/4 fingers run A B B A A B B A (A = MPC1, B = MPC2) in five abutted cells:
-# MPC1 nf 1, MPC2 nf 2, MPC1 nf 2 on the axis, MPC2 nf 2, MPC1 nf 1; each nf 2 cell shares its
-# drain column (P OUT P, P LEFT P). Four tracks across the row, from the top: P1, P2, LEFT, OUT.
+# --- PMOS cascodes MPC1|MPC2 40/4 nf 4, mirrored about x = 0, and loads MP1/MP2 28/14 ---
+# MPC1 (left) columns P1 LEFT P1 LEFT P1, MPC2 (right) P2 OUT P2 OUT P2: the rings abut on the
+# axis, where P1 meets P2. Sources on a track above the diffusion, drains on one below, each
+# track stopping at the axis.
 # The loads are one 56/14 nf 4 cell on the axis, fingers A B B A (A = MP1, B = MP2): its columns
 # are P1 VDDA P2 VDDA P1, so the pair shares its sources and a gradient across the row moves both.
-foreach {name w nf x} {MPC1a 10 1 -17.695 MPC2a 20 2 -9.92 MPC1b 20 2 0 MPC2b 20 2 9.92 MPC1c 10 1 17.695} {
-    dev $name $P $w 4 $nf $x $yMPC
-}
+dev MPC1 $P 40 4 4 -9.25 $yMPC
+dev MPC2 $P 40 4 4 9.25 $yMPC
 dev MP $P 56 14 4 0 $yMP
-set ygc [gate MPC1a 1 -50.0 19.675]
-# The cells' guard-ring metal stops short of each joint: one metal1 line over the row's bottom ring.
-rect metal1 -20.2 [expr {$yMPC-5.77}] 20.2 [expr {$yMPC-5.54}]
-foreach {net yt cols} {
-    P1 3.5 {MPC1a {0} MPC1b {0 2} MPC1c {1}}
-    P2 1.2 {MPC2a {0 2} MPC2b {0 2}}
-    LEFT -1.2 {MPC1a {1} MPC1b {1} MPC1c {0}}
-    OUT -3.5 {MPC2a {1} MPC2b {1}}
-} {
-    foreach {name ks} $cols { track $name $ks [expr {$yMPC + $yt}] 1.2 -20.2 20.2 }
-}
+set ygc [gate MPC1 1 -50.0 17.0]
+# The cells' guard-ring metal stops short of the joint: a metal1 bridge over the bottom ring.
+rect metal1 -1.0 [expr {$yMPC-5.77}] 1.0 [expr {$yMPC-5.54}]
+track MPC1 [evens 4] [expr {$yMPC + 2.5}] 1.2 -18.2 -0.2
+track MPC2 [evens 4] [expr {$yMPC + 2.5}] 1.2 0.2 18.2
+track MPC1 [odds 4] [expr {$yMPC - 2.5}] 1.2 -18.2 -0.2
+track MPC2 [odds 4] [expr {$yMPC - 2.5}] 1.2 0.2 18.2
 bodytie MP {1 3}
 track MP {1 3} [expr {$yMP + 3.5}] 1.4 -55.0 141.5
 # P1 (outer columns) and P2 (the middle one) on tracks across the whole cell, mirror images of
@@ -173,27 +170,27 @@ track MP {2} [expr {$yMP - 1.2}] 1.4 -29.0 29.0
 set ygp [gate MP 1 -46.5 29.08]
 gate2m3 -45.0 $ygp
 m3 -45.0 [expr {$yg - 0.3}] [expr {$ygp + 0.3}]
-foreach {x} {-12.0 12.0} yc [list [expr {$yMPC + 3.5}] [expr {$yMPC + 1.2}]] yt [list [expr {$yMP - 3.5}] [expr {$yMP - 1.2}]] {
+set yc [expr {$yMPC + 2.5}]
+foreach {x} {-12.0 12.0} yt [list [expr {$yMP - 3.5}] [expr {$yMP - 1.2}]] {
     m3 $x [expr {$yc - 0.6}] [expr {$yt + 0.7}]
     via via2 $x $yc 0.5 0.8
     via via2 $x $yt 0.5 0.8
 }
 
-# --- NMOS cascodes MC1/MC2 16/8 over sinks MB1/MB2 12/20, each pair interdigitated A B B A ---
-# The cascodes' four 8/8 fingers: MC1 nf 1 (F1 LEFT), MC2 nf 2 on the axis (F2 OUT F2, its drain
-# shared), MC1 nf 1 (LEFT F1). Separate NMOS cells keep 1 um between their rings: their HV n+
-# implants need 0.7 um (hvntm.2). Four tracks across the row, from the top: F1, F2, LEFT, OUT.
+# --- NMOS cascodes MC1|MC2 16/8 nf 2, mirrored about x = 0, over sinks MB1/MB2 12/20 ---
+# MC1 (left) columns F1 LEFT F1, MC2 (right) F2 OUT F2: F1 meets F2 at the axis. The two NMOS
+# cells keep 1 um between their rings: their HV n+ implants need 0.7 um (hvntm.2). Sources on a
+# track above the diffusion, out to the F1 line at x = -85.5 and the F2 line at x = +85.5.
 # The sinks are one 24/20 nf 4 cell on the axis, fingers A B B A (A = MB1, B = MB2): columns
 # F1 VSS F2 VSS F1, the sources shared and tied to the ring.
-foreach {name w nf x} {MC1a 8 1 -15.775 MC2 16 2 0 MC1b 8 1 15.775} { dev $name $N $w 8 $nf $x $yMC }
+dev MC1 $N 16 8 2 -9.46 $yMC
+dev MC2 $N 16 8 2 9.46 $yMC
 dev MB $N 24 20 4 0 $yMB
-track MC1a {0} [expr {$yMC + 3.0}] 1.0 -86.0 20.3
-track MC1b {1} [expr {$yMC + 3.0}] 1.0 -86.0 20.3
-track MC2 {0 2} [expr {$yMC + 1.0}] 1.0 -20.3 86.0
-track MC1a {1} [expr {$yMC - 1.0}] 1.0 -20.3 20.3
-track MC1b {0} [expr {$yMC - 1.0}] 1.0 -20.3 20.3
-track MC2 {1} [expr {$yMC - 3.0}] 1.0 -20.3 20.3
-set ygn [gate MC1a 1 -60.0 19.755]
+track MC1 {0 2} [expr {$yMC + 2.0}] 1.2 -86.0 -0.2
+track MC2 {0 2} [expr {$yMC + 2.0}] 1.2 0.2 86.0
+track MC1 {1} [expr {$yMC - 2.0}]
+track MC2 {1} [expr {$yMC - 2.0}]
+set ygn [gate MC1 1 -60.0 17.5]
 bodytie MB {1 3}
 track MB {1 3} [expr {$yMB - 1.5}] 1.0 -55.0 137.0
 # F1 (outer columns) and F2 (the middle one) on tracks across the whole cell, mirror images of
@@ -201,17 +198,17 @@ track MB {1 3} [expr {$yMB - 1.5}] 1.0 -55.0 137.0
 track MB {0 4} [expr {$yMB + 1.5}] 1.0 -86.0 41.0
 track MB {2} $yMB 1.0 -41.0 86.0
 set ygb [gate MB]
-via via2 -85.5 [expr {$yMC + 3.0}] 0.5 0.6
-via via2 85.5 [expr {$yMC + 1.0}] 0.5 0.6
+via via2 -85.5 [expr {$yMC + 2.0}] 0.5 0.8
+via via2 85.5 [expr {$yMC + 2.0}] 0.5 0.8
 via via2 -85.5 [expr {$yMB + 1.5}] 0.5 0.6
 via via2 85.5 $yMB 0.5 0.6
 
 # --- LEFT (-6) and OUT (+6): MPC drains, MC drains; LEFT also the sinks' gates ---
-m3 -6.0 [expr {$ygb - 0.3}] [expr {$yMPC - 0.6}]
-m3 6.0 [expr {$yMC - 3.6}] [expr {$yMPC - 2.9}]
-foreach x {-6.0 6.0} ya [list [expr {$yMPC - 1.2}] [expr {$yMPC - 3.5}]] yb [list [expr {$yMC - 1.0}] [expr {$yMC - 3.0}]] {
-    via via2 $x $ya 0.5 0.8
-    via via2 $x $yb 0.5 0.6
+m3 -6.0 [expr {$ygb - 0.3}] [expr {$yMPC - 1.9}]
+m3 6.0 [expr {$yMC - 2.6}] [expr {$yMPC - 1.9}]
+foreach x {-6.0 6.0} {
+    via via2 $x [expr {$yMPC - 2.5}] 0.5 0.8
+    via via2 $x [expr {$yMC - 2.0}] 0.5 0.8
 }
 gate2m3 -6.0 $ygb
 set yOUT [expr {$yR1 + 6.01 + 2.0}]
