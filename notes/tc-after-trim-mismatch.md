@@ -16,8 +16,8 @@ or a trim that is not purely PTAT.
 
 Attempt 2 (second issue, design review L2): the amplifier redesigned for offset as well as
 headroom: pair 1280 um2 a side (4 units of 80/4, drawn ABBA over BAAB), folding sinks at the
-kit's longest L (12/20), loads 28/14 at 2.5 uA (low gm), and the sinks, loads and cascodes
-interdigitated in the drawing. sigma(Vos) 0.57 mV (amp_offset bench, 30 samples, tt; the first
+kit's longest L (12/20), loads 28/14 at 2.5 uA (low gm), and the sinks and loads
+interdigitated in the drawing (the cascodes side by side: notes/amp-cascodes-interdigitated.md). sigma(Vos) 0.57 mV (amp_offset bench, 30 samples, tt; the first
 landing's about 0.76). Box TC over the 30 samples: 54.8 ppm/C worst with the core of commit
 b1cbdaa (signoff sim tc --samples 30), 66.0 ppm/C worst (sample 3, 1 of 30 over) in the CI run of
 commit 1de5241, whose core has other unit counts and so other draws.
