@@ -12,7 +12,7 @@ and ss_hot_2v7 (ss, 2.7 V, 85 C, res and cap high); mismatch rows on 30 fixed-se
 Since the second issue the core and the amplifier are drawn and the whole reference simulates
 their extraction (capacitance only); the other leaves are schematics.
 
-Figures: CI run of commit @CI_COMMIT@ (@CI_DATE@), unless another run is named.
+Figures: CI run of commit 7c44c2b (2026-12-25), unless another run is named.
 
 Round 1: design review of the architecture (F1 to F15)
 ------------------------------------------------------
@@ -36,7 +36,7 @@ as [Fn].
      - bench ``core`` (core alone, ideal amplifier): own row ``core_zero_tc`` at tt in both
        signoff/kalvo.toml and signoff/kalvo_core.toml (extracted core); ``tc_trimmed`` at the five
        corners
-     - answered: @CORE_ZTC@; tc_trimmed @TC_TRIMMED@
+     - answered: 1200.0 mV at tt, on the extracted core in both configurations; tc_trimmed 40.1 ppm/C worst (ff_hot)
    * - F2 loop break needs two nodes
      - serious
      - OTA output and follower gate were one net. kalvo_amp has OUT and GATE; kalvo_open brings out
@@ -58,35 +58,35 @@ as [Fn].
        design ratios and the measured P and reads the neighbours.
      - own row ``trim_step`` (<= 6.8 mV), ``vref_trimmed`` (30 samples), pytest cases at the outer
        codes (tests/cases/trim)
-     - answered: largest step @TRIM_STEP@; trimmed @VREF_TRIMMED@
+     - answered: largest step 6.57 mV (ff_hot); trimmed 1197.3-1202.1 mV over 30 samples
    * - F5 phase margin with the pin load
      - serious
      - The INN pole ignored the tap's own resistance. Unity gain 0.4-0.8 MHz, pm the worse of test
        mode off and VREF routed.
      - bench ``loop``: row ``loop_stability``
-     - answered: @PM@
+     - answered: 51.5 deg worst (ff_hot), unity gain 0.45-0.77 MHz
    * - F6 untrimmed sigma
      - serious
      - The offset reaches VREF as (1 + G) Vos. Pair 1280 um2 a side; own row
        ``vref_untrimmed_sigma``.
      - ``vref_untrimmed`` and ``vref_untrimmed_sigma`` (30 samples)
-     - answered: @VREF_UNTRIMMED@; sigma @UNTRIMMED_SIGMA@
+     - answered: 1188.5-1220.9 mV over 30 samples; sigma 7.74 mV
    * - F7 pin error from loading A
      - serious
      - 80 nA into the pin moves VBE1. Ron <= 2 k on the VBE1 route; branch currents raised (L4).
      - bench ``testmode`` (``testmode_route``) and the DC trim bench (own rows ``vbe_pin_error``,
        ``vbe_pin_error_samples``)
-     - answered: @ROUTE@; @PIN@
+     - answered: testmode_route 1.57 mV worst (ss_cold); VBE pin error 1.61 mV worst (ss_cold, code -8), 1.46 mV worst over the samples
    * - F8 start-up can leave the bias at zero
      - serious
      - kalvo_bias has its own start-up; the injector's disable needs vbn.
      - bench ``ramp``: ``bias_startup``, ``settle``, own row ``injector_off``
-     - answered: @RAMP@
+     - answered: settle 0.0001 %, bias 0 %, injector 30.7 nA worst (ff_hot)
    * - F9 level shifters with VCCD absent
      - serious
      - Defined unpowered state out = 0, out_b = VDDA; VCCD-powered buffers after the bridges.
      - bench ``ramp_late``: own rows ``late_logic_supply_settle``, ``late_logic_supply_pin``
-     - answered: @LATE@. The code during the late VCCD is L5 (next issue).
+     - answered: settle 0.0001 %, TPIN 5.0 mV worst (ff_hot). The code during the late VCCD is L5 (next issue).
    * - F10 entering with VBE1 first
      - moderate
      - The pin's 10 pF pulls A down. The tester routes VREF first; the injector out-kicks the OTA's
@@ -100,7 +100,7 @@ as [Fn].
      - A 1 ns gate edge dumps the VREF switch's charge on VREF. The switch's gates ramp in about
        1 us.
      - bench ``testmode``: row ``testmode_exit``
-     - answered: @EXIT@
+     - answered: 0.31 mV worst (tt)
    * - F12 exit dropped the override
      - minor
      - Exit keeps the override.
@@ -117,13 +117,13 @@ as [Fn].
      - minor
      - +7 reached only +34 mV. Reach >= +37 and <= -40 mV from code 0.
      - own rows ``trim_reach_up``, ``trim_reach_down``
-     - answered: @REACH@
+     - answered: +42.2 / -41.5 mV worst (ss_cold)
    * - F15 h_amp of a mirror-loaded folded cascode
      - serious
      - h_amp about 0 dB. PMOS cascode current-source loads with bypassed gates; T0 >= 60 dB,
        h0 <= -6 dB.
      - bench ``loop``: own rows ``loop_gain_dc``, ``supply_gain_dc``
-     - answered: @T0H0@
+     - answered: T0 73.9 dB worst (ff_hot_2v7), h0 -19.7 dB worst (ss_cold)
 
 Round 2: second review of the plan
 ----------------------------------
@@ -142,7 +142,7 @@ Round 2: second review of the plan
      - A die's offset reaches VREF as (1 + G) Vos; the PTAT trim leaves (1 + G) Vos dT/T of slope.
        4 of 30 samples over 60 ppm/C at the first landing (70.5 worst). Now L2.
      - own row ``tc_trimmed_samples`` (30 samples, tt)
-     - answered: @TC_SAMPLES@
+     - answered: unmet, pending: 60.08 ppm/C worst (sample 23), 1 of 30 over; see L2
    * - 2. Leaving test mode from a VBE route steps VREF
      - serious
      - kalvo_tmctl refuses an exit from a VBE route; the tester routes VREF first.
@@ -174,7 +174,7 @@ Round 3: review of the first landing (L1 to L8)
        notes/vbnc-diode-hot.md).
      - the locked rows at ff_hot_2v7 and ss_hot_2v7: ``psna_dc``, ``loop_gain_dc``,
        ``supply_gain_dc``
-     - answered: @L1@
+     - answered: ff_hot_2v7: T0 73.9 dB, PSNA at DC -112.5 dB; ss_hot_2v7: h0 -26.8 dB, PSNA at DC -106.0 dB; worst over the five corners T0 73.9 dB, h0 -19.7 dB (ss_cold), PSNA at DC -101.3 dB (ss_cold)
    * - L2 the PTAT trim of a die's offset adds slope
      - serious
      - sigma(Vos) about 0.76 mV. Pair 1280 um2 a side (4 units of 80/4, drawn ABBA over BAAB),
@@ -182,21 +182,21 @@ Round 3: review of the first landing (L1 to L8)
        0.48 mV but coupled the tail's supply ripple into the inputs (notes/pair-couples-supply.md).
      - own rows ``tc_trimmed_samples`` and ``amp_offset_sigma`` (bench ``amp_offset``: kalvo_amp
        with kalvo_bias alone, 30 samples)
-     - answered: @L2@
+     - answered: sigma(Vos) 0.544 mV (amp_offset_sigma, limit 0.6, extracted amplifier); tc_trimmed_samples 60.08 ppm/C worst, 1 of 30 over: open, pending after three attempts (notes/tc-after-trim-mismatch.md)
    * - L3 the trim selector is a supply path of its own
      - serious
      - 15 on switches with gates on VDDA: PSNA at 100 kHz -39 dB where h/(1+T) gave -51 to -55 dB.
        One-hot selector: one on switch, the 15 off gates at VSS, the decoder on the RC-filtered VG.
      - own row ``psna_closed_vs_budget``: the loop bench closes the loop in its own deck and prints
        the largest gap between closed-loop PSNA and h/(1+T), 1 Hz to 1 MHz, every corner
-     - answered: @L3@
+     - answered: 1.94 dB worst (ss_cold), 0.70 dB best; psna_100k -53.6 dB worst (ss_hot_2v7). Open at one crossing (below)
    * - L4 the pin error on the VBE1 route has no margin
      - serious
      - 1.91 mV at ss_cold, 2.08 mV at code -8. Branch currents about 3 uA, zero-TC point
        re-centred (notes/pin-error-margin.md).
      - the DC trim bench prints the VBE1 and VBE2 pin errors at codes 0 and -8: own rows
        ``vbe_pin_error`` (every corner) and ``vbe_pin_error_samples`` (30 samples)
-     - answered: @L4@
+     - answered: 1.61 mV worst (ss_cold, VBE1 at code -8), 1.46 mV worst over the 30 samples
    * - L5 the late-VCCD row cannot fail
      - moderate
      - ramp_late ties the fuse code to the level shifters' unpowered code.

@@ -36,40 +36,59 @@ bench through ngspice's d_cosim (Icarus); `kalvo/trim.py` is the product trim ar
 
 ## Results
 
-Sign-off configuration signoff/kalvo.toml, all on the schematic netlists (nothing is drawn yet),
-at the corners of the specification: tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -20 C, res and cap
-high) and ff_hot (ff, 3.6 V, 85 C, res and cap low); mismatch rows on 30 fixed-seed samples at
-tt. Figures from the CI runs (`bash .ci/run`, empty HOME) on clean clones of commits 03497ec and f447c0d, 2026-12-25, which gave the same figures; the commits after them change documents, comments and tests only (the leaf netlists are the same).
+Three sign-off configurations, at the five corners of the locked limits: tt (3.3 V, 27 C),
+ss_cold (ss, 2.7 V, -20 C, res and cap high), ff_hot (ff, 3.6 V, 85 C, res and cap low),
+ff_hot_2v7 (ff, 2.7 V, 85 C, res and cap low) and ss_hot_2v7 (ss, 2.7 V, 85 C, res and cap high);
+mismatch rows on 30 fixed-seed samples at tt. Figures from the CI run (`bash .ci/run`, empty HOME)
+on a clean clone of commit 7c44c2b, 2026-12-25 (the commits after it change documents only).
 
-| Row | Limit | Worst (where) | Range over corners or samples | Status |
-|---|---|---|---|---|
-| tc_trimmed: box TC after trim at 27 C | <= 60 ppm/C | 27.9 ppm/C (ss_cold) | 8.8-27.9 | met |
-| vref_untrimmed: VREF at code 0, 30 samples | 1160-1240 mV | 1226.3 mV (tt, sample 5) | 1181.0-1226.3 | met |
-| vref_trimmed: VREF after trim, 30 samples | 1196-1204 mV | 1202.7 mV (tt, sample 2) | 1197.5-1202.7 | met |
-| psna_dc: PSNA at 1 Hz | <= -50 dB | -82.0 dB (ss_cold) | -98.2 to -82.0 | met (schematic core) |
-| psna_100k: PSNA at 100 kHz | <= -32 dB | -39.2 dB (ss_cold) | -40.2 to -39.2 | met (schematic core) |
-| psna_10meg (stretch) | <= -20 dB | -37.5 dB (ff_hot) | -40.5 to -37.5 | met (schematic core) |
-| settle: error 20 us after the ramp | <= 1 % | 0.0001 % (ss_cold) | 0-0.0001 | met |
-| bias_startup: bias current 20 us after the ramp | <= 5 % | 0 % | 0 | met |
-| supply_current (tt) | <= 80 uA | 43.8 uA |  | met |
-| loop_stability: phase margin, worse of off / routed | >= 45 deg | 57.9 deg (ff_hot) | 57.9-68.6 | met |
-| testmode_route: pin error into 10 MOhm || 10 pF | <= 2 mV | 1.91 mV (ss_cold) | 1.26-1.91 | met |
-| testmode_exit: VREF move on leaving | <= 1 mV | 0.33 mV (tt) | 0.30-0.33 | met |
-| model_match, logic_bench, logic_reset, flow_* |  | not built yet |  | pending |
-| own: core_zero_tc (core alone, tt) [F1] | 1195-1205 mV | 1201.1 mV |  | met |
-| own: vref_untrimmed_sigma [F6] | <= 10 mV | 9.66 mV |  | met |
-| own: tc_trimmed_samples (second review, case 1) | <= 60 ppm/C | 70.5 ppm/C (tt, sample 25) | 9.6-70.5, 4 of 30 over | unmet, pending |
-| own: exit_from_vbe_refused (case 2) | <= 1 mV | 0 mV |  | met |
-| own: trim reach +7 / -8, largest step [F14, F4] | >= 37 / <= -40 / <= 6.8 mV | 41.9 / -41.4 / 6.49 mV |  | met |
-| own: loop_gain_dc / supply_gain_dc [F15] | >= 60 / <= -6 dB | 60.4 dB (ff_hot) / -11.3 dB (ss_cold) |  | met |
-| own: injector_off [F8] | <= 100 nA | 93.1 nA (ff_hot) | 41.5-93.1 | met |
-| own: VCCD late: settle / TPIN undriven [F9] | <= 1 % / <= 50 mV | 0.0001 % / 9.9 mV (ff_hot) |  | met |
+signoff/kalvo.toml, the whole reference: kalvo_core and kalvo_amp are their extracted layouts
+(capacitance only), the five other leaves their schematics ("extracted" below); the tool prints
+"on the schematic" for these runs because five leaves are still schematics. Verdict SIGNOFF OPEN:
+what fails is on signoff/pending. signoff/kalvo_core.toml and signoff/kalvo_amp.toml, each drawn
+leaf alone: SIGNOFF PASS (DRC zero in KLayout's deck and Magic, LVS match, the row on the
+extraction).
+
+| Row | Limit | Worst (where) | Range over corners or samples | Netlist | Status |
+|---|---|---|---|---|---|
+| tc_trimmed: box TC after trim at 27 C | <= 60 ppm/C | 40.1 ppm/C (ff_hot) | 13.3-40.1 | extracted | met |
+| vref_untrimmed: VREF at code 0, 30 samples | 1160-1240 mV | 1220.9 mV (tt, sample 27) | 1188.5-1220.9 | extracted | met |
+| vref_trimmed: VREF after trim, 30 samples | 1196-1204 mV | 1197.3 mV (tt, sample 12) | 1197.3-1202.1 | extracted | met |
+| psna_dc: PSNA at 1 Hz | <= -50 dB | -101.3 dB (ss_cold) | -112.5 to -101.3 | extracted | met |
+| psna_100k: PSNA at 100 kHz | <= -32 dB | -53.6 dB (ss_hot_2v7) | -57.5 to -53.6 | extracted | met |
+| psna_10meg (stretch) | <= -20 dB | -40.7 dB (ff_hot_2v7) | -42.6 to -40.7 | extracted | met |
+| settle: error 20 us after the ramp | <= 1 % | 0.0001 % (tt) | 0-0.0001 | extracted | met |
+| bias_startup: bias current 20 us after the ramp | <= 5 % | 0 % | 0 | extracted | met |
+| supply_current (tt only) | <= 80 uA | 52.1 uA |  | extracted | met |
+| loop_stability: phase margin, worse of off / routed | >= 45 deg | 51.5 deg (ff_hot) | 51.5-63.9 | extracted | met |
+| testmode_route: pin error into 10 MOhm and 10 pF | <= 2 mV | 1.57 mV (ss_cold) | 1.06-1.57 | extracted | met |
+| testmode_exit: VREF move on leaving | <= 1 mV | 0.31 mV (tt) | 0.24-0.31 | extracted | met |
+| model_match, logic_bench, logic_reset, flow_* |  | not built yet |  |  | pending |
+| own: core_zero_tc (core alone, tt) [F1] | 1195-1205 mV | 1200.0 mV |  | extracted (kalvo_core.toml and kalvo.toml) | met |
+| own: vref_untrimmed_sigma [F6] | <= 10 mV | 7.74 mV |  | extracted | met |
+| own: tc_trimmed_samples (second review, case 1; L2) | <= 60 ppm/C | 60.08 ppm/C (tt, sample 23) | 7.1-60.1, 1 of 30 over | extracted | unmet, pending after three attempts |
+| own: amp_offset_sigma: the amplifier's sigma(Vos) (L2) | <= 0.6 mV | 0.544 mV |  | extracted amp, schematic bias | met |
+| own: psna_closed_vs_budget: closed loop against h/(1+T) (L3) | <= 3 dB | 1.94 dB (ss_cold) | 0.70-1.94 | extracted | met |
+| own: vbe_pin_error, codes 0 and -8 (L4) | <= 2 mV | 1.61 mV (ss_cold) | 1.22-1.61 | extracted | met |
+| own: vbe_pin_error_samples, 30 samples (L4) | <= 2 mV | 1.46 mV (tt, sample 15) | 1.34-1.46 | extracted | met |
+| own: exit_from_vbe_refused (second review, case 2) | <= 1 mV | 0 mV |  | extracted | met |
+| own: trim reach +7 / -8, largest step [F14, F4] | >= 37 / <= -40 / <= 6.8 mV | 42.2 / -41.5 mV (ss_cold) / 6.57 mV (ff_hot) |  | extracted | met |
+| own: loop_gain_dc / supply_gain_dc [F15, L1] | >= 60 / <= -6 dB | 73.9 dB (ff_hot_2v7) / -19.7 dB (ss_cold) |  | extracted | met |
+| own: injector_off [F8] | <= 100 nA | 30.7 nA (ff_hot) | 16.7-30.7 | extracted | met |
+| own: VCCD late: settle / TPIN undriven [F9] | <= 1 % / <= 50 mV | 0.0001 % / 5.0 mV (ff_hot) |  | extracted | met |
+| kalvo_amp.toml: amp_gain_dc, the amplifier alone (tt, ss_cold, ff_hot) | >= 84 dB | 97.6 dB (ff_hot) | 97.6-104.1 | extracted | met |
+| kalvo_core.toml: core_zero_tc, the core alone (tt) | 1195-1205 mV | 1200.0 mV |  | extracted | met |
+
+Drawn: kalvo_core 9284 um2 (315 fF of wiring), kalvo_amp 20763 um2 (1665 fF); both DRC zero and
+LVS match. Planted faults: ota_inputs_swapped (vref_untrimmed) and core_dummy_joined (lvs of
+kalvo_core.toml), both caught. Crossings of the specification's ranges beyond the five corners
+were run once outside CI (`make crossings`); the review table gives them: every locked row held,
+and one own row missed at one crossing (listed on signoff/pending).
 
 Not built yet, and so unmet (signoff/pending lists each with its reason): the model and its
-match row, the logic bench and reset test, the OpenROAD flow of the controller, the drawn core
-and amplifier (the PSNA rows therefore run on the schematic core, not the extracted one), the
-three other planted faults and the datasheet. One row is measured and unmet: the box TC after
-trim over the 30 mismatch samples (the project's own row from the second review).
+match row, the logic bench and reset test, the OpenROAD flow of the controller, two planted
+faults (the bias bypass, the key on seven bits) and the datasheet. One row is measured and unmet
+after three attempts: the box TC after trim over the 30 mismatch samples (60.08 ppm/C, 1 of 30).
 
 ## Set up and run
 
@@ -93,4 +112,4 @@ benches/crossings.toml, outside CI. `make model` and `datasheet` are not built y
 
 `signoff` is a tool this project needs: it is the project's sign-off, and only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
-CI (`.ci/run`) runs `make test` on a clean clone; the run of f447c0d took 178 s in all, 176 s of it `make test` (pytest 7 s, `signoff run` about 165 s), on 8 cores.
+CI (`.ci/run`) runs `make test` on a clean clone; in the run of 7c44c2b `make test` took 1161 s on 8 cores (pytest 9 s; the three `signoff run`s the rest, most of it the whole reference's mismatch samples).

@@ -25,3 +25,6 @@ Attempt 3: pair 1920 um2 a side: sigma(Vos) 0.48 mV, but the closed-loop PSNA ro
 h/(1+T) and the phase margin fell to 45.8 deg (notes/pair-couples-supply.md); reverted.
 Open, pending: a larger pair with the tail's ripple kept out of the inputs (a quieter tail, or
 A and SNS at equal source impedance), or a trim that is not purely PTAT.
+With the final drawings (sinks and loads interdigitated, cascodes side by side) the CI run of
+commit 7c44c2b reads 7.1 to 60.08 ppm/C over the 30 samples, 1 over (sample 23), and the
+amplifier's sigma(Vos) 0.544 mV: unmet by 0.08 ppm/C, pending.
