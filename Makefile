@@ -18,7 +18,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 # Drawn leaves: the .sch and .sym are the sources. Generated leaves: the regular arrays only (the
-# core's unit strings, the selector tree).
+# core's unit strings, the selector's switch and decoder array).
 DRAWN := kalvo_amp kalvo_bias kalvo_startup kalvo_mux kalvo_ls
 GENERATED := kalvo_core kalvo_trimsel
 LEAVES := $(GENERATED) $(DRAWN)
@@ -81,7 +81,7 @@ trim: all
 
 # Layout: each layout/CELL.tcl is one Magic script on the kit's generators; it writes
 # build/layout/CELL.gds. The pictures doc/CELL_layout.png are drawn from those GDS files by
-# layout/plot.py and layout/plot_amp.py (KLayout's Python module in $PYTHON_EXE).
+# layout/plot.py (KLayout's Python module in $PYTHON_EXE).
 .DELETE_ON_ERROR:
 layout: $(LAYOUTS:%=build/layout/%.gds) layout-png
 
@@ -95,8 +95,8 @@ layout-png: doc/kalvo_core_layout.png doc/kalvo_amp_layout.png
 doc/kalvo_core_layout.png: build/layout/kalvo_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@ 1400
 
-doc/kalvo_amp_layout.png: build/layout/kalvo_amp.gds layout/plot_amp.py
-	$(PYTHON_EXE) layout/plot_amp.py $< $@ 900
+doc/kalvo_amp_layout.png: build/layout/kalvo_amp.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@ 900
 
 # Parasitic extraction of the drawn leaves, capacitance only (Magic ext2spice, no resistance),
 # flattened so that the kit generators' subcells do not become subcircuits.

@@ -95,20 +95,24 @@ def simulate(folder, steps, vdd, vccd, tag):
     return [found[n] for n in range(len(steps))]
 
 
-def trim_die(folder, vdd, vccd, temp=None):
-    """Readings at code 0, the predicted code, the neighbour read; VREF at every code."""
+def trim_die(folder, vdd, vccd, temp=None, pin_errors=True):
+    """Readings at code 0, the predicted code, the neighbour read; VREF at every code; with
+    pin_errors, the VBE routes' pin errors at codes 0 and -8 (else an empty dict)."""
     core = trim.Core.load(ROOT / "kalvo" / "core.toml")
     first = {"temp": temp} if temp is not None else {}
     steps = [{**first, "levels": levels("vref", 0, vccd)}, {"levels": levels("vbe1", 0, vccd)}, {"levels": levels("vbe2", 0, vccd)}]
     steps += [{"code": code, "levels": levels(route, code, vccd)} for code in CODES for route in ("none", "vref")]
-    # The VBE routes again at code -8, the lowest branch current (design review, L4).
-    steps += [{"code": -8, "levels": levels(route, -8, vccd)} for route in ("vbe1", "vbe2")]
+    if pin_errors:
+        # The VBE routes again at code -8, the lowest branch current (design review, L4).
+        steps += [{"code": -8, "levels": levels(route, -8, vccd)} for route in ("vbe1", "vbe2")]
     out = simulate(folder, steps, vdd, vccd, "trim")
     readings = trim.Readings(vref=out[0][1], vbe1=out[1][1], vbe2=out[2][1])
     predicted = trim.choose_code(core, readings)
     product = {code: out[3 + 2 * k][0] for k, code in enumerate(CODES)}
     on_pin = {code: out[4 + 2 * k][1] for k, code in enumerate(CODES)}
     chosen = trim.choose_from_neighbours({c: on_pin[c] for c in trim.neighbour_codes(predicted.code)})
+    if not pin_errors:
+        return readings, predicted, chosen, product, {}
     # Pin errors: the pin's reading on a VBE route against the node with no route, same code.
     unrouted = {code: out[3 + 2 * k] for k, code in enumerate(CODES)}
     vbe_m8 = out[3 + 2 * len(CODES):]
@@ -124,7 +128,8 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd, vccd = float(os.environ["SIGNOFF_VDD"]), float(os.environ.get("SIGNOFF_VCCD", "1.8"))
     try:
-        readings, predicted, chosen, product, errors = trim_die(folder, vdd, vccd, temp=trim.TRIM_TEMP_C)
+        readings, predicted, chosen, product, errors = trim_die(folder, vdd, vccd, temp=trim.TRIM_TEMP_C,
+                                                                 pin_errors=not args.tc)
     except trim.TrimError as error:
         raise SystemExit(f"trim bench: {error}")
     print(f"vbe1_pin_mv = {readings.vbe1 * 1e3:.4f}")

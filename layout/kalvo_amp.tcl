@@ -1,6 +1,6 @@
 # kalvo_amp layout: folded-cascode OTA, native follower and CC, on the kit's device generators.
 # Run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
-#   ../../layout/kalvo_amp.tcl   (make layout-amp); writes kalvo_amp.gds there.
+#   ../../layout/kalvo_amp.tcl   (make layout); writes kalvo_amp.gds there.
 # Plan, top to bottom, centred on x = 0 (the axis of symmetry):
 #   MP1/MP2 loads, MPC1|MPC2 cascodes, MT tail (one VDDA n-well, rings abutted);
 #   the input pair, ABBA over BAAB (A = M1x, B = M2x) in its own TAIL n-well, a shorted dummy at

@@ -1,7 +1,8 @@
-"""Generates doc/kalvo_core_layout.png, the picture of the drawn core, from the GDS that
-layout/kalvo_core.tcl writes (make layout-png). Run with $PYTHON_EXE, which has the klayout module.
+"""Generates the layout pictures doc/kalvo_core_layout.png and doc/kalvo_amp_layout.png from the
+GDS files that layout/kalvo_core.tcl and layout/kalvo_amp.tcl write (make layout-png). Run with
+$PYTHON_EXE, which has the klayout module.
 
-    $PYTHON_EXE layout/plot.py build/layout/kalvo_core.gds doc/kalvo_core_layout.png [width_px]
+    $PYTHON_EXE layout/plot.py build/layout/CELL.gds doc/CELL_layout.png [width_px]
 """
 
 import sys
@@ -18,6 +19,8 @@ LAYERS = [
     ((68, 20), "#1e88e5", "metal1"),
     ((69, 20), "#ab47bc", "metal2"),
     ((70, 20), "#fb8c00", "metal3"),
+    ((89, 44), "#00897b", "capm"),
+    ((71, 20), "#8d6e63", "metal4"),
 ]
 
 

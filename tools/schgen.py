@@ -2,7 +2,7 @@
 """Types out Kalvo's generated leaves as xschem schematics and symbols from their block sources.
 
 It types out only regular arrays: the core's unit resistor strings (kalvo_core) and the trim
-selector's switch tree (kalvo_trimsel). The other leaves (kalvo_amp, kalvo_bias, kalvo_startup,
+selector's switch and decoder array (kalvo_trimsel). The other leaves (kalvo_amp, kalvo_bias, kalvo_startup,
 kalvo_mux, kalvo_ls) are drawn in xschem: their .sch and .sym are their sources, and this tool
 refuses them.
 

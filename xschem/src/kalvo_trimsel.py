@@ -45,7 +45,7 @@ def draw(block):
                  "gate-supply filter: 32 x 32 um MIM, about 2 pF: with 100 k a corner near 800 kHz, -22 dB at 10 MHz")
     for k in range(4):
         for stage, (a, y) in enumerate(((f"C{k}", f"C{k}B"), (f"C{k}B", f"C{k}P"))):
-            why = (f"buffer of C{k} on VG: static CMOS (W/L 1/0.5), drives eight or fewer switch gates; the code is static"
+            why = (f"buffer of C{k} on VG: static CMOS (W/L 1/0.5), drives two predecoder NAND2 inputs; the code is static"
                    if k == 0 and stage == 0 else f"buffer stage {stage + 1} of C{k}, on VG")
             hv(block, "pfet_g5v0d10v5", f"MPI{k}{'ab'[stage]}", y, a, "VG", 1, 0.5, why)
             hv(block, "nfet_g5v0d10v5", f"MNI{k}{'ab'[stage]}", y, a, "VSS", 1, 0.5, f"buffer stage {stage + 1} of C{k}, pull-down")
