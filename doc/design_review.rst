@@ -12,7 +12,7 @@ and ss_hot_2v7 (ss, 2.7 V, 85 C, res and cap high); mismatch rows on 30 fixed-se
 Since the second issue the core and the amplifier are drawn and the whole reference simulates
 their extraction (capacitance only); the other leaves are schematics.
 
-Figures: CI run of commit 7c44c2b (2026-12-25), unless another run is named.
+Figures: CI run of commit 7c44c2b (2026-12-25; the CI run of f7443d7 gave the same), unless another run is named.
 
 Round 1: design review of the architecture (F1 to F15)
 ------------------------------------------------------

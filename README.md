@@ -40,7 +40,7 @@ Three sign-off configurations, at the five corners of the locked limits: tt (3.3
 ss_cold (ss, 2.7 V, -20 C, res and cap high), ff_hot (ff, 3.6 V, 85 C, res and cap low),
 ff_hot_2v7 (ff, 2.7 V, 85 C, res and cap low) and ss_hot_2v7 (ss, 2.7 V, 85 C, res and cap high);
 mismatch rows on 30 fixed-seed samples at tt. Figures from the CI run (`bash .ci/run`, empty HOME)
-on a clean clone of commit 7c44c2b, 2026-12-25 (the commits after it change documents only).
+on a clean clone of commit 7c44c2b, 2026-12-25 (the CI run of f7443d7, which adds review mends to benches and scripts, gave the same figures).
 
 signoff/kalvo.toml, the whole reference: kalvo_core and kalvo_amp are their extracted layouts
 (capacitance only), the five other leaves their schematics ("extracted" below); the tool prints
