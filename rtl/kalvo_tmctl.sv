@@ -21,11 +21,14 @@
 //     8'h20..8'h2F  load the trim override with the low nibble: CODE = override from the 9th
 //                   edge on.
 //     8'h30         drop the override: CODE = TRIM again.
-//     8'h3A         exit: accepted only while the route is VREF or none. Opens the mux (SEL = 0)
-//                   and returns to LOCKED (the next frame is compared with KEY again; a
-//                   mismatch blocks until reset). The override stays across exit, so leaving
-//                   never steps VREF; only a reset or 8'h30 clears it. An exit while VBE1 or
-//                   VBE2 is routed is ignored (leaving with VBE's 10 MOhm load on would step VREF).
+//     8'h3A         exit. From the VREF route or none: opens the mux (SEL = 0) and returns to
+//                   LOCKED (the next frame is compared with KEY again; a mismatch blocks until
+//                   reset). The override stays across exit, so leaving never steps VREF; only a
+//                   reset or 8'h30 clears it. From a VBE1 or VBE2 route the exit is answered by
+//                   routing VREF, break-before-make as a route command (all SEL 0 on the 8th
+//                   edge, SEL[0] on the 9th), and the controller stays OPEN: VREF recovers from
+//                   the pin's load while the die stays in test mode, and a second exit leaves
+//                   (design review, L6).
 //     others        ignored.
 //
 // Outputs
@@ -66,13 +69,16 @@ module kalvo_tmctl (
     logic [7:0] shift;      // bits shifted in so far, MSB first
     logic       ovr_en;     // trim override loaded
     logic [3:0] ovr_code;   // trim override value
+    logic       vbe_exit;   // set on the 8th edge of an exit frame sent on a VBE route
 
     // The frame as it stands once this edge's TDI is in: complete on the 8th edge (edge_cnt = 7).
     logic [7:0] frame_now;
     assign frame_now = {shift[6:0], TDI};
 
-    logic is_route_now;     // on the 8th edge: the frame is a route command
-    assign is_route_now = (frame_now[7:2] == CMD_ROUTE_NONE[7:2]);
+    logic is_route_now;     // on the 8th edge: the frame is a route command, or an exit that
+                            // a VBE route turns into routing VREF
+    assign is_route_now = (frame_now[7:2] == CMD_ROUTE_NONE[7:2])
+                        || (frame_now == CMD_EXIT && SEL[2:1] != 2'b00);
 
     function automatic logic [2:0] route_sel(input logic [1:0] r);
         case (r)
@@ -90,6 +96,7 @@ module kalvo_tmctl (
             shift    <= 8'h00;
             ovr_en   <= 1'b0;
             ovr_code <= 4'h0;
+            vbe_exit <= 1'b0;
             SEL      <= 3'b000;
         end else if (edge_cnt != LAST_EDGE) begin
             // Edges 1..8: shift TDI in, MSB first.
@@ -98,9 +105,12 @@ module kalvo_tmctl (
             // 8th edge of a route command: open every switch first (break-before-make).
             if (edge_cnt == LAST_EDGE - 4'd1 && state == OPEN && is_route_now)
                 SEL <= 3'b000;
+            vbe_exit <= (edge_cnt == LAST_EDGE - 4'd1 && state == OPEN
+                         && frame_now == CMD_EXIT && SEL[2:1] != 2'b00);
         end else begin
             // 9th edge: the frame is complete in shift; TDI is not sampled.
             edge_cnt <= 4'd0;
+            vbe_exit <= 1'b0;
             case (state)
                 LOCKED: begin
                     if (shift == KEY) state <= OPEN;
@@ -116,10 +126,13 @@ module kalvo_tmctl (
                         ovr_en   <= 1'b0;
                         ovr_code <= 4'h0;
                     end else if (shift == CMD_EXIT) begin
-                        // Leave only from VREF or no route; the override stays.
-                        if (SEL[2:1] == 2'b00) begin
+                        // Leave only from VREF or no route; the override stays. From a VBE
+                        // route (its SEL already opened on the 8th edge) route VREF and stay.
+                        if (!vbe_exit) begin
                             SEL   <= 3'b000;
                             state <= LOCKED;
+                        end else begin
+                            SEL   <= route_sel(2'd1);
                         end
                     end
                 end
