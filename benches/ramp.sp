@@ -3,9 +3,12 @@
 * the ramp, against 300 us), bias_err_pct (the bias generator's current, read as the voltage on
 * its source resistor, at 30 us against 300 us) [F8], idd_ua (current from both supplies, mean of
 * 250-300 us), inj_na (the start-up injector's current from VDDA, mean of 250-300 us), vref_mv.
+* The fuse code is -5 (bits 1011, the fuse outputs on VCCD), not the unblown 0 that the level
+* shifters also give with VCCD absent, so that the settling counts the trim's arrival too (design
+* review, L5). The run writes ramp_table.txt (VREF against time) for the datasheet.
 .param vdd=3.3 vccd=1.8
 .include ../spice/kalvo.spice
-Xdut vdda 0 vccd vref tpin 0 0 0 0 rst_n 0 0 kalvo
+Xdut vdda 0 vccd vref tpin vccd vccd 0 vccd rst_n 0 0 kalvo
 Vdd vdda 0 pwl(0 0 10u {vdd})
 Vccd vccd 0 pwl(0 0 10u {vccd})
 Vrst rst_n 0 pwl(0 0 12u 0 12.1u {vccd})
@@ -28,5 +31,8 @@ let idd_ua = -(idd_avg + iccd_avg)*1e6
 let inj_na = inj_avg*1e9
 let vref_mv = v300*1000
 print settle_err_pct bias_err_pct idd_ua inj_na vref_mv
+* VREF against time for the datasheet's start-up plot (a table in the run folder, every 0.5 us).
+linearize v(vref)
+wrdata ramp_table.txt v(vref)
 .endc
 .end

@@ -1,13 +1,20 @@
 * Kalvo bench testmode: the tester's serial key, routes into 10 MOhm || 10 pF, and exits
 * The whole IP with the controller in Icarus; the sequence is benches/testmode_stim.inc (generated
 * by tools/testmode_stim.py). VREF is routed first, so the pin starts above A [F10].
+* Every exit is judged against VREF before test mode, read with no route, never against a reading
+* that carries the pin's load (design review, L6).
 * Figures: route_err_mv (worst of VREF, VBE1 and VBE2 read on the pin after settling, against
-* each node just before test mode) [F7], exit_shift_mv (largest move of VREF from its value before
+* each node just before test mode) [F7]; exit_shift_mv (largest move of VREF from its value before
 * test mode, from the exit frame's last TCK edge to 20 us later, worst of pass 1 and pass 2; pass 2
-* exits straight from the VREF route) [F11], override_exit_mv (pass 3: move of VREF across an exit
-* with a trim override loaded: the override stays [F12]), vbe_exit_move_mv (move of VREF 20 us
-* after an exit sent from the VBE1 route, which the controller refuses; second review, case 2),
-* err_vref_mv, err_vbe1_mv, err_vbe2_mv.
+* exits straight from the VREF route) [F11]; vbe_exit_vref_mv (pass 1: largest |VREF - its value
+* before test mode| from 20 us to 60 us after an exit sent on the VBE1 route, which the controller
+* answers by routing VREF) and vbe_exit_pin_mv (|TPIN - VREF before test mode| 60 us after that
+* exit: the pin carries VREF, the die stays in test mode) (L6); override_exit_mv (pass 3: largest
+* move of VREF, from the exit frame's last edge to 20 us later, against VREF at the override's
+* code read before pass 3 routed VREF, with no route: the override stays [F12]) and
+* override_step_mv (that VREF less VREF before test mode: one trim step); vref_on_vbe1_mv (VREF
+* less its value before test mode while VBE1 is routed: the pin's load on A); err_vref_mv,
+* err_vbe1_mv, err_vbe2_mv.
 .param vdd=3.3 vccd=1.8
 .include ../spice/kalvo.spice
 .include testmode_stim.inc
@@ -19,7 +26,8 @@ Rpin tpin 0 10meg
 Cpin tpin 0 10p
 .control
 save v(vref) v(tpin) v(xdut.a) v(xdut.xopen.xana.e2)
-tran 50n 1.3m
+let tstop = t_stop
+tran 50n $&tstop
 let t1 = t_entry
 meas tran vref0 find v(vref) at=$&t1
 meas tran a0 find v(xdut.a) at=$&t1
@@ -28,12 +36,20 @@ let t2 = t_read_vref
 meas tran pin_vref find v(tpin) at=$&t2
 let t3 = t_read_vbe1
 meas tran pin_vbe1 find v(tpin) at=$&t3
+meas tran vr_vbe1 find v(vref) at=$&t3
+let vref_on_vbe1_mv = 1000*(vr_vbe1 - vref0)
 let t4 = t_read_vbe2
 meas tran pin_vbe2 find v(tpin) at=$&t4
-let r1 = t_refused + 20e-6
-meas tran vr_refused find v(vref) at=$&r1
-meas tran vr_before_refused find v(vref) at=$&t3
-let vbe_exit_move_mv = 1000*abs(vr_refused - vr_before_refused)
+let r1 = t_vbe_exit + 20e-6
+let r2 = t_vbe_exit + 60e-6
+meas tran hiv max v(vref) from=$&r1 to=$&r2
+meas tran lov min v(vref) from=$&r1 to=$&r2
+meas tran pin_vbe_exit find v(tpin) at=$&r2
+let vbe_exit_vref_mv = 1000*abs(hiv - vref0)
+if 1000*abs(lov - vref0) gt vbe_exit_vref_mv
+  let vbe_exit_vref_mv = 1000*abs(lov - vref0)
+end
+let vbe_exit_pin_mv = 1000*abs(pin_vbe_exit - vref0)
 let x1 = t_exit1
 let x1e = t_exit1 + 20e-6
 meas tran hi1 max v(vref) from=$&x1 to=$&x1e
@@ -44,8 +60,10 @@ meas tran hi2 max v(vref) from=$&x2 to=$&x2e
 meas tran lo2 min v(vref) from=$&x2 to=$&x2e
 let b3 = t_before3
 meas tran vb3 find v(vref) at=$&b3
+let x3 = t_exit3
 let x3e = t_exit3 + 20e-6
-meas tran va3 find v(vref) at=$&x3e
+meas tran hi3 max v(vref) from=$&x3 to=$&x3e
+meas tran lo3 min v(vref) from=$&x3 to=$&x3e
 let err_vref_mv = 1000*abs(pin_vref - vref0)
 let err_vbe1_mv = 1000*abs(pin_vbe1 - a0)
 let err_vbe2_mv = 1000*abs(pin_vbe2 - e20)
@@ -69,7 +87,10 @@ if exit2_mv gt exit_shift_mv
   let exit_shift_mv = exit2_mv
 end
 let override_step_mv = 1000*(vb3 - vref0)
-let override_exit_mv = 1000*(va3 - vb3)
-print vbe_exit_move_mv err_vref_mv err_vbe1_mv err_vbe2_mv route_err_mv exit1_mv exit2_mv exit_shift_mv override_step_mv override_exit_mv
+let override_exit_mv = 1000*abs(hi3 - vb3)
+if 1000*abs(lo3 - vb3) gt override_exit_mv
+  let override_exit_mv = 1000*abs(lo3 - vb3)
+end
+print vref_on_vbe1_mv vbe_exit_vref_mv vbe_exit_pin_mv err_vref_mv err_vbe1_mv err_vbe2_mv route_err_mv exit1_mv exit2_mv exit_shift_mv override_step_mv override_exit_mv
 .endc
 .end

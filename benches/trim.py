@@ -16,6 +16,9 @@ vbe2_pin_err_m8_mv, and their largest, vbe_pin_err_mv (design review, L4).
 tc (--tc): the same trim at 27 C, then VREF at the chosen code from -20 to 85 C in 5 C steps at
 the corner's process and supply. Figures: tc_ppm (box method), code, vref27_mv.
 
+Both write a table in $SIGNOFF_DIR for the datasheet's plots: trim_table.csv (VREF at every code)
+and tc_table.csv (VREF against temperature).
+
 It runs ngspice on $SIGNOFF_HEADER (models, temperature, seed) and $SIGNOFF_NETLIST (the leaves)
 in $SIGNOFF_DIR, with the hand-written levels of spice/; all of one corner and mismatch sample.
 Every operating point is checked (VREF within 100 mV of 1.2 V, start-up off); a wrong one, a
@@ -148,10 +151,14 @@ def main():
         print(f"reach_m8_mv = {(product[-8] - product[0]) * 1e3:.4f}")
         print(f"max_step_mv = {max(steps) * 1e3:.4f}")
         print(f"min_step_mv = {min(steps) * 1e3:.4f}")
+        # VREF at every code (test mode off), for the datasheet's trim transfer plot.
+        (folder / "trim_table.csv").write_text("code,vref_v\n" + "".join(f"{c},{product[c]:.7f}\n" for c in CODES))
         return
     sweep = [{"temp": t, "code": chosen, "levels": levels("none", chosen, vccd)} for t in TEMPS]
     out = simulate(folder, sweep, vdd, vccd, "tc")
     vrefs = [point[0] for point in out]
+    # VREF against temperature at the chosen code, for the datasheet's plot.
+    (folder / "tc_table.csv").write_text("temp_c,vref_v\n" + "".join(f"{t},{v:.7f}\n" for t, v in zip(TEMPS, vrefs)))
     print(f"vref27_mv = {(vrefs[9] + 0.4 * (vrefs[10] - vrefs[9])) * 1e3:.4f}")
     print(f"tc_ppm = {(max(vrefs) - min(vrefs)) / (1.2 * 105) * 1e6:.4f}")
 

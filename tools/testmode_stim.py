@@ -6,15 +6,18 @@ The file is generated: run `python3 tools/testmode_stim.py` (tests/test_testmode
 that the committed copies are current). TCK runs at 333 kHz: the break-before-make gap is one
 TCK, longer than the VREF switch's slowed opening. Every frame is nine TCK edges.
 
-Pass 1: key, route VREF, VBE1, VBE2, each held until settled and read on the pin, then route VREF
-        again (exit is accepted only from the VREF route or none) and exit. After VBE1 an exit is
-        sent and must be refused: VREF may not step (second review, case 2).
+Pass 1: key, route VREF, VBE1, each held until settled and read on the pin; then an exit sent on
+        the VBE1 route, which the controller answers by routing VREF (the die stays in test mode
+        and VREF recovers from the pin's load; design review, L6); VBE2, held and read; route
+        VREF again and exit (exit leaves from the VREF route or none).
 Pass 2: key, route VREF, exit straight from the VREF route [F11].
-Pass 3: key, load the trim override +1, exit with no route: VREF must keep the override's step
-        across the exit [F12].
+Pass 3: key, load the trim override +1 and hold with no route (VREF at the override's code
+        without the pin's load), route VREF, then exit: VREF must keep the override's step across
+        the exit [F12].
 Named times (.csparam, seconds): t_entry (before the first key), t_read_vref, t_read_vbe1,
-t_read_vbe2 (end of each settled route), t_refused (the refused exit's 9th edge), t_exit1,
-t_exit2, t_exit3 (the exit frames' 9th edge), t_before3 (before exit 3), t_stop (the end).
+t_read_vbe2 (end of each settled route), t_vbe_exit (the 9th edge of the exit sent on VBE1),
+t_exit1, t_exit2, t_exit3 (the exit frames' 9th edge), t_before3 (pass 3, the override loaded,
+no route yet), t_stop (the end).
 """
 
 import pathlib
@@ -34,16 +37,17 @@ AFTER_EXIT = 60e-6
 SEQUENCE = [
     ("key1", KEY), ("vref1", CMD_ROUTE_VREF), ("hold_vref", Wait(SETTLE_VREF)),
     ("vbe1", CMD_ROUTE_VBE1), ("hold_vbe1", Wait(SETTLE_VBE)),
-    ("exit_refused", CMD_EXIT), ("after_refused", Wait(30e-6)),
+    ("exit_on_vbe1", CMD_EXIT), ("after_exit_on_vbe1", Wait(AFTER_EXIT)),
     ("vbe2", CMD_ROUTE_VBE2), ("hold_vbe2", Wait(SETTLE_VBE)),
     ("vref1b", CMD_ROUTE_VREF), ("hold_vref1b", Wait(SETTLE_VREF)),
     ("exit1", CMD_EXIT), ("after1", Wait(AFTER_EXIT)),
     ("key2", KEY), ("vref2", CMD_ROUTE_VREF), ("hold_vref2", Wait(SETTLE_VREF)),
     ("exit2", CMD_EXIT), ("after2", Wait(AFTER_EXIT)),
     ("key3", KEY), ("override3", serial.override(1)), ("hold_override3", Wait(AFTER_EXIT)),
+    ("vref3", CMD_ROUTE_VREF), ("hold_vref3", Wait(SETTLE_VREF)),
     ("exit3", CMD_EXIT), ("after3", Wait(AFTER_EXIT)),
 ]
-NAMED = {"t_read_vref": "hold_vref", "t_read_vbe1": "hold_vbe1", "t_read_vbe2": "hold_vbe2", "t_refused": "exit_refused",
+NAMED = {"t_read_vref": "hold_vref", "t_read_vbe1": "hold_vbe1", "t_read_vbe2": "hold_vbe2", "t_vbe_exit": "exit_on_vbe1",
          "t_exit1": "exit1", "t_exit2": "exit2", "t_exit3": "exit3", "t_before3": "hold_override3"}
 
 
