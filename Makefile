@@ -114,8 +114,13 @@ build/pex/%.spice: build/layout/%.gds
 model:
 	@echo "make model: not built yet: pending row kalvo:spec:model_match (and 'model') in signoff/pending"; exit 1
 
-datasheet:
-	@echo "make datasheet: not built yet: pending row 'datasheet' in signoff/pending"; exit 1
+# The datasheet's plots (doc/plots/) and its results section, from the whole run of
+# signoff/kalvo.toml in build/signoff/kalvo (made first if there is none: about 20 minutes).
+datasheet: build/signoff/kalvo/report.json
+	$(PYTHON) tools/datasheet.py --run build/signoff/kalvo
+
+build/signoff/kalvo/report.json: | all
+	signoff run signoff/kalvo.toml
 
 clean:
 	rm -rf build
