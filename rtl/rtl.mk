@@ -13,9 +13,9 @@ TMCTL_VVP       := build/rtl/kalvo_tmctl.vvp
 TMCTL_COSIM_INC := build/tb/tmctl_cosim_stim.inc
 
 # Frames of tb/tmctl_cosim.sp (hex bytes; reset = an RST_N pulse): with VCCD at 0 V, key,
-# VREF, override 0xF; reset; key, VREF, VBE1, override 0x5, exit from VBE1 (refused), VREF,
-# exit, a wrong key after exit (blocks, override kept), key (ignored); reset, wrong key 0xB3
-# (blocks), key and VREF (ignored). The deck lists what each slot must give.
+# VREF, override 0xF; reset; key, VREF, VBE1, override 0x5, exit from VBE1 (routes VREF and
+# stays open), VREF, exit, a wrong key after exit (blocks, override kept), key (ignored); reset,
+# wrong key 0xB3 (blocks), key and VREF (ignored). The deck lists what each slot must give.
 TMCTL_COSIM_FRAMES := b2,11,2f,reset,b2,11,12,25,3a,11,3a,11,b2,reset,b3,b2,11
 
 $(TMCTL_VVP): rtl/kalvo_tmctl.sv

@@ -19,7 +19,7 @@ Kalvo test-mode controller: d_cosim harness check (kalvo_tmctl_sim)
 *   5    11    route VREF                               0        1          10
 *   6    12    route VBE1 (break-before-make)           0        2          10
 *   7    25    override 5                               2        2           5
-*   8    3a    exit from VBE1: refused                  -        2           5
+*   8    3a    exit from VBE1: routes VREF, stays open  0        1           5
 *   9    11    route VREF (still unlocked)              0        1           5
 *  10    3a    exit: SEL 0, locked, override kept       1        0           5
 *  11    11    not the key: blocks                      -        0           5
@@ -120,12 +120,15 @@ meas tran s07_sel find selw at=$&t
 meas tran s07_code find codew at=$&t
 let err = err + (abs(s07_mid_sel - 2) gt 0.5)
 let err = err + (abs(s07_sel - 2) gt 0.5) + (abs(s07_code - 5) gt 0.5)
-* slot 8: exit from VBE1, refused
+* slot 8: exit from VBE1: answered by routing VREF, break-before-make (design review, L6)
+let t = tf8 + mid
+meas tran s08_mid_sel find selw at=$&t
 let t = tf8 + aft
 meas tran s08_sel find selw at=$&t
 meas tran s08_code find codew at=$&t
-let err = err + (abs(s08_sel - 2) gt 0.5) + (abs(s08_code - 5) gt 0.5)
-* slot 9: route VREF
+let err = err + (abs(s08_mid_sel - 0) gt 0.5)
+let err = err + (abs(s08_sel - 1) gt 0.5) + (abs(s08_code - 5) gt 0.5)
+* slot 9: route VREF: taken, so the controller stayed open after the exit of slot 8
 let t = tf9 + mid
 meas tran s09_mid_sel find selw at=$&t
 let t = tf9 + aft
