@@ -6,6 +6,8 @@
 #   make bench CORNER=ss TEMP=-20 VDD=2.7   the whole reference at one corner
 #   make psna                T(s), h(s) and PSNA against frequency, as a table (CORNER= as above)
 #   make trim                the tester's trim: serial key, route VREF, VBE1, VBE2, code, check
+#   make logic               the controller's self-checking bench and reset test in Icarus: prints
+#                            failures and unknown_outputs (both must be 0)
 #   make schematics          type out the generated xschem leaves again from xschem/src/*.py
 #   make layout              the drawn leaves (layout/*.tcl, Magic) into build/layout/, and their pictures
 #   make pex                 their extraction, capacitance only, into build/pex/
@@ -33,7 +35,7 @@ LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all schematics netlists rtl test pytest signoff bench psna trim layout layout-png pex model datasheet clean crossings
+.PHONY: all schematics netlists rtl test pytest signoff bench psna trim logic layout layout-png pex model datasheet clean crossings
 
 all: netlists rtl $(LAYOUTS:%=build/layout/%.gds)
 
@@ -78,6 +80,11 @@ psna: all
 
 trim: all
 	$(PYTHON) tools/bench.py --benches tester --corner $(CORNER)
+
+# The bench `logic` of the sign-off (tb/logic.py): compiles rtl/kalvo_tmctl.sv with the bench and
+# the reset test into build/logic and runs both; fails when a figure is not 0.
+logic:
+	$(PYTHON) tb/logic.py --out build/logic --check
 
 # Layout: each layout/CELL.tcl is one Magic script on the kit's generators; it writes
 # build/layout/CELL.gds. The pictures doc/CELL_layout.png are drawn from those GDS files by

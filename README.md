@@ -103,11 +103,13 @@ lowercases the d_cosim model's path to the compiled controller.
 `make all` builds everything from source (schematics, leaf netlists, the controller, the drawn
 leaves' GDS); `make psna` prints T(s), h(s), h/(1+T) and PSNA against frequency; `make trim` runs
 the tester's trim in transients (serial key, VREF then VBE1 then VBE2 on the pin, the code, a
-check against 4 mV). `make layout` draws kalvo_core and kalvo_amp from layout/*.tcl (Magic, the
-kit's generators) into build/layout/ with their pictures doc/kalvo_core_layout.png and
-doc/kalvo_amp_layout.png, and `make pex` extracts them, capacitance only, into build/pex/;
-signoff/kalvo_core.toml and signoff/kalvo_amp.toml sign each drawn leaf off alone (DRC, LVS,
-one row on the block). `make crossings` runs each block's shortest bench at the crossings of
+check against 4 mV). `make logic` runs the controller's self-checking bench against its
+reference model and its reset test in Icarus (tb/logic.py, the sign-off bench `logic`) and
+prints `failures` and `unknown_outputs`. `make layout` draws kalvo_core and kalvo_amp from
+layout/*.tcl (Magic, the kit's generators) into build/layout/ with their pictures
+doc/kalvo_core_layout.png and doc/kalvo_amp_layout.png, and `make pex` extracts them,
+capacitance only, into build/pex/; signoff/kalvo_core.toml and signoff/kalvo_amp.toml sign
+each drawn leaf off alone (DRC, LVS, one row on the block). `make crossings` runs each block's shortest bench at the crossings of
 benches/crossings.toml, outside CI. `make model` and `datasheet` are not built yet and say so.
 
 `signoff` is a tool this project needs: it is the project's sign-off, and only a last line of
