@@ -9,6 +9,8 @@
 #   make schematics          type out the generated xschem leaves again from xschem/src/*.py
 #   make layout              the drawn leaves (layout/*.tcl, Magic) into build/layout/, and their pictures
 #   make pex                 their extraction, capacitance only, into build/pex/
+#   make flow                the controller through the kit's stock OpenROAD flow (sky130hd) into
+#                            build/flow/: violations and the slow and fast corners' slacks
 #   make crossings           each block's shortest bench at the crossings of benches/crossings.toml
 #                            (outside CI; figures in build/crossings/summary.txt)
 #   make model | datasheet   not built yet: they say so and fail
@@ -33,7 +35,7 @@ LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all schematics netlists rtl test pytest signoff bench psna trim layout layout-png pex model datasheet clean crossings
+.PHONY: all schematics netlists rtl test pytest signoff bench psna trim layout layout-png pex flow model datasheet clean crossings
 
 all: netlists rtl $(LAYOUTS:%=build/layout/%.gds)
 
@@ -110,6 +112,11 @@ build/pex/%.spice: build/layout/%.gds
 	  | $(MAGIC) > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	sed -i 's/$*_flat/$*/' $@
 	@grep -q '^.subckt' $@ || { echo "no subcircuit in $@ (build/pex/$*.log)"; exit 1; }
+
+# kalvo_tmctl through OpenROAD-flow-scripts ($$FLOW_HOME) by flow/flow.py, with flow/config.mk and
+# flow/constraint.sdc; signoff runs the same script as the bench 'flow' in its own folder.
+flow:
+	env -u SIGNOFF_DIR $(PYTHON) flow/flow.py
 
 model:
 	@echo "make model: not built yet: pending row kalvo:spec:model_match (and 'model') in signoff/pending"; exit 1
