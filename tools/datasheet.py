@@ -118,9 +118,11 @@ def plot_loop(spec, out, label):
         phase.semilogx(f, 180 + np.degrees(np.unwrap(np.angle(t))), label=corner)
     mag.set_ylabel("|T| (dB)")
     mag.set_title("Loop gain T (test mode off)")
-    phase.set_ylabel("180 + arg T (deg)")
+    phase.set_ylabel("180 + arg T (deg);\nmargin at |T| = 0 dB")
     phase.set_xlabel("frequency (Hz)")
     mag.set_ylim(-60, 100)
+    phase.set_ylim(-200, 200)
+    phase.set_xlim(1, 1e8)
     for ax in (mag, phase):
         ax.grid(True, which="both", alpha=0.3)
     mag.legend(fontsize=7)
