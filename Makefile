@@ -11,7 +11,10 @@
 #   make pex                 their extraction, capacitance only, into build/pex/
 #   make crossings           each block's shortest bench at the crossings of benches/crossings.toml
 #                            (outside CI; figures in build/crossings/summary.txt)
-#   make model | datasheet   not built yet: they say so and fail
+#   make model               the model bench at CORNER (default tt) through signoff sim, into
+#                            build/model/CORNER/: fits, PSNA against the transistors, noise; prints
+#                            the figures and leaves the datasheet's tables (model_*.csv)
+#   make datasheet           not built yet: it says so and fails
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -111,8 +114,13 @@ build/pex/%.spice: build/layout/%.gds
 	sed -i 's/$*_flat/$*/' $@
 	@grep -q '^.subckt' $@ || { echo "no subcircuit in $@ (build/pex/$*.log)"; exit 1; }
 
-model:
-	@echo "make model: not built yet: pending row kalvo:spec:model_match (and 'model') in signoff/pending"; exit 1
+# The model (kalvo/model.py) through its command bench benches/model.py, at one corner.
+model: all
+	@rm -rf build/model/$(CORNER)
+	signoff sim signoff/kalvo.toml model --corner $(CORNER) --out build/model/$(CORNER)
+	@log=build/model/$(CORNER)/spec/model/$(CORNER)/command.log; \
+	  grep -E '^[a-z0-9_]+ = ' $$log || { echo "make model: no figures in $$log"; exit 1; }; \
+	  echo "tables: $$(ls build/model/$(CORNER)/spec/model/$(CORNER)/model_*.csv | tr '\n' ' ')"
 
 datasheet:
 	@echo "make datasheet: not built yet: pending row 'datasheet' in signoff/pending"; exit 1
