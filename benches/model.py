@@ -2,7 +2,7 @@
 """Kalvo bench model (command): the model's block simulations at one corner, its fits, and its
 PSNA against the transistors' [architecture, Benches: model; design review F3, L3].
 
-In one run at the corner it writes and runs three ngspice decks on $SIGNOFF_HEADER (models,
+In one run at the corner it writes and runs four ngspice decks on $SIGNOFF_HEADER (models,
 temperature, seed) and $SIGNOFF_NETLIST (the leaves), with the hand-written levels of spice/:
 
   model_loop.sp   AC, 1 Hz to 100 MHz, 20 points a decade, three cases in one deck:
@@ -34,12 +34,15 @@ second order (the model's: notes/model-supply-gain-order.md); PSNA = h/(1 + T). 
   psna_err_h1_db    the same with the first-order h(s) (no row; why the model is second order)
   psna_100k_db, psna_dc_db   the model's PSNA at 100 kHz and at 1 Hz
   psna_100k_tr_db   the transistors' PSNA at 100 kHz
-  t0_db p1_hz p2_hz t_fit_err_db        T fit and its largest |dB| error from 1 Hz to 1 MHz
-  h0_db hz1_hz hz2_hz hp1_hz hp2_hz h_fit_err_db      h fit (second order), likewise
+  t0_db p1_hz p2_hz t_fit_err_db t_fit_err_deg   T fit, its largest errors from 1 Hz to 1 MHz
+  h0_db hz1_hz hz2_hz hp1_hz hp2_hz h_fit_err_db h_fit_err_deg   h fit (second order), likewise
   z_hz p_hz h1_fit_err_db               the first-order h fit
-  is_q1_aa xti_q1 nf_q1 is_q2_aa xti_q2 nf_q2 vbe_fit_err_uv   pnp fits (IS in aA)
+  is_q1_aa xti_q1 nf_q1 is_q2_aa xti_q2 nf_q2 vbe_fit_err_uv   pnp fits (IS in aA), largest
+                    VBE error on the branch current; vbe_err_10pct_uv the same 10 % off it
+  i1_ua i2_ua ru_ohm   branch currents and Ru at the corner's operating point
   vref_model_mv vref_tr_mv vref_model_err_mv  VREF at code 0 and the corner's temperature,
-                    model (ideal op-amp) and transistors (closed loop), and their difference
+                    model (ideal op-amp) and transistors (closed loop), and their difference;
+                    dvbe_model_mv the model's dVBE there
   model_tc_ppm      box TC of the model's VREF at code 0, -20 to 85 C
   ron_ohm rsel_ohm  one on switch's resistance, and the 4 Ron resistor of the noise deck
   noise_0p1_10_uv noise_10_1meg_uv noise_1k_nv   output noise (rms in a band; density at 1 kHz)
