@@ -44,6 +44,8 @@ second order (the model's: notes/model-supply-gain-order.md); PSNA = h/(1 + T). 
                     model (ideal op-amp) and transistors (closed loop), and their difference;
                     dvbe_model_mv the model's dVBE there
   model_tc_ppm      box TC of the model's VREF at code 0, -20 to 85 C
+  model_reach_p7_mv model_reach_m8_mv model_max_step_mv   the model's trim at the corner's
+                    temperature: VREF at +7 and -8 less VREF at code 0, the largest step
   ron_ohm rsel_ohm  one on switch's resistance, and the 4 Ron resistor of the noise deck
   noise_0p1_10_uv noise_10_1meg_uv noise_1k_nv   output noise (rms in a band; density at 1 kHz)
   res_noise_pct     share of the res_high_po resistors in the output noise power, 10 Hz-1 MHz
@@ -340,6 +342,8 @@ def main() -> None:
         # 3. VREF(T) at every code, the op-amp ideal.
         vrefs = model.vref_table(core, q1.pnp, q2.pnp, unit, TEMPS_C)
         here = model.core_point(core, q1.pnp, q2.pnp, unit, 0, temp)
+        by_code = {c: model.core_point(core, q1.pnp, q2.pnp, unit, c, temp).vref for c in trim.CODES}
+        reach_p7, reach_m8 = trim.reach_mv(by_code)
         # 4. Fits of T and h; PSNA.
         loop_gain, t_report = model.fit_loop_gain(f, t, fmax=T_FIT_MAX_HZ)
         supply1, h1_report = model.fit_supply_gain(f, h, order=1, fmax=H_FIT_MAX_HZ)
@@ -411,6 +415,8 @@ def main() -> None:
         "ru_ohm": float(unit(temp)), "vref_model_mv": here.vref * 1e3, "vref_tr_mv": vr4 * 1e3,
         "vref_model_err_mv": (here.vref - vr4) * 1e3, "dvbe_model_mv": here.dvbe * 1e3,
         "model_tc_ppm": model.box_tc_ppm([p.vref for p in vrefs[0]], TEMPS_C),
+        "model_reach_p7_mv": reach_p7, "model_reach_m8_mv": reach_m8,
+        "model_max_step_mv": max(trim.steps_mv(by_code).values()),
         "ron_ohm": ron, "rsel_ohm": rsel,
         "noise_0p1_10_uv": noise_low * 1e6, "noise_10_1meg_uv": noise_mid * 1e6, "noise_1k_nv": noise_1k * 1e9,
         "res_noise_pct": res_share * 100, "core_res_noise_pct": core_share * 100, "sel_noise_pct": sel_share * 100,
