@@ -44,8 +44,9 @@ second order (the model's: notes/model-supply-gain-order.md); PSNA = h/(1 + T). 
                     model (ideal op-amp) and transistors (closed loop), and their difference;
                     dvbe_model_mv the model's dVBE there
   model_tc_ppm      box TC of the model's VREF at code 0, -20 to 85 C
-  model_reach_p7_mv model_reach_m8_mv model_max_step_mv   the model's trim at the corner's
-                    temperature: VREF at +7 and -8 less VREF at code 0, the largest step
+  model_reach_p7_mv model_reach_m8_mv model_max_step_mv   the model's trim at 27 C (the trim
+                    temperature, as the trim bench): VREF at +7 and -8 less VREF at code 0,
+                    the largest step
   ron_ohm rsel_ohm  one on switch's resistance, and the 4 Ron resistor of the noise deck
   noise_0p1_10_uv noise_10_1meg_uv noise_1k_nv   output noise (rms in a band; density at 1 kHz)
   res_noise_pct     share of the res_high_po resistors in the output noise power, 10 Hz-1 MHz
@@ -342,7 +343,8 @@ def main() -> None:
         # 3. VREF(T) at every code, the op-amp ideal.
         vrefs = model.vref_table(core, q1.pnp, q2.pnp, unit, TEMPS_C)
         here = model.core_point(core, q1.pnp, q2.pnp, unit, 0, temp)
-        by_code = {c: model.core_point(core, q1.pnp, q2.pnp, unit, c, temp).vref for c in trim.CODES}
+        # The trim as production makes it: at 27 C at every corner, as the trim bench reads it.
+        by_code = {c: model.core_point(core, q1.pnp, q2.pnp, unit, c, trim.TRIM_TEMP_C).vref for c in trim.CODES}
         reach_p7, reach_m8 = trim.reach_mv(by_code)
         # 4. Fits of T and h; PSNA.
         loop_gain, t_report = model.fit_loop_gain(f, t, fmax=T_FIT_MAX_HZ)
