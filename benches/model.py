@@ -49,6 +49,9 @@ second order (the model's: notes/model-supply-gain-order.md); PSNA = h/(1 + T). 
                     the largest step
   ron_ohm rsel_ohm  one on switch's resistance, and the 4 Ron resistor of the noise deck
   noise_0p1_10_uv noise_10_1meg_uv noise_1k_nv   output noise (rms in a band; density at 1 kHz)
+  noise_sum_err_pct largest |sum of the devices' noise powers / total - 1| (fails above 1 %),
+                    the devices with a nan density (negative power, F3) left out; their count is
+                    noise_negative_devices (none may be a resistor, a core or an amplifier device)
   res_noise_pct     share of the res_high_po resistors in the output noise power, 10 Hz-1 MHz
   core_res_noise_pct   the core's resistors alone; sel_noise_pct the 4 Ron resistor
 
@@ -376,6 +379,20 @@ def main() -> None:
     if not core_res or "onoise_r.xdut.rsel" not in parts:
         raise BenchError("the noise deck reports no core resistor or no selector resistor")
     power = lambda names: np.sqrt(np.sum([parts[n] ** 2 for n in names], axis=0))
+    # A fully-on nfet_g5v0d10v5 has negative noise power, which ngspice reports as a nan density
+    # (F3): off the VREF path such switches remain (level-shifter pull-downs, the mux's drivers).
+    # The other devices' powers must add up to the total within 1 %, which bounds what those
+    # take away from it (and catches a part counted twice).
+    negative = sorted(n for n, x in parts.items() if not np.all(np.isfinite(x)))
+    if negative:
+        print(f"model bench: nan (negative) noise in {len(negative)} devices off the path: "
+              + ", ".join(n.split(".", 1)[1] for n in negative), file=sys.stderr)
+    if any(n.startswith("onoise_r.") or ".xcore." in n or ".xamp." in n for n in negative):
+        raise BenchError("a resistor, a core or an amplifier device has nan (negative) noise")
+    finite = [n for n in parts if n not in negative]
+    balance = float(np.max(np.abs(power(finite) ** 2 / total ** 2 - 1)))
+    if not balance < 0.01:
+        raise BenchError(f"the devices' noise powers differ from the total by up to {balance:.1%}")
     try:
         noise_low = model.noise_rms(fn, total, 0.1, 10)
         noise_mid = model.noise_rms(fn, total, 10, 1e6)
@@ -421,7 +438,7 @@ def main() -> None:
         "model_max_step_mv": max(trim.steps_mv(by_code).values()),
         "ron_ohm": ron, "rsel_ohm": rsel,
         "noise_0p1_10_uv": noise_low * 1e6, "noise_10_1meg_uv": noise_mid * 1e6, "noise_1k_nv": noise_1k * 1e9,
-        "res_noise_pct": res_share * 100, "core_res_noise_pct": core_share * 100, "sel_noise_pct": sel_share * 100,
+        "noise_sum_err_pct": balance * 100, "noise_negative_devices": len(negative), "res_noise_pct": res_share * 100, "core_res_noise_pct": core_share * 100, "sel_noise_pct": sel_share * 100,
     })
     bad = [name for name, value in figures.items() if not np.isfinite(value)]
     if bad:
