@@ -135,8 +135,8 @@ def plot_psna(spec, out, label):
         rows = read_csv(spec / "model" / corner / "model_psna.csv")
         f = [float(r["f_hz"]) for r in rows]
         colour = f"C{number}"
-        ax.semilogx(f, [float(r["transistor_db"]) for r in rows], color=colour, label=f"{corner} transistors")
-        ax.semilogx(f, [float(r["model_db"]) for r in rows], color=colour, linestyle="--", label=f"{corner} model")
+        ax.semilogx(f, [float(r["psna_transistor_db"]) for r in rows], color=colour, label=f"{corner} transistors")
+        ax.semilogx(f, [float(r["psna_model_db"]) for r in rows], color=colour, linestyle="--", label=f"{corner} model")
     ax.axhline(-50, color="0.5", linewidth=0.6)
     ax.axhline(-32, color="0.5", linewidth=0.6)
     ax.set_xlabel("frequency (Hz)")
@@ -151,7 +151,7 @@ def plot_noise(spec, out, label):
     fig, ax = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
         rows = read_csv(spec / "model" / corner / "model_noise.csv")
-        ax.loglog([float(r["f_hz"]) for r in rows], [1e9 * float(r["density_v_rthz"]) for r in rows], label=corner)
+        ax.loglog([float(r["f_hz"]) for r in rows], [float(r["vref_nv_rthz"]) for r in rows], label=corner)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("output noise (nV/rtHz)")
     ax.set_title("Output noise density at VREF")
