@@ -15,6 +15,7 @@ import argparse
 import csv
 import datetime
 import json
+import math
 import pathlib
 import re
 import subprocess
@@ -143,7 +144,7 @@ def plot_psna(spec, out, label):
     ax.set_ylabel("PSNA VREF/VDDA (dB)")
     ax.set_title("Supply-noise attenuation: transistors and model h/(1+T)")
     ax.grid(True, which="both", alpha=0.3)
-    ax.legend(fontsize=6, ncol=2)
+    ax.legend(fontsize=6, ncol=2, loc="upper left")
     finish(fig, out / "psna.png", label, "model")
 
 
@@ -177,52 +178,60 @@ def plot_ramp(spec, out, label):
 
 
 def fmt(value):
-    return f"{float(value):.4g}"
+    return f"{float(value):.5g}"
+
+
+def pending_keys():
+    """Rows of signoff/pending: NAME:spec:ROW keys give the locked and own rows still open."""
+    keys = set()
+    for line in need(ROOT / "signoff" / "pending").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            key = line.split()[0]
+            keys.add(key.split(":")[-1])
+    return keys
 
 
 def results(spec, report, label, limits):
     """The results table: every row of the run, with its limit, worst figure, where and netlist."""
-    table = need(spec / "table.md").read_text().splitlines()
-    status = {}
-    for line in table[2:]:
-        cells = [c.strip() for c in line.strip("|").split("|")]
-        if len(cells) == 8:
-            status[cells[0]] = cells[7]
     worst = {}
     for row in read_csv(spec / "values.csv"):
         worst.setdefault(row["row"], []).append(row)
+    pending = pending_keys()
     lines = [f"Figures of {label}. Worst: the figure nearest its limit over every corner (and every",
              "mismatch sample where the row has samples). Netlist: 'extracted' where kalvo_core and kalvo_amp",
-             "run from their drawn layouts (capacitance) and the other leaves as schematics; 'model' for the",
-             "Python model; 'logic' for Icarus and OpenROAD. 'pending' rows are on signoff/pending.", "",
+             "run from their drawn layouts (capacitance only) and the other leaves as schematics; 'model' for",
+             "the Python model fitted to those blocks' simulations; 'logic' for Icarus and the OpenROAD flow.",
+             "Status 'pending' rows are on signoff/pending with their reason.", "",
              "| Row | What | Limit | Worst | Where | Netlist | Status |", "|---|---|---|---|---|---|---|"]
     for name, spec_row in limits.items():
         rows = worst.get(name)
-        about = spec_row.get("about", "")
-        limit = " and ".join(x for x in (f">= {spec_row['min']}" if "min" in spec_row else "",
-                                          f"<= {spec_row['max']}" if "max" in spec_row else "") if x)
+        about = spec_row.get("about", "").replace("|", "\\|")
         unit = spec_row.get("unit", "")
-        state = status.get(about, "not in the run")
+        low, high = spec_row.get("min"), spec_row.get("max")
+        limit = " and ".join(x for x in (f">= {low}" if low is not None else "", f"<= {high}" if high is not None else "") if x)
+        if spec_row.get("stretch"):
+            limit += " (stretch)"
         if not rows:
+            state = "pending" if name in pending else "not in the run"
             lines.append(f"| {name} | {about} | {limit} {unit} | - | - | - | {state} |")
             continue
-        key = (lambda r: -float(r["value"])) if "min" in spec_row and "max" not in spec_row else (lambda r: float(r["value"]))
-        if "min" in spec_row and "max" in spec_row:
-            mid = (spec_row["min"] + spec_row["max"]) / 2
-            key = lambda r: abs(float(r["value"]) - mid)  # noqa: E731
-        top = max(rows, key=key)
+        if spec_row.get("statistic"):
+            rows = [r for r in rows if "sigma" in r["where"] or "mean" in r["where"]] or rows
+        values = [float(r["value"]) for r in rows]
+        def margin(v):
+            return min(v - low if low is not None else math.inf, high - v if high is not None else math.inf)
+        top = min(rows, key=lambda r: margin(float(r["value"])))
+        met = all(margin(v) >= 0 for v in values)
+        state = "met" if met else ("unmet, pending" if name in pending else "unmet")
         bench = spec_row["figure"].split(".")[0]
         if bench == "model":
-            netlist = "model (from the extracted blocks)"
+            netlist = "model (fitted to the extracted blocks)"
         elif bench in ("logic", "flow"):
             netlist = "logic"
         else:
-            # kalvo.toml gives kalvo_core and kalvo_amp their layout keys, so every transistor
-            # bench of the run simulates them extracted; the tool's column names the leaves'
-            # netlist as a whole ('schematic' while five leaves are schematics).
             netlist = "extracted core and amplifier"
         lines.append(f"| {name} | {about} | {limit} {unit} | {fmt(top['value'])} {unit} | {top['where']} | {netlist} | {state} |")
-    lines += ["", f"Verdict of the run: {report['verdict']} (SIGNOFF OPEN: all that failed is on signoff/pending)."]
+    lines += ["", f"Verdict of the run: {report['verdict']}."]
     return "\n".join(lines)
 
 

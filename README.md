@@ -94,7 +94,8 @@ after three attempts: the box TC after trim over the 30 mismatch samples (60.08 
 
 The project uses the machine's ngspice 45 (with XSPICE and ivlng), xschem, Icarus Verilog, the
 SKY130 kit under `$PDK_ROOT` and the `signoff` command; Python 3.11 with pytest, numpy and
-scipy (`.ci/run` installs those). The project root's path must have no capital letters: ngspice
+scipy, and matplotlib for the datasheet's plots (`.ci/run` installs those); the controller's
+flow uses Yosys, OpenROAD, OpenROAD-flow-scripts (`$FLOW_HOME`) and KLayout. The project root's path must have no capital letters: ngspice
 lowercases the d_cosim model's path to the compiled controller.
 
     make bench CORNER=ss TEMP=-20 VDD=2.7   # the whole reference at one corner
@@ -103,14 +104,23 @@ lowercases the d_cosim model's path to the compiled controller.
 `make all` builds everything from source (schematics, leaf netlists, the controller, the drawn
 leaves' GDS); `make psna` prints T(s), h(s), h/(1+T) and PSNA against frequency; `make trim` runs
 the tester's trim in transients (serial key, VREF then VBE1 then VBE2 on the pin, the code, a
-check against 4 mV). `make logic` runs the controller's self-checking bench against its
-reference model and its reset test in Icarus (tb/logic.py, the sign-off bench `logic`) and
-prints `failures` and `unknown_outputs`. `make layout` draws kalvo_core and kalvo_amp from
+check against 4 mV). `make model CORNER=tt` runs the model's bench (kalvo/model.py through
+benches/model.py: the pnps' VBE(T) fits, VREF(T) at every code, T(s) and h(s) fitted to the loop's
+block simulations, PSNA = h/(1+T) against the transistors', output noise from .noise) into
+build/model/CORNER/ and prints its figures. `make logic` runs the controller's self-checking bench
+against its reference model and its reset test in Icarus (tb/logic.py, the sign-off bench
+`logic`) and prints `failures` and `unknown_outputs`. `make flow` takes the controller through the
+kit's stock OpenROAD flow on sky130hd (flow/flow.py with flow/config.mk and flow/constraint.sdc:
+CORNERS = slow fast, 5 % derate) into build/flow/ and prints its violations and worst setup and
+hold slacks. `make layout` draws kalvo_core and kalvo_amp from
 layout/*.tcl (Magic, the kit's generators) into build/layout/ with their pictures
 doc/kalvo_core_layout.png and doc/kalvo_amp_layout.png, and `make pex` extracts them,
 capacitance only, into build/pex/; signoff/kalvo_core.toml and signoff/kalvo_amp.toml sign
-each drawn leaf off alone (DRC, LVS, one row on the block). `make crossings` runs each block's shortest bench at the crossings of
-benches/crossings.toml, outside CI. `make model` and `datasheet` are not built yet and say so.
+each drawn leaf off alone (DRC, LVS, one row on the block). `make datasheet` draws the
+datasheet's plots (doc/plots/) and writes its results section (doc/datasheet.md) from the whole
+run of signoff/kalvo.toml in build/signoff/kalvo, running it first if there is none; each plot
+names its run. `make crossings` runs each block's shortest bench at the crossings of
+benches/crossings.toml, outside CI.
 
 `signoff` is a tool this project needs: it is the project's sign-off, and only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
