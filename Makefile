@@ -18,8 +18,9 @@
 #   make model               the model bench at CORNER (default tt) through signoff sim, into
 #                            build/model/CORNER/: fits, PSNA against the transistors, noise; prints
 #                            the figures and leaves the datasheet's tables (model_*.csv)
-#   make datasheet           the datasheet's plots (doc/plots/) and results (doc/datasheet.md) from the
-#                            whole run of signoff/kalvo.toml in build/signoff/kalvo (made if missing)
+#   make datasheet           the datasheet's plots (doc/plots/) and results table (doc/datasheet.md,
+#                            README.md) from the whole run of signoff/kalvo.toml in
+#                            build/signoff/kalvo (made if missing)
 
 SHELL := /bin/bash
 PYTHON ?= python3

@@ -12,7 +12,8 @@ and ss_hot_2v7 (ss, 2.7 V, 85 C, res and cap high); mismatch rows on 30 fixed-se
 Since the second issue the core and the amplifier are drawn and the whole reference simulates
 their extraction (capacitance only); the other leaves are schematics.
 
-Figures: CI run of commit 7c44c2b (2026-12-25; the CI run of f7443d7 gave the same), unless another run is named.
+Figures: CI run of commit bf9a7f7 (2026-12-25), unless another run is named. Rounds 1 to 3 were first
+answered on the CI runs of 7c44c2b and f7443d7; every figure quoted below is the later run's.
 
 Round 1: design review of the architecture (F1 to F15)
 ------------------------------------------------------
@@ -48,9 +49,15 @@ as [Fn].
      - moderate
      - The kit's fully-on nfet_g5v0d10v5 has negative thermal noise. The model's .noise deck is to
        replace the selected selector path by 4 Ron and say so.
-     - the model's noise deck
-     - open: the model comes with the next issue (signoff/pending ``model``). The selector is now
-       one switch (L3), so the deck replaces one switch.
+     - bench ``model`` (benches/model.py): its .noise deck replaces the selected selector switch
+       by a resistor of 4 Ron (Ron of that switch at its operating point; the one-hot selector has
+       one switch in the path since L3, so 4 Ron is an upper bound) and says so; it prints the
+       integrated noise, the res_high_po resistors' share, and counts the devices that read NaN
+       (negative) noise, failing if one is a resistor, a core or an amplifier device
+     - answered: noise 0.1-10 Hz 11.9 (ss_hot_2v7) uV rms, 10 Hz-1 MHz 351.7 (ff_hot_2v7) uV rms (worst corners), the
+       res_high_po resistors 51-55 % of the noise power. Still NaN, off the VREF path: fully-on
+       nfet_g5v0d10v5 pull-downs in three level shifters and one mux driver (counted, under
+       3e-7 % of the total)
    * - F4 trim step arithmetic
      - serious
      - Steps ran 5.4-7.3 mV. The shunted segment is sized from the real sensitivity (now strings of
@@ -81,12 +88,12 @@ as [Fn].
      - serious
      - kalvo_bias has its own start-up; the injector's disable needs vbn.
      - bench ``ramp``: ``bias_startup``, ``settle``, own row ``injector_off``
-     - answered: settle 0.0001 %, bias 0 %, injector 30.7 nA worst (ff_hot)
+     - answered: settle 0.0002 % (ff_hot; fuse code -5 since L5), bias 0 %, injector 30.7 nA worst (ff_hot)
    * - F9 level shifters with VCCD absent
      - serious
      - Defined unpowered state out = 0, out_b = VDDA; VCCD-powered buffers after the bridges.
      - bench ``ramp_late``: own rows ``late_logic_supply_settle``, ``late_logic_supply_pin``
-     - answered: settle 0.0001 %, TPIN 5.0 mV worst (ff_hot). The code during the late VCCD is L5 (next issue).
+     - answered: with fuse code -5 (L5), settle 0.0001 % (tt) and TPIN 5.04 mV (ff_hot) worst
    * - F10 entering with VBE1 first
      - moderate
      - The pin's 10 pF pulls A down. The tester routes VREF first; the injector out-kicks the OTA's
@@ -104,15 +111,18 @@ as [Fn].
    * - F12 exit dropped the override
      - minor
      - Exit keeps the override.
-     - bench ``testmode`` pass 3 (``override_exit_mv``); tb/tmctl_cosim.sp
-     - answered
+     - bench ``testmode`` pass 3: own row ``override_kept_on_exit`` (judged against VREF at the
+       override's code with no route, L6); bench ``logic`` case "exit from VREF"; tb/tmctl_cosim.sp
+     - answered: 0.311 mV worst (tt); logic bench 0 failures
    * - F13 faults in a drawn leaf
      - minor
      - A fault in a drawn leaf's schematic cannot move extracted figures. The OTA-swap fault patches
        the SPICE top; the layout fault patches the core's layout script.
      - faults ``ota_inputs_swapped`` (vref_untrimmed) and ``core_dummy_joined`` (lvs of
        signoff/kalvo_core.toml)
-     - answered: both caught
+     - answered: both caught. The faults of the third issue also patch the SPICE or a schematic
+       leaf: ``bias_bypass_rails_swapped`` the kalvo_bias schematic (rebuilt by the fault's build
+       step), ``key_seven_bits`` the RTL
    * - F14 trim reach
      - minor
      - +7 reached only +34 mV. Reach >= +37 and <= -40 mV from code 0.
@@ -146,8 +156,9 @@ Round 2: second review of the plan
    * - 2. Leaving test mode from a VBE route steps VREF
      - serious
      - kalvo_tmctl refuses an exit from a VBE route; the tester routes VREF first.
-     - own row ``exit_from_vbe_refused``
-     - answered (0 mV); L6 finds that the figure cannot fail: the next issue
+     - first own row ``exit_from_vbe_refused``; since L6 own rows ``exit_on_vbe_routes_vref`` and
+       ``exit_on_vbe_pin``, and the logic bench's cases "exit on VBE1" and "exit on VBE2"
+     - answered by L6: an exit sent on a VBE route now routes VREF
    * - 3. A route change needs a ninth clock
      - moderate
      - Every frame is nine TCK edges; the route change is break before make.
@@ -200,13 +211,25 @@ Round 3: review of the first landing (L1 to L8)
    * - L5 the late-VCCD row cannot fail
      - moderate
      - ramp_late ties the fuse code to the level shifters' unpowered code.
-     - ramp and ramp_late with a non-zero code
-     - open: the next issue (model, logic and datasheet) takes it with the datasheet's statement
+     - ramp and ramp_late with fuse code -5 (bits 1011, fuse outputs on VCCD). ramp_late's own rows
+       ``late_logic_supply_settle`` (VREF 20 us after VDDA against the untrimmed value it holds
+       until VCCD), ``late_logic_trim_settle`` (20 us after VCCD against the final value) and
+       ``late_logic_trim_step`` (the code arrived: VREF moves at least 20 mV down); the datasheet's
+       Power-up section states that the trim holds from VCCD's arrival and settling counts from it
+     - answered: settle 0.0001 %, trim settle 0 %, trim step -22.1 mV (ss_cold; the bound is
+       own, about four of the smallest steps); ramp's ``settle`` 0.0002 % with code -5
    * - L6 the refused exit is judged against a VREF that is already wrong
      - moderate
-     - exit_from_vbe_refused compares two readings with the same load error.
-     - testmode bench and logic bench
-     - open: the next issue (the controller's logic)
+     - exit_from_vbe_refused compared two readings with the same load error. kalvo_tmctl now
+       answers an exit sent on a VBE route by routing VREF, break before make, and stays in test
+       mode; a second exit leaves. The testmode bench judges every exit against VREF before test
+       mode read with no route (pass 3 against VREF at the override's code with no route).
+     - bench ``testmode``: own rows ``exit_on_vbe_routes_vref`` (VREF 20-60 us after the exit on
+       VBE1 against VREF before entry; ``vref_on_vbe1_mv`` shows the load error it recovers from)
+       and ``exit_on_vbe_pin`` (the pin carries VREF); bench ``logic`` (cases "exit on VBE1",
+       "exit on VBE2"); tb/tmctl_cosim.sp slot 8
+     - answered: VREF back within 0.003 mV (ff_hot_2v7) from 9.0 mV low on VBE1 (ss_cold); pin
+       0.15 mV worst; logic bench 0 failures
    * - L7 irregular leaves typed out as grids
      - serious for a reader
      - kalvo_amp, kalvo_bias, kalvo_startup, kalvo_mux and kalvo_ls are now drawn in xschem (wires,
@@ -221,6 +244,64 @@ Round 3: review of the first landing (L1 to L8)
      - This document is the one review table; docs/ is gone.
      - this file
      - answered
+
+Round 4: findings of the third issue (model, logic, flow, datasheet)
+--------------------------------------------------------------------
+
+Met while building the model, the controller's benches and flow, and the planted faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 40 30 14
+
+   * - Finding
+     - Severity
+     - Failing case, and the fix
+     - Test or run that answers it
+     - Status
+   * - M1 the architecture's first-order h(s) cannot hold model_match
+     - serious for the model
+     - h has a dominant pole near 50 Hz, a plateau, a rise from about 200 kHz and a notch near
+       10 MHz; h0 (1 + s/z)/(1 + s/p) gave 2.6-3.6 dB. h of the second order fitted to 3 MHz
+       (three attempts in notes/model-supply-gain-order.md); the bench keeps the first-order fit
+       as figures.
+     - row ``model_match`` at the five corners (bench ``model``); tests/test_model.py
+     - answered: 1.47 dB worst (ss_cold)
+   * - M2 the bias-bypass fault as the architecture names it fails no row
+     - moderate
+     - kalvo_bias's PMOS bypass returned to VSS moved PSNA at 100 kHz by about 18 dB, to -35.1 dB
+       at worst: met. The fault planted is a slip of all four bypass capacitors onto the wrong
+       rails: psna_100k fails (-29.7 dB, ss_hot_2v7) and so does model_match (8.5 dB), because most
+       of the added supply gain takes a path that h, with the amplifier's inputs held, does not
+       see (the loop bench's closed loop departs from h/(1+T) by 9 dB). The model's PSNA at
+       100 kHz moves from -54.9 to -38.1 dB, not past -32 dB (three slips tried,
+       notes/fault-bias-bypass.md).
+     - faults ``bias_bypass_rails_swapped`` (psna_100k) and ``bias_bypass_rails_swapped_model``
+       (model_match); own row ``model_psna_100k``
+     - open: both faults caught; the model's PSNA under the fault misses -32 dB, on
+       signoff/pending as ``fault_bias_bypass_model_psna`` with its best figure
+   * - M3 a reset net tied low from time 0 never resets in Icarus
+     - minor
+     - A constant RST_N gives no negedge event, so the controller's outputs stay unknown until the
+       first TCK edge: the simulator's start-up race, not the controller's. The reset test drives
+       RST_N as a tester does (notes/tmctl-reset-tied-low.md).
+     - row ``logic_reset`` (bench ``logic``: four controllers, 16 looks, 112 bits)
+     - answered: 0 unknown outputs
+   * - M4 sky130hd's timing turns over with temperature
+     - minor
+     - At 1.60 V the registers are slowest cold and the override mux slowest hot, so the two
+       corners the stock flow repairs (ss and ff at -40 C) do not bound the analog range. The flow
+       repairs at those and flow/flow.py times four views (ss and ff at -40 and 100 C) on the
+       routed design with its parasitics and a 5 % derate.
+     - rows ``flow_violations``, ``flow_setup``, ``flow_hold`` (bench ``flow``)
+     - answered: 0 violations, setup 8.08 ns, hold 0.233 ns
+   * - M5 a figure in microvolts judged as a missing prefix
+     - minor
+     - VREF recovers within a few microvolts after the exit on VBE1, and the sign-off tool reads
+       0.003 mV against a 1 mV limit as a figure printed without its unit's prefix. The bench
+       names that figure in ``as_printed``, as the tool asks where the figure is right.
+     - row ``exit_on_vbe_routes_vref``
+     - answered (L6)
 
 Crossings
 ---------

@@ -4,8 +4,8 @@
 It reads the run folder of `signoff run signoff/kalvo.toml` (default build/signoff/kalvo): the
 report (report.json), the figures of every row (spec/values.csv, spec/table.md) and the tables
 that the benches write in their run folders (spec/BENCH/CORNER/...). It draws the datasheet's
-plots into doc/plots/ and rewrites the results section of doc/datasheet.md between its two
-'generated' markers. Every plot and the table name the run: the configuration, the commit the
+plots into doc/plots/ and rewrites the results table of doc/datasheet.md and of README.md
+between their two 'generated' markers. Every plot and the table name the run: the configuration, the commit the
 run was made on (given by --commit, else the working tree's HEAD) and the report's date.
 
 A missing report, table or corner is an error: nothing is drawn from part of a run.
@@ -265,15 +265,15 @@ def main(argv=None):
     except RunError as error:
         print(f"make datasheet: {error} (run `make signoff` first, or give --run)", file=sys.stderr)
         return 1
-    sheet = ROOT / "doc" / "datasheet.md"
-    text = sheet.read_text()
-    if BEGIN not in text or END not in text:
-        print("make datasheet: doc/datasheet.md lacks its generated markers", file=sys.stderr)
-        return 1
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    sheet.write_text(f"{head}{BEGIN}\n{block}\n{END}{tail}")
-    print(f"wrote {args.out}/*.png and the results of doc/datasheet.md from {label}")
+    for sheet in (ROOT / "doc" / "datasheet.md", ROOT / "README.md"):
+        text = sheet.read_text()
+        if BEGIN not in text or END not in text:
+            print(f"make datasheet: {sheet.name} lacks its generated markers", file=sys.stderr)
+            return 1
+        head, rest = text.split(BEGIN, 1)
+        _, tail = rest.split(END, 1)
+        sheet.write_text(f"{head}{BEGIN}\n{block}\n{END}{tail}")
+    print(f"wrote {args.out}/*.png and the results tables of doc/datasheet.md and README.md from {label}")
     return 0
 
 
