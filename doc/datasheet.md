@@ -9,7 +9,7 @@ test pin, so that the production tester can measure and trim each die.
 
 The results section below is written by `make datasheet` from one whole sign-off run and names
 that run; the plots in doc/plots/ are drawn by the same command and carry the run's name in
-their footer. The rest of this sheet is written by hand.
+their footer. The rest of this sheet is fixed text, kept with the design.
 
 ## Block diagram
 

@@ -7,5 +7,5 @@
   100 MHz, 20 a decade; columns, as ngspice's wrdata writes them, (f, value) pairs of
   Re T, Im T, Re h, Im h, Re PSNA, Im PSNA (T broken at OUT/GATE, h with the OTA inputs held,
   PSNA of the closed product top). The test fits T and h on it and compares with the PSNA.
-- `garbled_loop_table.txt`: written by hand from the first rows of that table: a short row, a NaN
+- `garbled_loop_table.txt`: made from the first rows of that table: a short row, a NaN
   and a line of text, which the table reader must refuse.
