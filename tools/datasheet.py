@@ -25,6 +25,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ff_hot", "ff_hot_2v7", "ss_hot_2v7"]
@@ -83,34 +84,46 @@ def finish(fig, path, label, source):
     plt.close(fig)
 
 
-def plot_tc(spec, out, label):
-    fig, ax = plt.subplots(figsize=(6, 3.6))
+def axes(title, xlabel, ylabel, size=(6, 3.6)):
+    fig, ax = plt.subplots(figsize=size)
+    ax.set_title(title)
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.grid(True, which="both", alpha=0.3)
+    return fig, ax
+
+
+def plot_corners(spec, out, label, bench, table, x, y, png, title, xlabel, ylabel, log=False, source=None):
+    """One curve a corner from BENCH/CORNER/TABLE, columns x and y (y scaled to the plot's unit
+    by the pair's factor)."""
+    fig, ax = axes(title, xlabel, ylabel)
+    draw = ax.loglog if log else ax.plot
+    (xname, xscale), (yname, yscale) = x, y
     for corner in CORNERS:
-        rows = read_csv(spec / "tc" / corner / "tc_table.csv")
-        ax.plot([float(r["temp_c"]) for r in rows], [1e3 * float(r["vref_v"]) for r in rows], marker=".", label=corner)
-    ax.set_xlabel("temperature (C)")
-    ax.set_ylabel("VREF (mV)")
-    ax.set_title("VREF against temperature after trim at 27 C")
-    ax.grid(True, alpha=0.3)
+        rows = read_csv(spec / bench / corner / table)
+        draw([xscale * float(r[xname]) for r in rows], [yscale * float(r[yname]) for r in rows],
+             marker=None if log else ".", label=corner)
     ax.legend(fontsize=7)
-    finish(fig, out / "vref_temperature.png", label, "tc")
+    finish(fig, out / png, label, source or bench)
+
+
+def plot_tc(spec, out, label):
+    plot_corners(spec, out, label, "tc", "tc_table.csv", ("temp_c", 1), ("vref_v", 1e3), "vref_temperature.png",
+                 "VREF against temperature after trim at 27 C", "temperature (C)", "VREF (mV)")
 
 
 def plot_trim(spec, out, label):
-    fig, ax = plt.subplots(figsize=(6, 3.6))
-    for corner in CORNERS:
-        rows = read_csv(spec / "trim" / corner / "trim_table.csv")
-        ax.plot([int(r["code"]) for r in rows], [1e3 * float(r["vref_v"]) for r in rows], marker=".", label=corner)
-    ax.set_xlabel("trim code (two's complement)")
-    ax.set_ylabel("VREF (mV), 27 C")
-    ax.set_title("Trim transfer: VREF against code")
-    ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=7)
-    finish(fig, out / "trim_transfer.png", label, "trim")
+    plot_corners(spec, out, label, "trim", "trim_table.csv", ("code", 1), ("vref_v", 1e3), "trim_transfer.png",
+                 "Trim transfer: VREF against code", "trim code (two's complement)", "VREF (mV), 27 C")
+
+
+def plot_noise(spec, out, label):
+    plot_corners(spec, out, label, "model", "model_noise.csv", ("f_hz", 1), ("vref_nv_rthz", 1), "noise.png",
+                 "Output noise density at VREF", "frequency (Hz)", "output noise (nV/rtHz)",
+                 log=True, source="model (.noise)")
 
 
 def plot_loop(spec, out, label):
-    import numpy as np
     fig, (mag, phase) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     for corner in CORNERS:
         f, tre, tim, _, _ = read_wrdata(spec / "loop" / corner / "loop_table.txt", 4)
@@ -131,7 +144,8 @@ def plot_loop(spec, out, label):
 
 
 def plot_psna(spec, out, label):
-    fig, ax = plt.subplots(figsize=(6, 3.6))
+    fig, ax = axes("Supply-noise attenuation: transistors and model h/(1+T)", "frequency (Hz)",
+                   "PSNA VREF/VDDA (dB)")
     for number, corner in enumerate(CORNERS):
         rows = read_csv(spec / "model" / corner / "model_psna.csv")
         f = [float(r["f_hz"]) for r in rows]
@@ -140,39 +154,19 @@ def plot_psna(spec, out, label):
         ax.semilogx(f, [float(r["psna_model_db"]) for r in rows], color=colour, linestyle="--", label=f"{corner} model")
     ax.axhline(-50, color="0.5", linewidth=0.6)
     ax.axhline(-32, color="0.5", linewidth=0.6)
-    ax.set_xlabel("frequency (Hz)")
-    ax.set_ylabel("PSNA VREF/VDDA (dB)")
-    ax.set_title("Supply-noise attenuation: transistors and model h/(1+T)")
-    ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=6, ncol=2, loc="upper left")
     finish(fig, out / "psna.png", label, "model")
 
 
-def plot_noise(spec, out, label):
-    fig, ax = plt.subplots(figsize=(6, 3.6))
-    for corner in CORNERS:
-        rows = read_csv(spec / "model" / corner / "model_noise.csv")
-        ax.loglog([float(r["f_hz"]) for r in rows], [float(r["vref_nv_rthz"]) for r in rows], label=corner)
-    ax.set_xlabel("frequency (Hz)")
-    ax.set_ylabel("output noise (nV/rtHz)")
-    ax.set_title("Output noise density at VREF")
-    ax.grid(True, which="both", alpha=0.3)
-    ax.legend(fontsize=7)
-    finish(fig, out / "noise.png", label, "model (.noise)")
-
-
 def plot_ramp(spec, out, label):
-    fig, ax = plt.subplots(figsize=(6, 3.6))
+    fig, ax = axes("Start-up: VREF after a 10 us supply ramp (fuse code -5)",
+                   "time (us); VDDA and VCCD ramp 0 to 10 us", "VREF (V)")
     for corner in CORNERS:
         t, v = read_wrdata(spec / "ramp" / corner / "ramp_table.txt", 1)
         keep = [k for k, x in enumerate(t) if x <= 60e-6]
         ax.plot([1e6 * t[k] for k in keep], [v[k] for k in keep], label=corner)
     ax.axvline(10, color="0.5", linewidth=0.6)
     ax.axvline(30, color="0.5", linewidth=0.6)
-    ax.set_xlabel("time (us); VDDA and VCCD ramp 0 to 10 us")
-    ax.set_ylabel("VREF (V)")
-    ax.set_title("Start-up: VREF after a 10 us supply ramp (fuse code -5)")
-    ax.grid(True, alpha=0.3)
     ax.legend(fontsize=7)
     finish(fig, out / "startup.png", label, "ramp")
 
