@@ -17,7 +17,8 @@
 .param vdd=3.3 vccd=1.8
 .include ../spice/kalvo.spice
 * Case 1: whole IP, loop broken at OUT/GATE.
-X1 vdda 0 vccd vref1 tpin1 0 0 0 0 0 0 0 a1 a1 sns1 sns1 out1 gate1 kalvo_open
+X1 vdda 0 vccd vref1 tpin1 0 0 0 0 0 0 0 a1 a1 sns1 sns1 out1 gate1 vbuf1 vccd kalvo_open
+Cb1 vbuf1 0 100p
 L1 out1 gate1 1G
 C1 gate1 inj1 1
 Vinj1 inj1 0 dc 0 ac 1
@@ -25,7 +26,8 @@ Cl1 vref1 0 2p
 Rp1 tpin1 0 10meg
 Cp1 tpin1 0 10p
 * Case 2: VREF routed to the loaded pin.
-X2 vdda 0 vccd vref2 tpin2 vccd 0 0 0 0 0 0 a2 a2 sns2 sns2 out2 gate2 kalvo_ana
+X2 vdda 0 vccd vref2 tpin2 vccd 0 0 0 0 0 0 a2 a2 sns2 sns2 out2 gate2 0 vccd vbuf2 kalvo_ana
+Cb2 vbuf2 0 100p
 L2 out2 gate2 1G
 C2 gate2 inj2 1
 Vinj2 inj2 0 dc 0 ac 1
@@ -33,7 +35,8 @@ Cl2 vref2 0 2p
 Rp2 tpin2 0 10meg
 Cp2 tpin2 0 10p
 * h(s): loop closed at OUT/GATE, OTA inputs held, level-shifter inputs at the reset values.
-X3 vddh 0 vccd vref3 tpin3 0 0 0 0 0 0 0 a3 inp3 sns3 inn3 out3 out3 kalvo_ana
+X3 vddh 0 vccd vref3 tpin3 0 0 0 0 0 0 0 a3 inp3 sns3 inn3 out3 out3 0 vccd vbuf3 kalvo_ana
+Cb3 vbuf3 0 100p
 Lh1 a3 inp3 1G
 Ch1 inp3 0 1
 Lh2 sns3 inn3 1G
@@ -42,7 +45,8 @@ Cl3 vref3 0 2p
 Rp3 tpin3 0 10meg
 Cp3 tpin3 0 10p
 * Case 4: closed loop, supply with ac 1.
-X4 vddc 0 vccd vref4 tpin4 0 0 0 0 0 0 0 a4 a4 sns4 sns4 out4 out4 kalvo_ana
+X4 vddc 0 vccd vref4 tpin4 0 0 0 0 0 0 0 a4 a4 sns4 sns4 out4 out4 0 vccd vbuf4 kalvo_ana
+Cb4 vbuf4 0 100p
 Cl4 vref4 0 2p
 Rp4 tpin4 0 10meg
 Cp4 tpin4 0 10p

@@ -77,6 +77,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from kalvo import model, trim  # noqa: E402
+from kalvo.decks import spice_copies  # noqa: E402
 
 TRAJECTORY = (1.0, 0.9, 1.1)           # pnp block currents: the branch current, and 10 % off it
 TEMPS_C = tuple(range(-20, 86, 15))    # -20 .. 85 C in 15 C steps (8 points)
@@ -95,15 +96,6 @@ STARTUP_OFF = 0.5                      # V: the injector's sense node below this
 class BenchError(SystemExit):
     def __init__(self, message):
         super().__init__(f"model bench: {message}")
-
-
-def spice_copies(folder: pathlib.Path) -> pathlib.Path:
-    """spice/ with $ROOT replaced, as the trim bench does; returns the folder."""
-    spice = folder / "spice"
-    spice.mkdir(exist_ok=True)
-    for name in ("kalvo.spice", "kalvo_tmctl.spice"):
-        (spice / name).write_text((ROOT / "spice" / name).read_text().replace("$ROOT", str(ROOT)))
-    return spice
 
 
 def preamble(title: str) -> list[str]:
@@ -147,17 +139,17 @@ def check_op(deck: str, case: str, vref: float, sx: float) -> None:
 
 def loop_deck(spice: pathlib.Path, vdd: float, vccd: float) -> list[str]:
     return preamble("T(s), h(s) and closed-loop PSNA, AC") + [
-        f".include {spice / 'kalvo.spice'}",
+        ".include spice/kalvo.spice",
         "* T: loop broken at OUT/GATE; level-shifter inputs at the controller's reset values.",
-        "X1 vdda 0 vccd vref1 tpin1 0 0 0 0 0 0 0 a1 a1 sns1 sns1 out1 gate1 kalvo_ana",
+        "X1 vdda 0 vccd vref1 tpin1 0 0 0 0 0 0 0 a1 a1 sns1 sns1 out1 gate1 0 vccd vbuf1 kalvo_ana", "Cb1 vbuf1 0 100p",
         "L1 out1 gate1 1G", "C1 gate1 inj1 1", "Vinj1 inj1 0 dc 0 ac 1",
         "Cl1 vref1 0 2p", "Rp1 tpin1 0 10meg", "Cp1 tpin1 0 10p",
         "* h: loop closed at OUT/GATE, OTA inputs held at their operating values, VDDA ac 1.",
-        "X3 vddh 0 vccd vref3 tpin3 0 0 0 0 0 0 0 a3 inp3 sns3 inn3 out3 out3 kalvo_ana",
+        "X3 vddh 0 vccd vref3 tpin3 0 0 0 0 0 0 0 a3 inp3 sns3 inn3 out3 out3 0 vccd vbuf3 kalvo_ana", "Cb3 vbuf3 0 100p",
         "Lh1 a3 inp3 1G", "Ch1 inp3 0 1", "Lh2 sns3 inn3 1G", "Ch2 inn3 0 1",
         "Cl3 vref3 0 2p", "Rp3 tpin3 0 10meg", "Cp3 tpin3 0 10p",
         "* Transistor PSNA: the product top, controller in reset, fuse code 0, VDDA ac 1.",
-        "X4 vddc 0 vccd vref4 tpin4 0 0 0 0 0 0 0 kalvo",
+        "X4 vddc 0 vccd vref4 tpin4 0 0 0 0 0 0 0 vbuf4 vccd kalvo", "Cb4 vbuf4 0 100p",
         "Cl4 vref4 0 2p", "Rp4 tpin4 0 10meg", "Cp4 tpin4 0 10p",
         f"Vdd vdda 0 dc {vdd}", f"Vddh vddh 0 dc {vdd} ac 1", f"Vddc vddc 0 dc {vdd} ac 1",
         f"Vccd vccd 0 {vccd}",
@@ -249,9 +241,9 @@ def noise_deck(top: pathlib.Path, vdd: float, vccd: float, rsel: float, vtap: fl
         "* fully-on nfet_g5v0d10v5 negative thermal noise, so .noise through the on switch reads low",
         "* or nan (design review, F3). The one-hot selector has one on switch; 4 Ron, the",
         "* specification's figure from the four-switch tree, is kept as an upper bound.",
-        f".include {top}", f".param rsel={rsel:.6g}",
+        f".include spice/{top.name}", f".param rsel={rsel:.6g}",
         "* The analog IP, level-shifter inputs at the controller's reset values (code 0, no route).",
-        "Xdut vdda 0 vccd vref tpin 0 0 0 0 0 0 0 a a sns sns out out kalvo_ana_noise",
+        "Xdut vdda 0 vccd vref tpin 0 0 0 0 0 0 0 a a sns sns out out 0 vccd vref_buf kalvo_ana_noise", "Cb vref_buf 0 100p",
         f"Vdd vdda 0 dc {vdd} ac 1", f"Vccd vccd 0 {vccd}",
         "Cl vref 0 2p", "Rp tpin 0 10meg", "Cp tpin 0 10p",
         f".nodeset v(vref)=1.2 v(a)={vtap:.4f} v(sns)={vtap:.4f}",

@@ -3,7 +3,7 @@
 * working one (VREF within 100 mV of 1.2 V, start-up off).
 .param vdd=3.3 vccd=1.8
 .include ../spice/kalvo.spice
-Xdut vdda 0 vccd vref tpin trim0 trim1 trim2 trim3 rst_n tck tdi kalvo
+Xdut vdda 0 vccd vref tpin trim0 trim1 trim2 trim3 rst_n tck tdi vref_buf en_buf kalvo
 Vdd vdda 0 dc {vdd} ac 1
 Vccd vccd 0 {vccd}
 Vt0 trim0 0 0
@@ -13,9 +13,12 @@ Vt3 trim3 0 0
 Vrst rst_n 0 0
 Vtck tck 0 0
 Vtdi tdi 0 0
+* The buffer on (EN_BUF high), VREF_BUF at its nominal load of 100 pF.
+Ven en_buf 0 {vccd}
 Cload vref 0 2p
 Rpin tpin 0 10meg
 Cpin tpin 0 10p
+Cbuf vref_buf 0 100p
 .control
 * One analysis only: d_cosim runs the controller's Icarus simulation once in an ngspice run. The
 * AC analysis keeps its operating point (keepopinfo), which is checked before any figure.

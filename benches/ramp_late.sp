@@ -10,13 +10,15 @@
 * tpin_max_mv (largest |TPIN| into 10 MOhm before VCCD arrives: the pin stays undriven), vref_mv.
 .param vdd=3.3 vccd=1.8
 .include ../spice/kalvo.spice
-Xdut vdda 0 vccd vref tpin vccd vccd 0 vccd rst_n 0 0 kalvo
+Xdut vdda 0 vccd vref tpin vccd vccd 0 vccd rst_n 0 0 vref_buf vccd kalvo
 Vdd vdda 0 pwl(0 0 10u {vdd})
 Vccd vccd 0 pwl(0 0 100u 0 110u {vccd})
 Vrst rst_n 0 pwl(0 0 112u 0 112.1u {vccd})
 Cload vref 0 2p
 Rpin tpin 0 10meg
 Cpin tpin 0 10p
+* EN_BUF on VCCD: the buffer wakes with the logic supply.
+Cbuf vref_buf 0 100p
 .control
 save v(vref) v(tpin)
 tran 20n 400u

@@ -23,6 +23,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from kalvo import serial, trim  # noqa: E402
+from kalvo.decks import spice_copies  # noqa: E402
 from kalvo.serial import CMD_EXIT, CMD_ROUTE_VBE1, CMD_ROUTE_VBE2, CMD_ROUTE_VREF, KEY, Wait  # noqa: E402
 
 PERIOD, START = 3e-6, 40e-6
@@ -32,16 +33,13 @@ SETTLE_VREF, SETTLE_VBE, AFTER = 100e-6, 150e-6, 50e-6
 def run(folder, tag, frames, reads, vdd, vccd):
     """One transient of the whole IP under the frames; reads = {name: (node, slot index)}."""
     stim = serial.build(frames, PERIOD, START)
-    spice = folder / "spice"
-    spice.mkdir(exist_ok=True)
-    for name in ("kalvo.spice", "kalvo_tmctl.spice"):
-        (spice / name).write_text((ROOT / "spice" / name).read_text().replace("$ROOT", str(ROOT)))
+    spice_copies(folder)
     serial.write_include(folder / f"{tag}_stim.inc", stim, vccd, ("Vtck", "tck", "0"), ("Vtdi", "tdi", "0"),
                          ("Vrst", "rst_n", "0"), origin=f"benches/tester_trim.py, {tag}")
     lines = [f"* Kalvo tester trim, {tag}", f".include {os.environ['SIGNOFF_HEADER']}",
-             f".include {os.environ['SIGNOFF_NETLIST']}", f".include {spice / 'kalvo.spice'}",
+             f".include {os.environ['SIGNOFF_NETLIST']}", ".include spice/kalvo.spice",
              f".include {folder / (tag + '_stim.inc')}",
-             "Xdut vdda 0 vccd vref tpin 0 0 0 0 rst_n tck tdi kalvo",
+             "Xdut vdda 0 vccd vref tpin 0 0 0 0 rst_n tck tdi vref_buf vccd kalvo", "Cbuf vref_buf 0 100p",
              f"Vdd vdda 0 {vdd}", f"Vccd vccd 0 {vccd}", "Cload vref 0 2p", "Rpin tpin 0 10meg", "Cpin tpin 0 10p",
              ".control", "save v(vref) v(tpin)", f"tran 50n {stim.stop + 10e-6:.9g}"]
     for name, (node, slot, delay) in reads.items():

@@ -18,12 +18,14 @@
 .param vdd=3.3 vccd=1.8
 .include ../spice/kalvo.spice
 .include testmode_stim.inc
-Xdut vdda 0 vccd vref tpin 0 0 0 0 rst_n tck tdi kalvo
+Xdut vdda 0 vccd vref tpin 0 0 0 0 rst_n tck tdi vref_buf vccd kalvo
 Vdd vdda 0 {vdd}
 Vccd vccd 0 {vccd}
 Cload vref 0 2p
 Rpin tpin 0 10meg
 Cpin tpin 0 10p
+* The buffer on (EN_BUF on VCCD), VREF_BUF at its nominal load.
+Cbuf vref_buf 0 100p
 .control
 save v(vref) v(tpin) v(xdut.a) v(xdut.xopen.xana.e2)
 let tstop = t_stop

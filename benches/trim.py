@@ -36,6 +36,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from kalvo import trim  # noqa: E402
+from kalvo.decks import spice_copies  # noqa: E402
 
 CODES = trim.CODES
 TEMPS = [-20 + 5 * k for k in range(22)]
@@ -47,25 +48,24 @@ def bits(code):
 
 
 def levels(route, code, vccd):
-    """DC values of the seven level-shifter inputs: SEL0 VREF, SEL1 VBE1, SEL2 VBE2, CODE0..3."""
-    sel = {"none": (0, 0, 0), "vref": (1, 0, 0), "vbe1": (0, 1, 0), "vbe2": (0, 0, 1)}[route]
+    """DC values of the route and code level-shifter inputs: SEL0 VREF, SEL1 VBE1, SEL2 VBE2,
+    SEL3 VREF_BUF, CODE0..3."""
+    sel = {"none": (0, 0, 0, 0), "vref": (1, 0, 0, 0), "vbe1": (0, 1, 0, 0), "vbe2": (0, 0, 1, 0), "vbuf": (0, 0, 0, 1)}[route]
     return {**{f"vs{k}": v * vccd for k, v in enumerate(sel)}, **{f"vc{k}": b * vccd for k, b in enumerate(bits(code))}}
 
 
 def deck(folder, steps, vdd, vccd):
     """A deck that runs one operating point a step, each step a dict of source levels, temperature
     and what to read; the sources change by alter, so the mismatch sample never changes."""
-    spice = folder / "spice"
-    spice.mkdir(exist_ok=True)
-    for name in ("kalvo.spice", "kalvo_tmctl.spice"):
-        text = (ROOT / "spice" / name).read_text().replace("$ROOT", str(ROOT))
-        (spice / name).write_text(text)
+    spice_copies(folder)
     lines = [f"* Kalvo trim bench, {len(steps)} operating points",
              f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
-             f".include {spice / 'kalvo.spice'}",
-             "Xdut vdda 0 vccd vref tpin s0 s1 s2 c0 c1 c2 c3 a a sns sns out out kalvo_ana",
+             ".include spice/kalvo.spice",
+             "Xdut vdda 0 vccd vref tpin s0 s1 s2 c0 c1 c2 c3 a a sns sns out out s3 en vref_buf kalvo_ana",
              f"Vdd vdda 0 {vdd}", f"Vccd vccd 0 {vccd}",
-             *(f"V{name} {name[1:]} 0 0" for name in ("vs0", "vs1", "vs2", "vc0", "vc1", "vc2", "vc3")),
+             *(f"V{name} {name[1:]} 0 0" for name in ("vs0", "vs1", "vs2", "vs3", "vc0", "vc1", "vc2", "vc3")),
+             # The buffer on (EN_BUF high), VREF_BUF at its nominal load.
+             f"Ven en 0 {vccd}", "Cbuf vref_buf 0 100p",
              "Rpin tpin 0 10meg", "Cload vref 0 2p",
              # A guess for the first operating point: gmin stepping can otherwise land on a false
              # solution with VREF above the supply (seen at ss_cold on one mismatch sample).

@@ -18,10 +18,11 @@
 //     8'h10..8'h13  route none / VREF / VBE1 / VBE2. Break-before-make: on the 8th edge all SEL
 //                   go to 0; on the 9th edge the new route's SEL goes to 1, so for one TCK
 //                   period no switch is closed.
+//     8'h14         route VREF_BUF, the buffered output, break-before-make as the others.
 //     8'h20..8'h2F  load the trim override with the low nibble: CODE = override from the 9th
 //                   edge on.
 //     8'h30         drop the override: CODE = TRIM again.
-//     8'h3A         exit. From the VREF route or none: opens the mux (SEL = 0) and returns to
+//     8'h3A         exit. From the VREF route, the VREF_BUF route or none: opens the mux (SEL = 0) and returns to
 //                   LOCKED (the next frame is compared with KEY again; a mismatch blocks until
 //                   reset). The override stays across exit, so leaving never steps VREF; only a
 //                   reset or 8'h30 clears it. From a VBE1 or VBE2 route the exit is answered by
@@ -32,7 +33,8 @@
 //     others        ignored.
 //
 // Outputs
-//   SEL[2:0]  one-hot mux select: SEL[0] routes VREF, SEL[1] VBE1, SEL[2] VBE2; 0 routes none.
+//   SEL[3:0]  one-hot mux select: SEL[0] routes VREF, SEL[1] VBE1, SEL[2] VBE2, SEL[3] VREF_BUF;
+//             0 routes none.
 //   CODE[3:0] trim code applied to the core (two's complement): the override when one is
 //             loaded, else TRIM (fuse code), passed through combinationally.
 //
@@ -46,12 +48,13 @@ module kalvo_tmctl (
     input  logic       TDI,    // serial data, MSB first, sampled on TCK rising
     input  logic       RST_N,  // asynchronous reset, active low
     input  logic [3:0] TRIM,   // fuse code, two's complement
-    output logic [2:0] SEL,    // one-hot test-mux select: [0] VREF, [1] VBE1, [2] VBE2
+    output logic [3:0] SEL,    // one-hot test-mux select: [0] VREF, [1] VBE1, [2] VBE2, [3] VREF_BUF
     output logic [3:0] CODE    // trim code to the core
 );
 
     localparam logic [7:0] KEY            = 8'hB2;
     localparam logic [7:0] CMD_ROUTE_NONE = 8'h10;  // 8'h10..8'h13: route none, VREF, VBE1, VBE2
+    localparam logic [7:0] CMD_ROUTE_BUF  = 8'h14;  // route VREF_BUF
     localparam logic [3:0] CMD_OVERRIDE   = 4'h2;   // high nibble; low nibble is the code
     localparam logic [7:0] CMD_DROP       = 8'h30;
     localparam logic [7:0] CMD_EXIT       = 8'h3A;
@@ -77,15 +80,15 @@ module kalvo_tmctl (
 
     logic is_route_now;     // on the 8th edge: the frame is a route command, or an exit that
                             // a VBE route turns into routing VREF
-    assign is_route_now = (frame_now[7:2] == CMD_ROUTE_NONE[7:2])
+    assign is_route_now = (frame_now[7:2] == CMD_ROUTE_NONE[7:2]) || (frame_now == CMD_ROUTE_BUF)
                         || (frame_now == CMD_EXIT && SEL[2:1] != 2'b00);
 
-    function automatic logic [2:0] route_sel(input logic [1:0] r);
+    function automatic logic [3:0] route_sel(input logic [1:0] r);
         case (r)
-            2'd1:    route_sel = 3'b001;  // VREF
-            2'd2:    route_sel = 3'b010;  // VBE1
-            2'd3:    route_sel = 3'b100;  // VBE2
-            default: route_sel = 3'b000;  // none
+            2'd1:    route_sel = 4'b0001;  // VREF
+            2'd2:    route_sel = 4'b0010;  // VBE1
+            2'd3:    route_sel = 4'b0100;  // VBE2
+            default: route_sel = 4'b0000;  // none
         endcase
     endfunction
 
@@ -97,14 +100,14 @@ module kalvo_tmctl (
             ovr_en   <= 1'b0;
             ovr_code <= 4'h0;
             vbe_exit <= 1'b0;
-            SEL      <= 3'b000;
+            SEL      <= 4'b0000;
         end else if (edge_cnt != LAST_EDGE) begin
             // Edges 1..8: shift TDI in, MSB first.
             shift    <= frame_now;
             edge_cnt <= edge_cnt + 4'd1;
             // 8th edge of a route command: open every switch first (break-before-make).
             if (edge_cnt == LAST_EDGE - 4'd1 && state == OPEN && is_route_now)
-                SEL <= 3'b000;
+                SEL <= 4'b0000;
             vbe_exit <= (edge_cnt == LAST_EDGE - 4'd1 && state == OPEN
                          && frame_now == CMD_EXIT && SEL[2:1] != 2'b00);
         end else begin
@@ -119,6 +122,8 @@ module kalvo_tmctl (
                 OPEN: begin
                     if (shift[7:2] == CMD_ROUTE_NONE[7:2]) begin
                         SEL <= route_sel(shift[1:0]);
+                    end else if (shift == CMD_ROUTE_BUF) begin
+                        SEL <= 4'b1000;
                     end else if (shift[7:4] == CMD_OVERRIDE) begin
                         ovr_en   <= 1'b1;
                         ovr_code <= shift[3:0];
@@ -126,10 +131,10 @@ module kalvo_tmctl (
                         ovr_en   <= 1'b0;
                         ovr_code <= 4'h0;
                     end else if (shift == CMD_EXIT) begin
-                        // Leave only from VREF or no route; the override stays. From a VBE
+                        // Leave only from VREF, VREF_BUF or no route; the override stays. From a VBE
                         // route (its SEL already opened on the 8th edge) route VREF and stay.
                         if (!vbe_exit) begin
-                            SEL   <= 3'b000;
+                            SEL   <= 4'b0000;
                             state <= LOCKED;
                         end else begin
                             SEL   <= route_sel(2'd1);

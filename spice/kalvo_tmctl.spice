@@ -18,12 +18,13 @@
 * unit is 1 ns: the RTL sees its inputs on a 1 ns grid.
 *
 * Bit order: the Icarus shim maps a vector port MSB first, so TRIM and the outputs are listed
-* TRIM3..TRIM0, SEL2..SEL0 and CODE3..CODE0 on the d_cosim instance.
+* TRIM3..TRIM0, SEL3..SEL0 and CODE3..CODE0 on the d_cosim instance.
 *
-* Ports: VCCD VSS supply; TCK TDI RST_N TRIM0..3 inputs; SEL0..2 CODE0..3 outputs.
+* Ports: VCCD VSS supply; TCK TDI RST_N TRIM0..3 inputs; SEL0..3 CODE0..3 outputs (SEL3 routes
+* VREF_BUF).
 
 .subckt kalvo_tmctl_sim VCCD VSS TCK TDI RST_N TRIM0 TRIM1 TRIM2 TRIM3
-+ SEL0 SEL1 SEL2 CODE0 CODE1 CODE2 CODE3
++ SEL0 SEL1 SEL2 SEL3 CODE0 CODE1 CODE2 CODE3
 
 * Input bridges: logic 1 above 0.8 V, 0 below (VCCD 1.6-1.95 V); no unknown band (see above).
 Ain [%vd(TCK VSS) %vd(TDI VSS) %vd(RST_N VSS) %vd(TRIM3 VSS) %vd(TRIM2 VSS) %vd(TRIM1 VSS)
@@ -42,13 +43,13 @@ Arst [d_rst_pin d_start] d_rst_n kalvo_tmctl_or
 
 * The RTL. Inputs and outputs in the module's port order, vectors MSB first.
 Artl [d_tck d_tdi d_rst_n d_trim3 d_trim2 d_trim1 d_trim0]
-+ [d_sel2 d_sel1 d_sel0 d_code3 d_code2 d_code1 d_code0] kalvo_tmctl_rtl
++ [d_sel3 d_sel2 d_sel1 d_sel0 d_code3 d_code2 d_code1 d_code0] kalvo_tmctl_rtl
 .model kalvo_tmctl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kalvo_tmctl.vvp"] delay=1n
 
 * Output bridges: 0 / 1.8 V against VSS, into the buffers below.
-Aout [d_sel0 d_sel1 d_sel2 d_code0 d_code1 d_code2 d_code3]
-+ [%vd(b_sel0 VSS) %vd(b_sel1 VSS) %vd(b_sel2 VSS) %vd(b_code0 VSS) %vd(b_code1 VSS)
-+ %vd(b_code2 VSS) %vd(b_code3 VSS)] kalvo_tmctl_dac
+Aout [d_sel0 d_sel1 d_sel2 d_sel3 d_code0 d_code1 d_code2 d_code3]
++ [%vd(b_sel0 VSS) %vd(b_sel1 VSS) %vd(b_sel2 VSS) %vd(b_sel3 VSS) %vd(b_code0 VSS)
++ %vd(b_code1 VSS) %vd(b_code2 VSS) %vd(b_code3 VSS)] kalvo_tmctl_dac
 .model kalvo_tmctl_dac dac_bridge (out_low=0 out_high=1.8 out_undef=0.9 t_rise=1n t_fall=1n)
 
 * VCCD buffers, two inverters per output (stage 1 b_x -> n_x, stage 2 n_x -> X).
@@ -71,6 +72,11 @@ XN1S2 n_sel2 b_sel2 VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12
 XP1S2 n_sel2 b_sel2 VCCD VCCD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stage 1 pull-up, 2x W for PMOS mobility
 XN2S2 SEL2   n_sel2 VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stage 2 pull-down, drives one LS input
 XP2S2 SEL2   n_sel2 VCCD VCCD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stage 2 pull-up from VCCD: 0 V out with VCCD off
+* SEL3
+XN1S3 n_sel3 b_sel3 VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stage 1 pull-down, minimum W
+XP1S3 n_sel3 b_sel3 VCCD VCCD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stage 1 pull-up, 2x W for PMOS mobility
+XN2S3 SEL3   n_sel3 VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stage 2 pull-down, drives one LS input
+XP2S3 SEL3   n_sel3 VCCD VCCD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stage 2 pull-up from VCCD: 0 V out with VCCD off
 * CODE0
 XN1C0 n_code0 b_code0 VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stage 1 pull-down, minimum W
 XP1C0 n_code0 b_code0 VCCD VCCD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stage 1 pull-up, 2x W for PMOS mobility

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {kalvo_mux: test mux, transmission gates VREF / A / E2 to TPIN; VREF route with slowed gate edges} -300 -900 0 0 0.5 0.5 {}
-T {Three transmission gates bring VREF (select S0), A = VBE1 (S1) and E2 = VBE2 (S2) to TPIN. Sx is a level shifter's OUT (1 = closed),
+T {kalvo_mux: test mux, transmission gates VREF / A / E2 / VBUF to TPIN; VREF route with slowed gate edges} -300 -900 0 0 0.5 0.5 {}
+T {Four transmission gates bring VREF (select S0), A = VBE1 (S1), E2 = VBE2 (S2) and VBUF = VREF_BUF (S3) to TPIN. Sx is a level shifter's OUT (1 = closed),
 SxB its OUTB; the PMOS gates take SxB, so that with the logic unpowered (S = 0, SB = VDDA) every route is open [F9]. TPIN has no
 pull-down: it is high impedance when all routes are open.
 At 0.7-1.2 V the NMOS does the work (the PMOS, with its n-well at VDDA, barely conducts there), so the NMOS sets Ron (<= 2 k at ss_cold
@@ -13,10 +13,12 @@ on the VREF and VBE1 routes [F4, F7]); each PMOS is as wide as its NMOS so that 
 The VREF route's gates are driven by two starved inverters (a long PMOS and a stack of long NMOS limit the current into a 0.5 pF
 cap_mim_m3_1 on each gate line), so both gate edges ramp in 1-1.7 us (10-90 %) over the corners and the follower absorbs the switch's
 channel charge when it opens [F11]. The NMOS gate line G0N is the inverse of S0B and the PMOS gate line G0P the inverse of S0, which
-keeps the unpowered state open. The other two routes switch directly. Beside each device, the reason for its size.} -300 -840 0 0 0.25 0.25 {}
+keeps the unpowered state open. The other three routes switch directly: VREF_BUF is a driven output,
+so the charge of its switch's edges is its buffer's to absorb. Beside each device, the reason for its size.} -300 -840 0 0 0.25 0.25 {}
 C {iopin.sym} 1620 -240 0 1 {name=p1 lab=VREF}
 C {iopin.sym} 1620 160 0 1 {name=p2 lab=A}
 C {iopin.sym} 1620 560 0 1 {name=p3 lab=E2}
+C {iopin.sym} 1620 960 0 1 {name=p13 lab=VBUF}
 C {iopin.sym} 2600 40 0 0 {name=p4 lab=TPIN}
 C {ipin.sym} 640 -160 0 0 {name=p5 lab=S0}
 C {ipin.sym} -300 -160 0 0 {name=p6 lab=S0B}
@@ -24,14 +26,16 @@ C {ipin.sym} 1720 100 0 0 {name=p7 lab=S1}
 C {ipin.sym} 2020 100 0 0 {name=p8 lab=S1B}
 C {ipin.sym} 1720 500 0 0 {name=p9 lab=S2}
 C {ipin.sym} 2020 500 0 0 {name=p10 lab=S2B}
+C {ipin.sym} 1720 900 0 0 {name=p14 lab=S3}
+C {ipin.sym} 2020 900 0 0 {name=p15 lab=S3B}
 C {iopin.sym} -300 -460 0 1 {name=p11 lab=VDDA}
-C {iopin.sym} -300 660 0 1 {name=p12 lab=VSS}
+C {iopin.sym} -300 1060 0 1 {name=p12 lab=VSS}
 N -300 -460 20 -460 {lab=VDDA}
 N 20 -460 820 -460 {lab=VDDA}
-N -300 660 20 660 {lab=VSS}
-N 20 660 400 660 {lab=VSS}
-N 400 660 820 660 {lab=VSS}
-N 820 660 1200 660 {lab=VSS}
+N -300 1060 20 1060 {lab=VSS}
+N 20 1060 400 1060 {lab=VSS}
+N 400 1060 820 1060 {lab=VSS}
+N 820 1060 1200 1060 {lab=VSS}
 T {VREF route} 1640 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -300 0 0 {name=MN0 W=8 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625}
 C {lab_pin.sym} 1820 -300 0 1 {name=l1 sig_type=std_logic lab=VSS}
@@ -93,7 +97,7 @@ N 20 -200 400 -200 {lab=G0N}
 N 400 -200 520 -200 {lab=G0N}
 N 400 -200 400 -170 {lab=G0N}
 C {lab_pin.sym} 520 -200 0 1 {name=l12 sig_type=std_logic lab=G0N}
-N 400 -110 400 660 {lab=VSS}
+N 400 -110 400 1060 {lab=VSS}
 N 20 -90 20 -70 {lab=sn_n_1}
 N 20 -70 20 -50 {lab=sn_n_1}
 C {lab_pin.sym} 20 -70 0 0 {name=l13 sig_type=std_logic lab=sn_n_1}
@@ -103,7 +107,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l14 sig_type=std_logic lab=sn_n_2}
 N 20 110 20 130 {lab=sn_n_3}
 N 20 130 20 150 {lab=sn_n_3}
 C {lab_pin.sym} 20 130 0 0 {name=l15 sig_type=std_logic lab=sn_n_3}
-N 20 210 20 660 {lab=VSS}
+N 20 210 20 1060 {lab=VSS}
 N -300 -160 -60 -160 {lab=S0B}
 N -60 -280 -60 -160 {lab=S0B}
 N -60 -160 -60 -120 {lab=S0B}
@@ -150,7 +154,7 @@ N 820 -200 1200 -200 {lab=G0P}
 N 1200 -200 1320 -200 {lab=G0P}
 N 1200 -200 1200 -170 {lab=G0P}
 C {lab_pin.sym} 1320 -200 0 1 {name=l25 sig_type=std_logic lab=G0P}
-N 1200 -110 1200 660 {lab=VSS}
+N 1200 -110 1200 1060 {lab=VSS}
 N 820 -90 820 -70 {lab=sn_p_1}
 N 820 -70 820 -50 {lab=sn_p_1}
 C {lab_pin.sym} 820 -70 0 0 {name=l26 sig_type=std_logic lab=sn_p_1}
@@ -160,7 +164,7 @@ C {lab_pin.sym} 820 30 0 0 {name=l27 sig_type=std_logic lab=sn_p_2}
 N 820 110 820 130 {lab=sn_p_3}
 N 820 130 820 150 {lab=sn_p_3}
 C {lab_pin.sym} 820 130 0 0 {name=l28 sig_type=std_logic lab=sn_p_3}
-N 820 210 820 660 {lab=VSS}
+N 820 210 820 1060 {lab=VSS}
 N 640 -160 740 -160 {lab=S0}
 N 740 -280 740 -160 {lab=S0}
 N 740 -160 740 -120 {lab=S0}
@@ -212,3 +216,21 @@ N 2120 560 2120 530 {lab=E2}
 N 2500 -360 2500 40 {lab=TPIN}
 N 2500 40 2500 440 {lab=TPIN}
 N 2500 40 2600 40 {lab=TPIN}
+T {VREF_BUF route} 1640 745 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 900 0 0 {name=MN3 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
+C {lab_pin.sym} 1820 900 0 1 {name=l35 sig_type=std_logic lab=VSS}
+T {VREF_BUF switch NMOS W 4: the buffer drives the pin's 10 MOhm (120 nA), so 2 k of Ron reads 0.25 mV} 1700 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 900 2 1 {name=MP3 W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
+C {lab_pin.sym} 2120 900 0 1 {name=l36 sig_type=std_logic lab=VDDA}
+T {VREF_BUF switch PMOS, as wide as MN3} 1960 975 0 0 0.2 0.2 {}
+N 1720 900 1780 900 {lab=S3}
+N 2020 900 2080 900 {lab=S3B}
+N 1820 870 1820 840 {lab=TPIN}
+N 1820 840 2120 840 {lab=TPIN}
+N 2120 840 2120 870 {lab=TPIN}
+N 2120 840 2500 840 {lab=TPIN}
+N 1820 930 1820 960 {lab=VBUF}
+N 1620 960 1820 960 {lab=VBUF}
+N 1820 960 2120 960 {lab=VBUF}
+N 2120 960 2120 930 {lab=VBUF}
+N 2500 440 2500 840 {lab=TPIN}
