@@ -28,7 +28,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 # Drawn leaves: the .sch and .sym are the sources. Generated leaves: the regular arrays only (the
 # core's unit strings, the selector's switch and decoder array).
-DRAWN := kalvo_amp kalvo_bias kalvo_startup kalvo_mux kalvo_ls
+DRAWN := kalvo_amp kalvo_bias kalvo_startup kalvo_buf kalvo_mux kalvo_ls
 GENERATED := kalvo_core kalvo_trimsel
 LEAVES := $(GENERATED) $(DRAWN)
 CONFIGS := $(wildcard signoff/kalvo*.toml)

@@ -23,7 +23,8 @@ temperature, seed) and $SIGNOFF_NETLIST (the leaves), with the hand-written leve
                   each at its branch current along the core's law (branch_currents()), and at
                   0.9 and 1.1 times it.
   model_noise.sp  .noise of v(VREF) from 0.1 Hz to 10 MHz, the analog IP with the selector
-                  path replaced by a resistor of 4 Ron (see noise_top()), default sparse solver.
+                  path replaced by a resistor of 4 Ron (see noise_top()), default sparse solver;
+                  then .noise of v(VREF_BUF), the buffer on (EN_BUF high) into 100 pF.
 
 It then fits (kalvo.model): IS, XTI and NF of Q1 and Q2; Ru(T); VREF(T) at every trim code
 through kalvo.trim's ratios; T(s) = T0/((1 + s/p1)(1 + s/p2)) from 1 Hz to 10 MHz; h(s) from
@@ -49,13 +50,15 @@ second order (the model's: notes/model-supply-gain-order.md); PSNA = h/(1 + T). 
                     the largest step
   ron_ohm rsel_ohm  one on switch's resistance, and the 4 Ron resistor of the noise deck
   noise_0p1_10_uv noise_10_1meg_uv noise_1k_nv   output noise (rms in a band; density at 1 kHz)
+  buf_noise_uv buf_noise_1k_nv   VREF_BUF's noise, 10 Hz-1 MHz rms (row buf_noise) and at 1 kHz
   noise_sum_err_pct largest |sum of the devices' noise powers / total - 1| (fails above 1 %),
                     the devices with a nan density (negative power, F3) left out; their count is
                     noise_negative_devices (none may be a resistor, a core or an amplifier device)
   res_noise_pct     share of the res_high_po resistors in the output noise power, 10 Hz-1 MHz
   core_res_noise_pct   the core's resistors alone; sel_noise_pct the 4 Ron resistor
 
-Tables in $SIGNOFF_DIR for the datasheet: model_psna.csv, model_loop.csv, model_noise.csv,
+Tables in $SIGNOFF_DIR for the datasheet: model_psna.csv, model_loop.csv, model_noise.csv (VREF
+and VREF_BUF),
 model_vref.csv. Every operating point is checked (VREF within 100 mV of 1.2 V, start-up injector
 off); a failed simulation, a wrong operating point, a NaN, a failed fit or a noise density that is
 not finite and positive exits non-zero with no figure.
@@ -251,7 +254,10 @@ def noise_deck(top: pathlib.Path, vdd: float, vccd: float, rsel: float, vtap: fl
         "noise v(vref) vdd dec 20 0.1 10meg 1",
         "let vr = op1.v(vref)", "let sx = op1.v(xdut.xsu.sx)",
         'echo "OPN $&vr $&sx"',
-        "setplot noise1", "set filetype=ascii", "write model_noise.raw", ".endc", ".end"]
+        "setplot noise1", "set filetype=ascii", "write model_noise.raw",
+        "* VREF_BUF, the buffered output: its total density only.",
+        "noise v(vref_buf) vdd dec 20 0.1 10meg",
+        "setplot noise3", "write model_noise_buf.raw", ".endc", ".end"]
 
 
 # --- ngspice ascii raw ---------------------------------------------------------------------------
@@ -396,6 +402,17 @@ def main() -> None:
         raise BenchError(str(error))
     if not res_share > 0:
         raise BenchError("the res_high_po resistors make no noise in .noise (F3)")
+    buffered = read_raw(folder / "model_noise_buf.raw")
+    if "frequency" not in buffered or "onoise_spectrum" not in buffered:
+        raise BenchError("model_noise_buf.raw lacks frequency or onoise_spectrum")
+    if not np.array_equal(buffered["frequency"], fn):
+        raise BenchError("the VREF and VREF_BUF noise analyses have different frequencies")
+    total_buf = buffered["onoise_spectrum"]
+    try:
+        buf_noise = model.noise_rms(fn, total_buf, 10, 1e6)
+        buf_noise_1k = model.noise_at(fn, total_buf, 1e3)
+    except model.ModelError as error:
+        raise BenchError(f"VREF_BUF: {error}")
 
     # 6. Tables for the datasheet.
     write_csv(folder / "model_psna.csv", ["f_hz", "psna_transistor_db", "psna_model_db", "psna_model_h1_db"],
@@ -404,8 +421,8 @@ def main() -> None:
               ["f_hz", "t_db", "t_deg", "t_fit_db", "t_fit_deg", "h_db", "h_deg", "h_fit_db", "h_fit_deg"],
               zip(f, model.db(t), np.degrees(np.angle(t)), model.db(loop_gain(f)), np.degrees(np.angle(loop_gain(f))),
                   model.db(h), np.degrees(np.angle(h)), model.db(supply2(f)), np.degrees(np.angle(supply2(f)))))
-    write_csv(folder / "model_noise.csv", ["f_hz", "vref_nv_rthz", "res_high_po_nv_rthz", "core_res_nv_rthz"],
-              zip(fn, total * 1e9, power(resistors) * 1e9, power(core_res) * 1e9))
+    write_csv(folder / "model_noise.csv", ["f_hz", "vref_nv_rthz", "res_high_po_nv_rthz", "core_res_nv_rthz", "vref_buf_nv_rthz"],
+              zip(fn, total * 1e9, power(resistors) * 1e9, power(core_res) * 1e9, total_buf * 1e9))
     write_csv(folder / "model_vref.csv", ["temp_c"] + [f"code_{c:+d}_mv" for c in trim.CODES],
               ([float(tc)] + [vrefs[c][k].vref * 1e3 for c in trim.CODES] for k, tc in enumerate(TEMPS_C)))
 
@@ -430,6 +447,7 @@ def main() -> None:
         "model_max_step_mv": max(trim.steps_mv(by_code).values()),
         "ron_ohm": ron, "rsel_ohm": rsel,
         "noise_0p1_10_uv": noise_low * 1e6, "noise_10_1meg_uv": noise_mid * 1e6, "noise_1k_nv": noise_1k * 1e9,
+        "buf_noise_uv": buf_noise * 1e6, "buf_noise_1k_nv": buf_noise_1k * 1e9,
         "noise_sum_err_pct": balance * 100, "noise_negative_devices": len(negative), "res_noise_pct": res_share * 100, "core_res_noise_pct": core_share * 100, "sel_noise_pct": sel_share * 100,
     })
     bad = [name for name, value in figures.items() if not np.isfinite(value)]

@@ -14,7 +14,8 @@ read with no route at the same code, vbe1_pin_err0_mv, vbe2_pin_err0_mv, vbe1_pi
 vbe2_pin_err_m8_mv, and their largest, vbe_pin_err_mv (design review, L4).
 
 tc (--tc): the same trim at 27 C, then VREF at the chosen code from -20 to 85 C in 5 C steps at
-the corner's process and supply. Figures: tc_ppm (box method), code, vref27_mv.
+the corner's process and supply. Figures: tc_ppm (box method), tc_buf_ppm (the same of VREF_BUF,
+the buffered output), code, vref27_mv.
 
 Both write a table in $SIGNOFF_DIR for the datasheet's plots: trim_table.csv (VREF at every code)
 and tc_table.csv (VREF against temperature).
@@ -75,8 +76,8 @@ def deck(folder, steps, vdd, vccd):
             lines.append(f"option temp={step['temp']}")
         lines += [f"alter V{name} dc={value:.6g}" for name, value in step["levels"].items()]
         lines += ["op", f"let sx{number} = v(xdut.xsu.sx)", f"let vr{number} = v(vref)", f"let vp{number} = v(tpin)",
-                  f"let va{number} = v(a)", f"let ve{number} = v(xdut.e2)",
-                  f'echo "STEP {number} $&vr{number} $&vp{number} $&sx{number} $&va{number} $&ve{number}"']
+                  f"let va{number} = v(a)", f"let ve{number} = v(xdut.e2)", f"let vb{number} = v(vref_buf)",
+                  f'echo "STEP {number} $&vr{number} $&vp{number} $&sx{number} $&va{number} $&ve{number} $&vb{number}"']
     lines += [".endc", ".end"]
     path = folder / "trim_deck.sp"
     path.write_text("\n".join(lines) + "\n")
@@ -87,14 +88,16 @@ def simulate(folder, steps, vdd, vccd, tag):
     path = deck(folder, steps, vdd, vccd)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{tag}.log").write_text(done.stdout + done.stderr)
-    found = {int(n): tuple(map(float, rest)) for n, *rest in re.findall(r"^STEP (\d+) (\S+) (\S+) (\S+) (\S+) (\S+)$", done.stdout, re.M)}
+    found = {int(n): tuple(map(float, rest)) for n, *rest in re.findall(r"^STEP (\d+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$", done.stdout, re.M)}
     if done.returncode or len(found) != len(steps) or re.search(r"(?m)^Error|singular|Timestep too small", done.stdout + done.stderr):
         raise SystemExit(f"trim bench: ngspice failed in {tag} ({len(found)} of {len(steps)} points); see {folder / (tag + '.log')}")
-    for number, (vr, _, sx, _, _) in found.items():
-        # Within 100 mV of 1.2 V at code 0; another code may move VREF by up to 45 mV more.
+    for number, (vr, _, sx, _, _, vb) in found.items():
+        # Within 100 mV of 1.2 V at code 0; another code may move VREF by up to 45 mV more. The
+        # buffer is on: VREF_BUF follows VREF.
         window = 0.1 if steps[number].get("code", 0) == 0 else 0.15
-        if abs(vr - 1.2) > window or sx > 0.5:
-            raise SystemExit(f"trim bench: operating point {number} of {tag} is not the working one (VREF {vr:.4f} V, start-up node {sx:.3f} V)")
+        if abs(vr - 1.2) > window or sx > 0.5 or abs(vb - vr) > 0.05:
+            raise SystemExit(f"trim bench: operating point {number} of {tag} is not the working one (VREF {vr:.4f} V, "
+                             f"start-up node {sx:.3f} V, VREF_BUF {vb:.4f} V)")
     return [found[n] for n in range(len(steps))]
 
 
@@ -157,10 +160,13 @@ def main():
     sweep = [{"temp": t, "code": chosen, "levels": levels("none", chosen, vccd)} for t in TEMPS]
     out = simulate(folder, sweep, vdd, vccd, "tc")
     vrefs = [point[0] for point in out]
-    # VREF against temperature at the chosen code, for the datasheet's plot.
-    (folder / "tc_table.csv").write_text("temp_c,vref_v\n" + "".join(f"{t},{v:.7f}\n" for t, v in zip(TEMPS, vrefs)))
+    bufs = [point[5] for point in out]
+    # VREF and VREF_BUF against temperature at the chosen code, for the datasheet's plot.
+    (folder / "tc_table.csv").write_text("temp_c,vref_v,vref_buf_v\n" + "".join(
+        f"{t},{v:.7f},{b:.7f}\n" for t, v, b in zip(TEMPS, vrefs, bufs)))
     print(f"vref27_mv = {(vrefs[9] + 0.4 * (vrefs[10] - vrefs[9])) * 1e3:.4f}")
     print(f"tc_ppm = {(max(vrefs) - min(vrefs)) / (1.2 * 105) * 1e6:.4f}")
+    print(f"tc_buf_ppm = {(max(bufs) - min(bufs)) / (1.2 * 105) * 1e6:.4f}")
 
 
 if __name__ == "__main__":

@@ -28,3 +28,11 @@ What stands: the fault bias_bypass_rails_swapped (slip 2) fails psna_100k on the
 and model_match on the model, two [[fault]] entries in signoff/kalvo.toml. The model's PSNA at
 100 kHz under the fault, -38.1 dB at its worst corner, does not pass the own row
 model_psna_100k (-32 dB): that part of the fault's requirement stays on signoff/pending.
+
+Answered by a second fault (design review, S5): the slip this fault cannot give the model, a
+supply path that T or h carry, is planted as cc_to_vdda: kalvo_amp's CC returned to VDDA instead
+of VSS (schematic and layout script together, kalvo_amp being drawn). On the last landed design
+at tt (signoff sim, extracted core and amplifier): the transistors' PSNA at 100 kHz -17.3 dB
+(ss_hot_2v7 -15.4 dB) and the model's -17.6 dB, both past -32 dB, with model_match 0.86 dB: the
+model follows this path. The pending row fault_bias_bypass_model_psna is gone; the swapped-rails
+fault stays for psna_100k and model_match.
