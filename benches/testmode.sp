@@ -5,8 +5,8 @@
 * that carries the pin's load (design review, L6).
 * Figures: route_err_mv (worst of VREF, VBE1 and VBE2 read on the pin after settling, against
 * each node just before test mode) [F7]; exit_shift_mv (largest move of VREF from its value before
-* test mode, from the exit frame's last TCK edge to 20 us later, worst of pass 1 and pass 2; pass 2
-* exits straight from the VREF route) [F11]; vbe_exit_vref_mv (pass 1: largest |VREF - its value
+* test mode, from the exit frame's last TCK edge to 20 us later, worst of passes 1, 2 and 4; pass 2
+* exits straight from the VREF route; with pass 4's exit from the VREF_BUF route) [F11]; vbe_exit_vref_mv (pass 1: largest |VREF - its value
 * before test mode| from 20 us to 60 us after an exit sent on the VBE1 route, which the controller
 * answers by routing VREF) and vbe_exit_pin_mv (|TPIN - VREF before test mode| 60 us after that
 * exit: the pin carries VREF, the die stays in test mode) (L6); override_exit_mv (pass 3: largest
@@ -14,7 +14,10 @@
 * code read before pass 3 routed VREF, with no route: the override stays [F12]) and
 * override_step_mv (that VREF less VREF before test mode: one trim step); vref_on_vbe1_mv (VREF
 * less its value before test mode while VBE1 is routed: the pin's load on A); err_vref_mv,
-* err_vbe1_mv, err_vbe2_mv.
+* err_vbe1_mv, err_vbe2_mv. Pass 4 routes VREF_BUF and exits from that route: err_vbuf_mv
+* (VREF_BUF read on the pin against VREF_BUF with no route, 50 us before pass 4's key) and exit4_mv
+* (VREF's largest move from the exit frame's last edge to 20 us later, against VREF at the same
+* time), which exit_shift_mv takes too.
 .param vdd=3.3 vccd=1.8
 .include ../spice/kalvo.spice
 .include testmode_stim.inc
@@ -27,7 +30,7 @@ Cpin tpin 0 10p
 * The buffer on (EN_BUF on VCCD), VREF_BUF at its nominal load.
 Cbuf vref_buf 0 100p
 .control
-save v(vref) v(tpin) v(xdut.a) v(xdut.xopen.xana.e2)
+save v(vref) v(tpin) v(xdut.a) v(xdut.xopen.xana.e2) v(vref_buf)
 let tstop = t_stop
 tran 50n $&tstop
 let t1 = t_entry
@@ -66,6 +69,20 @@ let x3 = t_exit3
 let x3e = t_exit3 + 20e-6
 meas tran hi3 max v(vref) from=$&x3 to=$&x3e
 meas tran lo3 min v(vref) from=$&x3 to=$&x3e
+let b4 = t_exit3 + 50e-6
+meas tran vbuf4 find v(vref_buf) at=$&b4
+meas tran vref4 find v(vref) at=$&b4
+let t5 = t_read_vbuf
+meas tran pin_vbuf find v(tpin) at=$&t5
+let x4 = t_exit4
+let x4e = t_exit4 + 20e-6
+meas tran hi4 max v(vref) from=$&x4 to=$&x4e
+meas tran lo4 min v(vref) from=$&x4 to=$&x4e
+let err_vbuf_mv = 1000*abs(pin_vbuf - vbuf4)
+let exit4_mv = 1000*abs(hi4 - vref4)
+if 1000*abs(lo4 - vref4) gt exit4_mv
+  let exit4_mv = 1000*abs(lo4 - vref4)
+end
 let err_vref_mv = 1000*abs(pin_vref - vref0)
 let err_vbe1_mv = 1000*abs(pin_vbe1 - a0)
 let err_vbe2_mv = 1000*abs(pin_vbe2 - e20)
@@ -88,11 +105,14 @@ let exit_shift_mv = exit1_mv
 if exit2_mv gt exit_shift_mv
   let exit_shift_mv = exit2_mv
 end
+if exit4_mv gt exit_shift_mv
+  let exit_shift_mv = exit4_mv
+end
 let override_step_mv = 1000*(vb3 - vref0)
 let override_exit_mv = 1000*abs(hi3 - vb3)
 if 1000*abs(lo3 - vb3) gt override_exit_mv
   let override_exit_mv = 1000*abs(lo3 - vb3)
 end
-print vref_on_vbe1_mv vbe_exit_vref_mv vbe_exit_pin_mv err_vref_mv err_vbe1_mv err_vbe2_mv route_err_mv exit1_mv exit2_mv exit_shift_mv override_step_mv override_exit_mv
+print vref_on_vbe1_mv vbe_exit_vref_mv vbe_exit_pin_mv err_vref_mv err_vbe1_mv err_vbe2_mv route_err_mv exit1_mv exit2_mv exit4_mv exit_shift_mv override_step_mv override_exit_mv err_vbuf_mv
 .endc
 .end

@@ -30,6 +30,7 @@ CMD_ROUTE_NONE = 0x10
 CMD_ROUTE_VREF = 0x11
 CMD_ROUTE_VBE1 = 0x12
 CMD_ROUTE_VBE2 = 0x13
+CMD_ROUTE_VBUF = 0x14  # route VREF_BUF, the buffered output
 CMD_OVERRIDE = 0x20  # low nibble: the trim code
 CMD_DROP_OVERRIDE = 0x30
 CMD_EXIT = 0x3A

@@ -14,10 +14,12 @@ Pass 2: key, route VREF, exit straight from the VREF route [F11].
 Pass 3: key, load the trim override +1 and hold with no route (VREF at the override's code
         without the pin's load), route VREF, then exit: VREF must keep the override's step across
         the exit [F12].
+Pass 4: key, route VREF_BUF, held and read on the pin, then exit straight from that route
+        (allowed, as from VREF); the override of pass 3 still holds.
 Named times (.csparam, seconds): t_entry (before the first key), t_read_vref, t_read_vbe1,
 t_read_vbe2 (end of each settled route), t_vbe_exit (the 9th edge of the exit sent on VBE1),
-t_exit1, t_exit2, t_exit3 (the exit frames' 9th edge), t_before3 (pass 3, the override loaded,
-no route yet), t_stop (the end).
+t_exit1, t_exit2, t_exit3, t_exit4 (the exit frames' 9th edge), t_before3 (pass 3, the override
+loaded, no route yet), t_read_vbuf (end of the settled VREF_BUF route), t_stop (the end).
 """
 
 import pathlib
@@ -27,7 +29,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from kalvo import serial  # noqa: E402
-from kalvo.serial import CMD_EXIT, CMD_ROUTE_VBE1, CMD_ROUTE_VBE2, CMD_ROUTE_VREF, KEY, Wait  # noqa: E402
+from kalvo.serial import CMD_EXIT, CMD_ROUTE_VBE1, CMD_ROUTE_VBE2, CMD_ROUTE_VBUF, CMD_ROUTE_VREF, KEY, Wait  # noqa: E402
 
 PERIOD = 3e-6   # one TCK of break-before-make must outlast the VREF switch's slowed opening (1.8 us at ss_cold)
 START = 40e-6
@@ -46,9 +48,12 @@ SEQUENCE = [
     ("key3", KEY), ("override3", serial.override(1)), ("hold_override3", Wait(AFTER_EXIT)),
     ("vref3", CMD_ROUTE_VREF), ("hold_vref3", Wait(SETTLE_VREF)),
     ("exit3", CMD_EXIT), ("after3", Wait(AFTER_EXIT)),
+    ("key4", KEY), ("vbuf4", CMD_ROUTE_VBUF), ("hold_vbuf4", Wait(SETTLE_VREF)),
+    ("exit4", CMD_EXIT), ("after4", Wait(AFTER_EXIT)),
 ]
 NAMED = {"t_read_vref": "hold_vref", "t_read_vbe1": "hold_vbe1", "t_read_vbe2": "hold_vbe2", "t_vbe_exit": "exit_on_vbe1",
-         "t_exit1": "exit1", "t_exit2": "exit2", "t_exit3": "exit3", "t_before3": "hold_override3"}
+         "t_exit1": "exit1", "t_exit2": "exit2", "t_exit3": "exit3", "t_before3": "hold_override3",
+         "t_read_vbuf": "hold_vbuf4", "t_exit4": "exit4"}
 
 
 # The recorded case [F10]: VBE1 routed first, with the pin's 10 pF at 0 V; then VREF, and exit.
