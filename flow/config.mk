@@ -26,8 +26,9 @@ export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # can differ by some tens of ps.
 export HOLD_SLACK_MARGIN = 0.1
 
-# A small die: about 60 cells (23 registers) in a 50 um square core, one strap pair of the
-# grid's met4 and met5 each way (27 um pitch), room for the twelve pins on two sides.
+# A small die: about 140 cells (24 registers) in a 50 um square core, one strap pair of the
+# grid's met4 and met5 each way (27 um pitch), room for the fifteen pins (TCK, TDI, RST_N,
+# TRIM[3:0], SEL[3:0], CODE[3:0]) around its edge.
 export DIE_AREA  = 0 0 60 60
 export CORE_AREA = 5 5 55 55
 export PLACE_DENSITY = 0.5

@@ -2,7 +2,10 @@
 
 Protocol (rtl/kalvo_tmctl.sv): a frame is nine TCK rising edges; TDI is sampled on edges 1..8,
 MSB first, and edge 9 completes the frame without sampling TDI. The first frame after reset must
-be KEY; the commands below then act on each frame's 9th edge.
+be KEY; the commands below then act on each frame's 9th edge. The route commands (none, VREF,
+VBE1, VBE2, VREF_BUF) open every switch on the frame's 8th edge and close the new route's on the
+9th; exit leaves from the VREF route, the VREF_BUF route or none, and on a VBE route it routes
+VREF instead.
 
 Waveform of one frame slot (period T, starting at t0):
   TCK is low for the first half of each of the nine periods and high for the second half, so
@@ -30,6 +33,7 @@ CMD_ROUTE_NONE = 0x10
 CMD_ROUTE_VREF = 0x11
 CMD_ROUTE_VBE1 = 0x12
 CMD_ROUTE_VBE2 = 0x13
+CMD_ROUTE_VBUF = 0x14  # VREF_BUF, the buffered output (SEL[3])
 CMD_OVERRIDE = 0x20  # low nibble: the trim code
 CMD_DROP_OVERRIDE = 0x30
 CMD_EXIT = 0x3A

@@ -22,14 +22,14 @@
 //     8'h20..8'h2F  load the trim override with the low nibble: CODE = override from the 9th
 //                   edge on.
 //     8'h30         drop the override: CODE = TRIM again.
-//     8'h3A         exit. From the VREF route, the VREF_BUF route or none: opens the mux (SEL = 0) and returns to
-//                   LOCKED (the next frame is compared with KEY again; a mismatch blocks until
-//                   reset). The override stays across exit, so leaving never steps VREF; only a
-//                   reset or 8'h30 clears it. From a VBE1 or VBE2 route the exit is answered by
-//                   routing VREF, break-before-make as a route command (all SEL 0 on the 8th
-//                   edge, SEL[0] on the 9th), and the controller stays OPEN: VREF recovers from
-//                   the pin's load while the die stays in test mode, and a second exit leaves
-//                   (design review, L6).
+//     8'h3A         exit. From the VREF route, the VREF_BUF route or none: opens the mux
+//                   (SEL = 0) and returns to LOCKED (the next frame is compared with KEY again;
+//                   a mismatch blocks until reset). The override stays across exit, so
+//                   leaving never steps VREF; only a reset or 8'h30 clears it. From a VBE1 or
+//                   VBE2 route the exit is answered by routing VREF, break-before-make as a
+//                   route command (all SEL 0 on the 8th edge, SEL[0] on the 9th), and the
+//                   controller stays OPEN: VREF recovers from the pin's load while the die
+//                   stays in test mode, and a second exit leaves (design review, L6).
 //     others        ignored.
 //
 // Outputs
@@ -48,7 +48,7 @@ module kalvo_tmctl (
     input  logic       TDI,    // serial data, MSB first, sampled on TCK rising
     input  logic       RST_N,  // asynchronous reset, active low
     input  logic [3:0] TRIM,   // fuse code, two's complement
-    output logic [3:0] SEL,    // one-hot test-mux select: [0] VREF, [1] VBE1, [2] VBE2, [3] VREF_BUF
+    output logic [3:0] SEL,    // one-hot mux select: [0] VREF, [1] VBE1, [2] VBE2, [3] VREF_BUF
     output logic [3:0] CODE    // trim code to the core
 );
 
@@ -131,8 +131,9 @@ module kalvo_tmctl (
                         ovr_en   <= 1'b0;
                         ovr_code <= 4'h0;
                     end else if (shift == CMD_EXIT) begin
-                        // Leave only from VREF, VREF_BUF or no route; the override stays. From a VBE
-                        // route (its SEL already opened on the 8th edge) route VREF and stay.
+                        // Leave only from VREF, VREF_BUF or no route; the override stays.
+                        // From a VBE route (its SEL already opened on the 8th edge) route VREF
+                        // and stay.
                         if (!vbe_exit) begin
                             SEL   <= 4'b0000;
                             state <= LOCKED;

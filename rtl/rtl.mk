@@ -14,9 +14,10 @@ TMCTL_COSIM_INC := build/tb/tmctl_cosim_stim.inc
 
 # Frames of tb/tmctl_cosim.sp (hex bytes; reset = an RST_N pulse): with VCCD at 0 V, key,
 # VREF, override 0xF; reset; key, VREF, VBE1, override 0x5, exit from VBE1 (routes VREF and
-# stays open), VREF, exit, a wrong key after exit (blocks, override kept), key (ignored); reset,
-# wrong key 0xB3 (blocks), key and VREF (ignored). The deck lists what each slot must give.
-TMCTL_COSIM_FRAMES := b2,11,2f,reset,b2,11,12,25,3a,11,3a,11,b2,reset,b3,b2,11
+# stays open), VREF, VREF_BUF, VBE1, VREF_BUF, exit from VREF_BUF (locks, override kept), key,
+# VREF, exit, a wrong key after exit (blocks, override kept), key (ignored); reset, wrong key
+# 0xB3 (blocks), key, VREF and VREF_BUF (ignored). The deck lists what each slot must give.
+TMCTL_COSIM_FRAMES := b2,11,2f,reset,b2,11,12,25,3a,11,14,12,14,3a,b2,11,3a,14,b2,reset,b3,b2,11,14
 
 $(TMCTL_VVP): rtl/kalvo_tmctl.sv
 	@mkdir -p $(@D)

@@ -8,9 +8,10 @@
 //   rst_x    RST_N x while TCK clocks 20 periods with TDI high (TRIM known), then RST_N low,
 //            with TCK high when it falls.
 // RST_N is released while TCK is low. Then each controller gets nine TCK periods with TDI low
-// (a wrong key: blocks) and TRIM changed once. Every output bit (SEL[2:0], CODE[3:0]) that is x
-// or z is counted in reset, after the release, after the nine periods and after the TRIM change:
-// 4 controllers x 4 looks x 7 bits. The count is 0 on a controller that resets every output.
+// (a wrong key: blocks) and TRIM changed once. Every output bit (SEL[3:0], SEL[3] the VREF_BUF
+// route, and CODE[3:0]) that is x or z is counted in reset, after the release, after the nine
+// periods and after the TRIM change: 4 controllers x 4 looks x 8 bits. The count is 0 on a
+// controller that resets every output.
 // (RST_N as a net tied low, with no edge at all, is not a case: Icarus then sees no negedge and
 // runs no reset branch until a TCK edge; the product drives RST_N, as here.)
 //
@@ -30,26 +31,30 @@ module kalvo_tmctl_reset_tb;
     logic       tdi   [N];
     logic       rst_n [N];
     logic [3:0] trim  [N];
-    wire  [2:0] sel   [N];
+    wire  [3:0] sel   [N];
     wire  [3:0] code  [N];
 
-    kalvo_tmctl dut0 (.TCK(tck[0]), .TDI(tdi[0]), .RST_N(rst_n[0]), .TRIM(trim[0]), .SEL(sel[0]), .CODE(code[0]));
-    kalvo_tmctl dut1 (.TCK(tck[1]), .TDI(tdi[1]), .RST_N(rst_n[1]), .TRIM(trim[1]), .SEL(sel[1]), .CODE(code[1]));
-    kalvo_tmctl dut2 (.TCK(tck[2]), .TDI(tdi[2]), .RST_N(rst_n[2]), .TRIM(trim[2]), .SEL(sel[2]), .CODE(code[2]));
-    kalvo_tmctl dut3 (.TCK(tck[3]), .TDI(tdi[3]), .RST_N(rst_n[3]), .TRIM(trim[3]), .SEL(sel[3]), .CODE(code[3]));
+    kalvo_tmctl dut0 (.TCK(tck[0]), .TDI(tdi[0]), .RST_N(rst_n[0]), .TRIM(trim[0]),
+                      .SEL(sel[0]), .CODE(code[0]));
+    kalvo_tmctl dut1 (.TCK(tck[1]), .TDI(tdi[1]), .RST_N(rst_n[1]), .TRIM(trim[1]),
+                      .SEL(sel[1]), .CODE(code[1]));
+    kalvo_tmctl dut2 (.TCK(tck[2]), .TDI(tdi[2]), .RST_N(rst_n[2]), .TRIM(trim[2]),
+                      .SEL(sel[2]), .CODE(code[2]));
+    kalvo_tmctl dut3 (.TCK(tck[3]), .TDI(tdi[3]), .RST_N(rst_n[3]), .TRIM(trim[3]),
+                      .SEL(sel[3]), .CODE(code[3]));
 
     int looks = 0, bits = 0, unknown = 0;
 
     // Count the x and z bits of every controller's outputs.
     task automatic look(input string when);
         for (int i = 0; i < N; i++) begin
-            logic [6:0] out;
+            logic [7:0] out;
             int u;
             out = {sel[i], code[i]};
             u = 0;
-            for (int b = 0; b < 7; b++) if (out[b] !== 1'b0 && out[b] !== 1'b1) u++;
+            for (int b = 0; b < 8; b++) if (out[b] !== 1'b0 && out[b] !== 1'b1) u++;
             looks++;
-            bits += 7;
+            bits += 8;
             unknown += u;
             if (u != 0)
                 $display("UNKNOWN [%s] %s: SEL %b CODE %b at %t", names[i], when, sel[i], code[i], $realtime);

@@ -13,12 +13,14 @@
 // bit and long by a bit (the first or the last bit left out, one bit more before or after: the
 // controller frames by its count of edges, so the frames that follow are read shifted, and the
 // model, fed the same framing, says what they must do); the key again after an exit, after a
-// block and while open; every route from every route (break before make); the trim override
-// loaded and dropped with TRIM changed under it; exit from VREF and from no route (locks, the
-// override kept, design review F12); exit on VBE1 and VBE2 (routes VREF, stays open, a second
-// exit leaves, design review L6); reset after each edge of a frame, with TCK low or high, and
-// TCK clocked while RST_N is low; random frames from a fixed seed, with random TDI on 9th edges,
-// resets and TRIM changes.
+// block and while open; every route from every route, VREF_BUF (8'h14) among them, and the
+// bytes next to the route commands (break before make); route VREF_BUF and the routes to and
+// from it; the trim override loaded and dropped with TRIM changed under it; exit from VREF, from
+// VREF_BUF and from no route (locks, the override kept, design review F12); exit on VBE1 and VBE2
+// (routes VREF, stays open, a second exit leaves, design review L6), also when VREF_BUF was
+// routed before the VBE route; reset after each edge of a frame, with TCK low or high, and TCK
+// clocked while RST_N is low, on the VBE1 route and on the VREF_BUF route (SEL[3] set); random
+// frames from a fixed seed, with random TDI on 9th edges, resets and TRIM changes.
 //
 // Last line: "logic_bench summary: cases C checks N failures F" (checks counts the comparisons
 // with the model; the monitors' failures are in F).
@@ -34,13 +36,13 @@ module kalvo_tmctl_tb;
 
     localparam logic [7:0] KEY = 8'hB2;
     localparam logic [7:0] ROUTE_NONE = 8'h10, ROUTE_VREF = 8'h11, ROUTE_VBE1 = 8'h12,
-                           ROUTE_VBE2 = 8'h13, DROP = 8'h30, EXIT = 8'h3A;
+                           ROUTE_VBE2 = 8'h13, ROUTE_VBUF = 8'h14, DROP = 8'h30, EXIT = 8'h3A;
 
     logic       TCK   = 1'b0;
     logic       TDI   = 1'b0;
     logic       RST_N = 1'b1;
     logic [3:0] TRIM  = 4'b1010;
-    wire  [2:0] SEL;
+    wire  [3:0] SEL;
     wire  [3:0] CODE;
 
     kalvo_tmctl dut (.TCK(TCK), .TDI(TDI), .RST_N(RST_N), .TRIM(TRIM), .SEL(SEL), .CODE(CODE));
@@ -49,7 +51,7 @@ module kalvo_tmctl_tb;
     // Protocol framing of the TCK stream, and the SEL the model expects now.
     int         edge_in_frame = 0;      // rising edges of the current frame seen, 0..8
     logic [7:0] bits = 8'h00;
-    logic [2:0] exp_sel = 3'b000;
+    logic [3:0] exp_sel = 4'b0000;
 
     int    checks = 0, failures = 0, cases = 0, shown = 0;
     int    case_checks = 0, case_failures = 0;
@@ -78,25 +80,26 @@ module kalvo_tmctl_tb;
     endtask
 
     // --- monitors that know no protocol ---
-    logic [2:0] prev_sel = 3'bxxx;
-    realtime    t_all_open = 0.0;           // when SEL last became 000
+    logic [3:0] prev_sel = 4'bxxxx;
+    realtime    t_all_open = 0.0;           // when SEL last became 0000
     always @(SEL) if (started) begin
         if ($isunknown(SEL) || $countones(SEL) > 1)
             fail($sformatf("monitor: SEL %b is not one-hot", SEL));
-        else if (SEL != 3'b000) begin
-            if (prev_sel != 3'b000 && !$isunknown(prev_sel))
-                fail($sformatf("monitor: SEL went from %b to %b with no switch-open TCK", prev_sel, SEL));
+        else if (SEL != 4'b0000) begin
+            if (prev_sel != 4'b0000 && !$isunknown(prev_sel))
+                fail($sformatf("monitor: SEL went from %b to %b with no switch-open TCK",
+                               prev_sel, SEL));
             else if ($realtime - t_all_open < T - 1.0)
                 fail($sformatf("monitor: SEL %b closed %0.1f ns after all opened (< one TCK)",
                                SEL, $realtime - t_all_open));
         end
-        if (SEL == 3'b000) t_all_open = $realtime;
+        if (SEL == 4'b0000) t_all_open = $realtime;
         prev_sel = SEL;
     end
 
     // --- stimulus ---
     task automatic end_case();
-        $display("case %-40s %5d checks %3d failures", case_name, case_checks, case_failures);
+        $display("case %-48s %5d checks %3d failures", case_name, case_checks, case_failures);
     endtask
 
     task automatic begin_case(input string name);
@@ -185,7 +188,7 @@ module kalvo_tmctl_tb;
         int r;
         r = $unsigned($random(seed)) % 100;
         if (locked) return (r < 80) ? KEY : 8'($random(seed));
-        if (r < 35) return 8'h10 + 8'($unsigned($random(seed)) % 4);
+        if (r < 35) return 8'h10 + 8'($unsigned($random(seed)) % 5);   // none .. VREF_BUF
         if (r < 55) return 8'h20 + 8'($unsigned($random(seed)) % 16);
         if (r < 63) return DROP;
         if (r < 78) return EXIT;
@@ -208,6 +211,7 @@ module kalvo_tmctl_tb;
             send(KEY ^ (8'h01 << b));
             send(KEY);                      // blocked: ignored
             send(ROUTE_VREF);
+            send(ROUTE_VBUF);
             send(8'h25);
             send(EXIT);
             send(KEY);
@@ -240,12 +244,27 @@ module kalvo_tmctl_tb;
 
         fresh("every route from every route");
         unlock();
-        for (int from = 0; from < 4; from++)
-            for (int to = 0; to < 4; to++) begin
+        for (int from = 0; from < 5; from++)        // none, VREF, VBE1, VBE2, VREF_BUF
+            for (int to = 0; to < 5; to++) begin
                 send(ROUTE_NONE + 8'(from));
                 send(ROUTE_NONE + 8'(to));
             end
-        send(8'h14); send(8'h0F); send(8'h1F);      // near-route bytes: ignored
+        // Bytes next to the route commands, on the VREF_BUF route and on VBE2: ignored.
+        send(8'h15); send(8'h16); send(8'h17); send(8'h0F); send(8'h1F); send(8'h04); send(8'h94);
+        send(ROUTE_VBE2);
+        send(8'h15); send(8'h1C); send(8'h34); send(8'h0C);
+
+        fresh("route VREF_BUF", 4'b0100);
+        unlock();
+        send(ROUTE_VBUF);
+        send(ROUTE_VBUF);                           // again: its switch opens for one TCK
+        send(8'h2B); set_trim(4'b1110);             // not a route: SEL[3] stays closed
+        send(DROP); set_trim(4'b0001);
+        send(KEY);                                  // ignored while open
+        send(ROUTE_NONE); send(ROUTE_VBUF);
+        send(ROUTE_VREF); send(ROUTE_VBUF);
+        send(ROUTE_VBE1); send(ROUTE_VBUF);
+        send(ROUTE_VBE2); send(ROUTE_VBUF); send(ROUTE_NONE);
 
         fresh("trim override loaded and dropped", 4'b0000);
         for (int t = 0; t < 16; t++) set_trim(4'(t));
@@ -268,6 +287,22 @@ module kalvo_tmctl_tb;
         unlock(); send(ROUTE_VREF); set_trim(4'b0001);
         reset_now();                                // only reset (or 8'h30) clears it
         set_trim(4'b0111);
+        fresh("exit from VREF_BUF (F12)", 4'b0011);
+        unlock(); send(8'h29); send(ROUTE_VBUF); send(EXIT);
+        set_trim(4'b1100);                          // override kept across the exit
+        send(ROUTE_VBUF);                           // not the key: blocks, override kept
+        unlock(); send(ROUTE_VBUF); set_trim(4'b0001);
+        reset_now();                                // only reset (or 8'h30) clears it
+        set_trim(4'b0111);
+        fresh("exit from VREF_BUF, then the key again", 4'b1011);
+        unlock(); send(ROUTE_VBUF); send(EXIT);
+        send(ROUTE_VBUF);                           // locked: not the key, blocks
+        reset_now();
+        unlock(); send(ROUTE_VBUF); send(EXIT);
+        unlock(); send(8'h2D); send(ROUTE_VBUF); send(EXIT);
+        unlock(); send(ROUTE_VBUF); send(DROP); send(EXIT);
+        send(EXIT);                                 // locked: not the key, blocks
+        unlock(); send(ROUTE_VBUF);                 // ignored
         fresh("exit from no route", 4'b1000);
         unlock(); send(8'h21); send(EXIT); unlock(); send(ROUTE_VBE2); send(DROP);
         send(ROUTE_NONE); send(EXIT); unlock(); send(8'h2E);
@@ -278,6 +313,12 @@ module kalvo_tmctl_tb;
         fresh("exit on VBE2 (L6)", 4'b1101);
         unlock(); send(ROUTE_VBE2); send(EXIT); send(ROUTE_VBE2); send(EXIT); send(EXIT);
         send(8'hB3); unlock(); send(ROUTE_VREF);
+        fresh("exit on VBE1 and VBE2 after VREF_BUF (L6)", 4'b0111);
+        unlock(); send(ROUTE_VBUF); send(ROUTE_VBE1); send(EXIT);   // routes VREF, not VREF_BUF
+        send(ROUTE_VBUF); send(ROUTE_VBE2); send(8'h26); send(EXIT);
+        send(ROUTE_VBUF); send(EXIT);               // leaves from VREF_BUF
+        set_trim(4'b0000);
+        unlock(); send(ROUTE_VBUF);
 
         // Reset after k edges of a frame, TCK low; then with TCK high after the (k+1)th edge.
         for (int k = 0; k <= 8; k++) begin
@@ -301,6 +342,23 @@ module kalvo_tmctl_tb;
             reset_now();
             unlock(); send(ROUTE_VREF);
         end
+        // The same on the VREF_BUF route (SEL[3] set): reset in a route frame with TCK low, in
+        // an exit frame with TCK high.
+        for (int k = 0; k <= 8; k++) begin
+            fresh($sformatf("reset after %0d of 9 edges on VREF_BUF", k), 4'b1001);
+            unlock(); send(8'h2C); send(ROUTE_VBUF);
+            for (int i = 7; i >= 8 - k && i >= 0; i--) clock(ROUTE_VBE1[i]);
+            reset_now();
+            unlock(); send(ROUTE_VBUF); send(ROUTE_VREF);
+        end
+        for (int k = 0; k <= 8; k++) begin
+            fresh($sformatf("reset with TCK high at edge %0d on VREF_BUF", k + 1), 4'b0110);
+            unlock(); send(ROUTE_VBUF); send(8'h21);
+            for (int i = 7; i > 7 - k; i--) clock(EXIT[i]);
+            rise((k < 8) ? EXIT[7 - k] : 1'b0);     // this edge's TCK high is cut by the reset
+            reset_now();
+            unlock(); send(ROUTE_VBUF);
+        end
         fresh("TCK clocked while RST_N is low", 4'b1111);
         unlock(); send(ROUTE_VBE2); send(8'h24);
         RST_N = 1'b0; model.reset(); edge_in_frame = 0; exp_sel = model.sel();
@@ -310,6 +368,15 @@ module kalvo_tmctl_tb;
         #(T/4) check("after reset");
         send(ROUTE_VREF);                           // not the key: blocks
         reset_now(); unlock(); send(ROUTE_VREF);
+        fresh("TCK clocked while RST_N is low, on VREF_BUF", 4'b1000);
+        unlock(); send(8'h23); send(ROUTE_VBUF);
+        RST_N = 1'b0; model.reset(); edge_in_frame = 0; exp_sel = model.sel();
+        #1 check("in reset");
+        for (int i = 0; i < 18; i++) clock(ROUTE_VBUF[7 - (i % 8)]);  // ignored
+        RST_N = 1'b1;
+        #(T/4) check("after reset");
+        send(ROUTE_VBUF);                           // not the key: blocks
+        reset_now(); unlock(); send(ROUTE_VBUF);
 
         fresh("random frames (fixed seed)");
         for (int n = 0; n < RANDOM_FRAMES; n++) begin
@@ -327,9 +394,10 @@ module kalvo_tmctl_tb;
         end
 
         end_case();
-        $display("frames applied: %0d locked (key compared), %0d blocked, open: %0d routes, %0d overrides, %0d drops, %0d exits that leave, %0d exits on a VBE route, %0d ignored",
-                 model.n_locked, model.n_blocked, model.n_route, model.n_override, model.n_drop,
-                 model.n_exit, model.n_vbe_exit, model.n_ignored);
+        $display("frames applied: %0d locked (key compared), %0d blocked, open: %0d routes (%0d to VREF_BUF), %0d overrides, %0d drops, %0d exits that leave (%0d from VREF_BUF), %0d exits on a VBE route, %0d ignored",
+                 model.n_locked, model.n_blocked, model.n_route, model.n_vbuf_route,
+                 model.n_override, model.n_drop, model.n_exit, model.n_vbuf_exit,
+                 model.n_vbe_exit, model.n_ignored);
         $display("logic_bench summary: cases %0d checks %0d failures %0d", cases, checks, failures);
         $finish;
     end

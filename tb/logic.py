@@ -7,7 +7,9 @@ vvp and prints the two figures of the rows logic_bench and logic_reset:
     failures = N           the bench's disagreements with the reference model (and its monitors)
     unknown_outputs = N    output bits x or z after reset, summed over the reset test's looks
 
-It prints no figure and exits 1 if a compile or a run fails, if a summary line is missing or
+It prints no figure and exits 1 if a compile or a run fails, if iverilog warns that a port is
+connected at another width than the controller's (Icarus only warns, and a narrower bench wire
+hides the upper output bits: note tmctl-bench-port-width), if a summary line is missing or
 unparsed, or if fewer checks ran than the bench makes (both benches are deterministic: a fixed
 seed). Logs: logic_bench.log and logic_reset.log beside the compiled .vvp files.
 With --check it also exits 1 after the figures when one is not 0 (make logic).
@@ -27,15 +29,16 @@ RTL = ROOT / "rtl" / "kalvo_tmctl.sv"
 TB = ROOT / "tb"
 
 # What each bench makes on every run; fewer means that cases did not run.
-BENCH_CASES = 51
-BENCH_CHECKS = 13324
+BENCH_CASES = 74
+BENCH_CHECKS = 17079
 RESET_LOOKS = 16
-RESET_BITS = 112
+RESET_BITS = 128
 
 BENCHES = {
     "logic_bench": [TB / "kalvo_tmctl_model.sv", TB / "kalvo_tmctl_tb.sv"],
     "logic_reset": [TB / "kalvo_tmctl_reset_tb.sv"],
 }
+PORT_WIDTH = re.compile(r"warning: Port \d+ \(\w+\) of module \w+ expects .*", re.M)
 SUMMARY = {
     "logic_bench": re.compile(r"^logic_bench summary: cases (\d+) checks (\d+) failures (\d+)$", re.M),
     "logic_reset": re.compile(r"^logic_reset summary: looks (\d+) bits (\d+) unknown (\d+)$", re.M),
@@ -55,6 +58,10 @@ def run(name: str, out: Path) -> tuple[int, ...]:
                           capture_output=True, text=True)
     if made.returncode != 0 or not vvp.is_file():
         raise BenchError(f"{name}: iverilog failed:\n{made.stdout}{made.stderr}")
+    widths = PORT_WIDTH.findall(made.stdout + made.stderr)
+    if widths:
+        raise BenchError(f"{name}: a port of the controller is connected at another width:\n"
+                         + "\n".join(widths))
     try:
         done = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True,
                               timeout=600, cwd=out)

@@ -88,3 +88,18 @@ def test_short_bench_prints_no_figure(tmp_path):
     done = logic(tree, tmp_path / "run")
     assert done.returncode != 0
     assert "=" not in done.stdout, done.stdout
+
+
+def test_narrow_select_wire_prints_no_figure(tmp_path):
+    """A bench that connects SEL on fewer bits than the controller drives (Icarus only warns)
+    would never see the upper routes: the bench refuses to give figures."""
+    need("iverilog", "vvp")
+    tree = copy_tree(tmp_path)
+    tb = tree / "tb" / "kalvo_tmctl_tb.sv"
+    text = tb.read_text()
+    assert "    wire  [3:0] SEL;" in text
+    tb.write_text(text.replace("    wire  [3:0] SEL;", "    wire  [2:0] SEL;"))
+    done = logic(tree, tmp_path / "run")
+    assert done.returncode != 0
+    assert "=" not in done.stdout, done.stdout
+    assert "another width" in done.stderr, done.stderr

@@ -39,7 +39,12 @@ def test_frame_bits_msb_first():
 def test_codes_and_override():
     assert serial.KEY == 0xB2
     assert [serial.CMD_ROUTE_NONE, serial.CMD_ROUTE_VREF, serial.CMD_ROUTE_VBE1,
-            serial.CMD_ROUTE_VBE2] == [0x10, 0x11, 0x12, 0x13]
+            serial.CMD_ROUTE_VBE2, serial.CMD_ROUTE_VBUF] == [0x10, 0x11, 0x12, 0x13, 0x14]
+    # VREF_BUF's route is none of the other commands' codes
+    others = {serial.KEY, serial.CMD_ROUTE_NONE, serial.CMD_ROUTE_VREF, serial.CMD_ROUTE_VBE1,
+              serial.CMD_ROUTE_VBE2, serial.CMD_DROP_OVERRIDE, serial.CMD_EXIT}
+    others |= {serial.override(c) for c in range(16)}
+    assert serial.CMD_ROUTE_VBUF not in others
     assert serial.override(5) == 0x25
     assert serial.override(-8) == 0x28
     assert serial.override(-1) == 0x2F
@@ -53,6 +58,7 @@ def test_codes_match_rtl():
               re.findall(r"localparam logic \[\d:0\] (\w+)\s*=\s*\d+'h([0-9A-Fa-f]+);", text)}
     assert params["KEY"] == serial.KEY
     assert params["CMD_ROUTE_NONE"] == serial.CMD_ROUTE_NONE
+    assert params["CMD_ROUTE_BUF"] == serial.CMD_ROUTE_VBUF
     assert params["CMD_OVERRIDE"] << 4 == serial.CMD_OVERRIDE
     assert params["CMD_DROP"] == serial.CMD_DROP_OVERRIDE
     assert params["CMD_EXIT"] == serial.CMD_EXIT
@@ -74,6 +80,16 @@ def test_msb_first_on_the_wire():
     frames = [serial.KEY, 0x3A, 0x25, 0x80, 0x01]
     stim = serial.build(frames, T, START, EDGE)
     assert sample(stim) == frames
+
+
+def test_route_vbuf_on_the_wire():
+    # route VREF_BUF, exit from it (leaves), key again, route VREF_BUF
+    frames = [serial.KEY, serial.CMD_ROUTE_VBUF, serial.CMD_EXIT, serial.KEY,
+              serial.CMD_ROUTE_VBUF]
+    stim = serial.build(frames, T, START, EDGE)
+    assert sample(stim) == frames
+    assert serial.frame_bits(serial.CMD_ROUTE_VBUF) == [0, 0, 0, 1, 0, 1, 0, 0]
+    assert serial.parse_frames("b2,14,3a") == [serial.KEY, serial.CMD_ROUTE_VBUF, serial.CMD_EXIT]
 
 
 def test_tdi_stable_around_each_edge_and_low_on_the_ninth():

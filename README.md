@@ -5,9 +5,10 @@ image sensor. Two diode-connected pnp_05v5 at 1:8 sit under res_high_po strings;
 OTA with a PMOS input pair holds their emitters' taps equal and drives the core through a native
 NMOS follower; a 4-bit fuse code picks one of 16 taps on R2 (80 mV of span); a serial-unlocked
 test mode routes VBE1, VBE2 and VREF to a test pin so that the production tester can measure and
-trim each die. Its main figure is the supply-noise attenuation (PSNA), -50 dB or lower at DC at
-the worst corner. The product specification and the architecture are the project's shared
-documents; this repository is the IP.
+trim each die, and the buffered output VREF_BUF (command 0x14) so that it can check it. Its main
+figure is the supply-noise attenuation (PSNA), -50 dB or lower at DC at the worst corner. The
+product specification and the architecture are the project's shared documents; this repository
+is the IP.
 
 ```
  VDDA ─┬──────────────┬───────────────────────────┬─────────────┐
@@ -16,8 +17,8 @@ documents; this repository is the IP.
                            │   └── kalvo_trimsel <── taps T0..T15 ┤     │
    kalvo_startup ─kick─> GATE      ^ C[3:0]      kalvo_core: R1-A-Q1 ; R2a-segment-R3-E2-Q2
                                    │             Q1 x1, Q2 x8 (3x3 common centroid)
- VCCD: kalvo_tmctl (RTL) ─> kalvo_ls x7 (1.8->3.3 V) ─> S[2:0] ─> kalvo_mux ─> TPIN
-        TCK TDI RST_N TRIM[3:0]                            (VREF, VBE1 = A, VBE2 = E2)
+ VCCD: kalvo_tmctl (RTL) ─> kalvo_ls x8 (1.8->3.3 V) ─> S[3:0] ─> kalvo_mux ─> TPIN
+        TCK TDI RST_N TRIM[3:0]                  (VREF, VBE1 = A, VBE2 = E2, VREF_BUF)
  ═ : a loop connection that kalvo_open brings out as two ports and kalvo joins
 ```
 

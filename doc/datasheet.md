@@ -5,7 +5,8 @@ image-sensor chip. It feeds the column ADC references (a later buffer's input: n
 sits beside the pixel timing logic, so its main figure is its supply-noise attenuation (PSNA):
 -50 dB or lower at DC and -32 dB or lower at 100 kHz at every corner, on the extracted core. A
 4-bit fuse code trims VREF at 27 C; a serial-unlocked test mode brings VREF, VBE1 and VBE2 to a
-test pin, so that the production tester can measure and trim each die.
+test pin, so that the production tester can measure and trim each die, and the buffered output
+VREF_BUF, so that it can check it.
 
 The results section below is written by `make datasheet` from one whole sign-off run and names
 that run; the plots in doc/plots/ are drawn by the same command and carry the run's name in
@@ -20,8 +21,8 @@ their footer. The rest of this sheet is fixed text, kept with the design.
                            │   └── kalvo_trimsel <── taps T0..T15 ┤     │
    kalvo_startup ─kick─> GATE      ^ C[3:0]      kalvo_core: R1-A-Q1 ; R2a-segment-R3-E2-Q2
                                    │             Q1 x1, Q2 x8 (3x3 common centroid)
- VCCD: kalvo_tmctl (RTL) ─> kalvo_ls x7 (1.8->3.3 V) ─> S[2:0] ─> kalvo_mux ─> TPIN
-        TCK TDI RST_N TRIM[3:0]                            (VREF, VBE1 = A, VBE2 = E2)
+ VCCD: kalvo_tmctl (RTL) ─> kalvo_ls x8 (1.8->3.3 V) ─> S[3:0] ─> kalvo_mux ─> TPIN
+        TCK TDI RST_N TRIM[3:0]                  (VREF, VBE1 = A, VBE2 = E2, VREF_BUF)
 ```
 
 - **kalvo_core**: two diode-connected pnp_05v5 (W0p68L0p68), Q1 one unit and Q2 eight units
@@ -36,11 +37,14 @@ their footer. The rest of this sheet is fixed text, kept with the design.
   no bias current flows; off (under 100 nA) once the core runs.
 - **kalvo_trimsel**: one-hot selector of the 16 taps to the OTA's inverting input; only the OTA's
   input current flows through it.
-- **kalvo_mux**: three transmission gates to TPIN; the VREF switch's edges are slowed to 0.5 us
-  or more, so that leaving test mode does not step VREF.
+- **kalvo_mux**: four transmission gates to TPIN, from VREF, VBE1, VBE2 and VREF_BUF, one for
+  each select S[3:0]; the VREF switch's edges are slowed to 0.5 us or more, so that leaving test
+  mode does not step VREF.
 - **kalvo_ls** (7): 1.8 V to 3.3 V level shifters with a defined state when VCCD is absent
   (no route, code 0).
-- **kalvo_tmctl**: the test-mode controller, SystemVerilog on VCCD, on the kit's sky130hd cells.
+- **kalvo_tmctl**: the test-mode controller, SystemVerilog on VCCD, on the kit's sky130hd cells;
+  its outputs are the one-hot select SEL[3:0] (VREF, VBE1, VBE2, VREF_BUF) and the code
+  CODE[3:0].
 
 ## Pins
 
@@ -100,14 +104,16 @@ command:
 | 0x11 | route VREF | VREF to TPIN |
 | 0x12 | route VBE1 | node A (Q1's emitter) to TPIN |
 | 0x13 | route VBE2 | node E2 (Q2's emitters) to TPIN |
+| 0x14 | route VREF_BUF | the buffered output VREF_BUF to TPIN |
 | 0x2n | trim override | the core uses code n (4-bit two's complement) instead of TRIM |
 | 0x30 | drop override | the core uses TRIM again |
-| 0x3A | exit | from the VREF route or none: opens the mux and locks (the override stays, so leaving never steps VREF). From a VBE route: routes VREF instead and stays in test mode; a second exit leaves |
+| 0x3A | exit | from the VREF route, the VREF_BUF route or none: opens the mux and locks (the override stays, so leaving never steps VREF). From a VBE route: routes VREF instead and stays in test mode; a second exit leaves |
 | other | - | ignored |
 
-A route change opens every switch on the frame's 8th edge and closes the new one on its 9th, so
-no two routes are ever closed together (break before make, one TCK). Only reset or 0x30 clears
-the override.
+A route change, to any of the five routes, opens every switch on the frame's 8th edge and closes
+the new one on its 9th, so no two routes are ever closed together (break before make, one TCK);
+an exit from the VREF or VREF_BUF route opens its switch on the 9th edge. Only reset or 0x30
+clears the override.
 
 ### Production trim (make trim)
 1. Reset, send the key, **route VREF first** (the pin then starts above node A, so routing VBE1
