@@ -3,8 +3,9 @@
 # relative to the project root.
 #
 # ivlng (in ngspice's library folder) loads the .vvp given in the d_cosim model card,
-# $ROOT/build/rtl/kalvo_tmctl.vvp. ngspice lowercases that path, so the project root must have
-# no capital letters (a mismatch only warns, and the outputs then stay at 0 V).
+# $ROOT/build/rtl/kalvo_tmctl.vvp. ngspice lowercases that path, so decks name it through a link
+# in their run folder (the sign-off tool's, and kalvo.decks for the command benches): the
+# checkout's path may hold capitals (tests/test_capital_path.py).
 
 IVERILOG ?= iverilog
 PYTHON   ?= python3
@@ -21,7 +22,6 @@ TMCTL_COSIM_FRAMES := b2,11,2f,reset,b2,11,12,25,3a,11,14,12,14,3a,b2,11,3a,14,b
 
 $(TMCTL_VVP): rtl/kalvo_tmctl.sv
 	@mkdir -p $(@D)
-	@case "$(CURDIR)" in *[[:upper:]]*) echo "warning: $(CURDIR) has capitals; d_cosim will not find $@" >&2;; esac
 	$(IVERILOG) -g2012 -Wall -o $@ $<
 
 $(TMCTL_COSIM_INC): kalvo/serial.py rtl/rtl.mk

@@ -2,8 +2,9 @@
 *
 * The RTL runs in Icarus Verilog through XSPICE d_cosim (ivlng), compiled to
 * $ROOT/build/rtl/kalvo_tmctl.vvp by `make build/rtl/kalvo_tmctl.vvp` (rtl/rtl.mk). ngspice
-* lowercases that path: the project root must have no capitals (else only a warning, and the
-* outputs stay at 0 V).
+* lowercases that path, so no deck runs it from there: the sign-off tool links the .vvp into each
+* deck's run folder and names the link, and the command benches do the same through
+* kalvo.decks.spice_copies (design review, S6); the checkout's path may then hold capitals.
 * Inputs: adc_bridge against VSS with ONE threshold, 0.8 V (half the lowest VCCD, 1.6 V). A band
 * between in_low and in_high makes the bridge pass "unknown" on every edge, and Verilog counts
 * both 0->x and x->1 as a posedge: each TCK edge would clock the RTL twice.

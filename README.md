@@ -126,8 +126,10 @@ psna_closed_vs_budget at one crossing outside CI (22.1 dB).
 The project uses the machine's ngspice 45 (with XSPICE and ivlng), xschem, Icarus Verilog, the
 SKY130 kit under `$PDK_ROOT` and the `signoff` command; Python 3.11 with pytest, numpy and
 scipy, and matplotlib for the datasheet's plots (`.ci/run` installs those); the controller's
-flow uses Yosys, OpenROAD, OpenROAD-flow-scripts (`$FLOW_HOME`) and KLayout. The project root's path must have no capital letters: ngspice
-lowercases the d_cosim model's path to the compiled controller.
+flow uses Yosys, OpenROAD, OpenROAD-flow-scripts (`$FLOW_HOME`) and KLayout. The checkout may lie
+on any path: ngspice lowercases the d_cosim model's path to the compiled controller, so every
+deck names it through a link in its run folder (tests/test_capital_path.py runs the controller's
+co-simulation from a path with capitals).
 
     make bench CORNER=ss TEMP=-20 VDD=2.7   # the whole reference at one corner
     make test                               # pytest, then signoff run on each configuration
