@@ -30,8 +30,8 @@ meas tran b30 find v(xdut.xopen.xana.xbias.rs_top) at=30u
 meas tran b300 find v(xdut.xopen.xana.xbias.rs_top) at=300u
 meas tran idd_avg avg i(vdd) from=250u to=300u
 meas tran iccd_avg avg i(vccd) from=250u to=300u
-* A PMOS's drain current is negative when it sources current from VDDA.
-let isu = -(@m.xdut.xopen.xana.xsu.xmpu1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xopen.xana.xsu.xmip.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xopen.xana.xsu.xminj1.msky130_fd_pr__pfet_g5v0d10v5[id])
+* ngspice reports a conducting PMOS's drain current as positive, source to drain.
+let isu = (@m.xdut.xopen.xana.xsu.xmpu1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xopen.xana.xsu.xmip.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xopen.xana.xsu.xminj1.msky130_fd_pr__pfet_g5v0d10v5[id])
 meas tran inj_avg avg isu from=250u to=300u
 let settle_err_pct = abs(v30 - v300)/v300*100
 let bias_err_pct = abs(b30 - b300)/b300*100

@@ -118,9 +118,26 @@ def plot_trim(spec, out, label):
 
 
 def plot_noise(spec, out, label):
-    plot_corners(spec, out, label, "model", "model_noise.csv", ("f_hz", 1), ("vref_nv_rthz", 1), "noise.png",
-                 "Output noise density at VREF", "frequency (Hz)", "output noise (nV/rtHz)",
-                 log=True, source="model (.noise)")
+    fig, ax = axes("Output noise density: VREF and VREF_BUF (buffer on, 100 pF)", "frequency (Hz)",
+                   "output noise (nV/rtHz)")
+    for number, corner in enumerate(CORNERS):
+        rows = read_csv(spec / "model" / corner / "model_noise.csv")
+        f = [float(r["f_hz"]) for r in rows]
+        ax.loglog(f, [float(r["vref_nv_rthz"]) for r in rows], color=f"C{number}", label=f"{corner} VREF")
+        ax.loglog(f, [float(r["vref_buf_nv_rthz"]) for r in rows], color=f"C{number}", linestyle="--",
+                  label=f"{corner} VREF_BUF")
+    ax.legend(fontsize=6, ncol=2)
+    finish(fig, out / "noise.png", label, "model (.noise)")
+
+
+def plot_load(spec, out, label):
+    fig, ax = axes("VREF_BUF on a load step of 0 to 20 uA and back (10 ns edges, 100 pF)",
+                   "time (us)", "VREF_BUF - its value before the step (mV)")
+    for corner in CORNERS:
+        t, v = read_wrdata(spec / "buf_load" / corner / "load_table.txt", 1)
+        ax.plot([1e6 * x for x in t], [1e3 * (x - v[0]) for x in v], label=corner)
+    ax.legend(fontsize=7)
+    finish(fig, out / "load_step.png", label, "buf_load")
 
 
 def plot_loop(spec, out, label):
@@ -159,15 +176,22 @@ def plot_psna(spec, out, label):
 
 
 def plot_ramp(spec, out, label):
-    fig, ax = axes("Start-up: VREF after a 10 us supply ramp (fuse code -5)",
-                   "time (us); VDDA and VCCD ramp 0 to 10 us", "VREF (V)")
+    fig, (ref, buf) = plt.subplots(2, 1, figsize=(6, 5.5))
     for corner in CORNERS:
-        t, v = read_wrdata(spec / "ramp" / corner / "ramp_table.txt", 1)
+        t, v, b = read_wrdata(spec / "ramp" / corner / "ramp_table.txt", 2)
         keep = [k for k, x in enumerate(t) if x <= 60e-6]
-        ax.plot([1e6 * t[k] for k in keep], [v[k] for k in keep], label=corner)
-    ax.axvline(10, color="0.5", linewidth=0.6)
-    ax.axvline(30, color="0.5", linewidth=0.6)
-    ax.legend(fontsize=7)
+        ref.plot([1e6 * t[k] for k in keep], [v[k] for k in keep], label=corner)
+        buf.plot([1e6 * x for x in t], b, label=corner)
+    ref.set_title("Start-up after a 10 us supply ramp (fuse code -5, EN_BUF high)")
+    ref.set_ylabel("VREF (V)")
+    ref.set_xlabel("time (us); VDDA and VCCD ramp 0 to 10 us")
+    buf.set_ylabel("VREF_BUF (V)")
+    buf.set_xlabel("time (us); the filter RF CF charges through RF")
+    for ax, marks in ((ref, (10, 30)), (buf, (10, 300))):
+        for x in marks:
+            ax.axvline(x, color="0.5", linewidth=0.6)
+        ax.grid(True, which="both", alpha=0.3)
+        ax.legend(fontsize=7)
     finish(fig, out / "startup.png", label, "ramp")
 
 
@@ -218,7 +242,9 @@ def results(spec, report, label, limits):
         met = all(margin(v) >= 0 for v in values)
         state = "met" if met else ("unmet, pending" if name in pending else "unmet")
         bench = spec_row["figure"].split(".")[0]
-        if bench == "model":
+        if bench == "model" and name.startswith("buf_"):
+            netlist = "extracted core and amplifier (.noise in the model bench)"
+        elif bench == "model":
             netlist = "model (fitted to the extracted blocks)"
         elif bench in ("logic", "flow"):
             netlist = "logic"
@@ -252,7 +278,7 @@ def main(argv=None):
     try:
         report, label = stamp(run, commit)
         spec = run / "spec"
-        for plot in (plot_tc, plot_trim, plot_loop, plot_psna, plot_noise, plot_ramp):
+        for plot in (plot_tc, plot_trim, plot_loop, plot_psna, plot_noise, plot_ramp, plot_load):
             plot(spec, out, label)
         limits = limits_of([ROOT / "signoff" / "kalvo.limits.toml", ROOT / "signoff" / "kalvo.toml"])
         block = results(spec, report, label, limits)

@@ -108,7 +108,7 @@ C {lab_pin.sym} 1110 -900 0 0 {name=l18 sig_type=std_logic lab=VBPL}
 C {lab_pin.sym} 1150 -900 0 1 {name=l19 sig_type=std_logic lab=VDDA}
 T {MT: tail, one bias unit (8/4), 2.6 uA: the pair
 stays in weak inversion, so its VSG leaves the
-tail 0.25 V or more at 2.7 V, ss, -20 C} 1190 -960 0 0 0.2 0.2 {}
+tail 0.4 V (vdsat 0.17 V) at 2.7 V, ss, -20 C} 1190 -960 0 0 0.2 0.2 {}
 N 1150 -1000 1150 -930 {lab=VDDA}
 N 1150 -870 1150 -830 {lab=TAIL}
 N 1150 -830 1150 -780 {lab=TAIL}
@@ -131,14 +131,14 @@ N 720 -540 720 -510 {lab=TAIL}
 N 1020 -540 1020 -510 {lab=TAIL}
 N 1320 -540 1320 -510 {lab=TAIL}
 N 1620 -540 1620 -510 {lab=TAIL}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -720 0 0 {name=M1a W=64 L=20 nf=8 model=pfet_g5v0d10v5 spiceprefix=X ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0.004531 nrs=0.004531}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -720 0 0 {name=M2a W=64 L=20 nf=8 model=pfet_g5v0d10v5 spiceprefix=X ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0.004531 nrs=0.004531}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 -720 0 0 {name=M2b W=64 L=20 nf=8 model=pfet_g5v0d10v5 spiceprefix=X ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0.004531 nrs=0.004531}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -720 0 0 {name=M1b W=64 L=20 nf=8 model=pfet_g5v0d10v5 spiceprefix=X ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0.004531 nrs=0.004531}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -480 0 0 {name=M2c W=64 L=20 nf=8 model=pfet_g5v0d10v5 spiceprefix=X ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0.004531 nrs=0.004531}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -480 0 0 {name=M1c W=64 L=20 nf=8 model=pfet_g5v0d10v5 spiceprefix=X ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0.004531 nrs=0.004531}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 -480 0 0 {name=M1d W=64 L=20 nf=8 model=pfet_g5v0d10v5 spiceprefix=X ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0.004531 nrs=0.004531}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -480 0 0 {name=M2d W=64 L=20 nf=8 model=pfet_g5v0d10v5 spiceprefix=X ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0.004531 nrs=0.004531}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -720 0 0 {name=M1a W=128 L=10 nf=16 model=pfet_g5v0d10v5 spiceprefix=X ad=18.56 as=20.88 pd=132.64 ps=149.22 nrd=0.002266 nrs=0.002266}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -720 0 0 {name=M2a W=128 L=10 nf=16 model=pfet_g5v0d10v5 spiceprefix=X ad=18.56 as=20.88 pd=132.64 ps=149.22 nrd=0.002266 nrs=0.002266}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 -720 0 0 {name=M2b W=128 L=10 nf=16 model=pfet_g5v0d10v5 spiceprefix=X ad=18.56 as=20.88 pd=132.64 ps=149.22 nrd=0.002266 nrs=0.002266}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -720 0 0 {name=M1b W=128 L=10 nf=16 model=pfet_g5v0d10v5 spiceprefix=X ad=18.56 as=20.88 pd=132.64 ps=149.22 nrd=0.002266 nrs=0.002266}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -480 0 0 {name=M2c W=128 L=10 nf=16 model=pfet_g5v0d10v5 spiceprefix=X ad=18.56 as=20.88 pd=132.64 ps=149.22 nrd=0.002266 nrs=0.002266}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -480 0 0 {name=M1c W=128 L=10 nf=16 model=pfet_g5v0d10v5 spiceprefix=X ad=18.56 as=20.88 pd=132.64 ps=149.22 nrd=0.002266 nrs=0.002266}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 -480 0 0 {name=M1d W=128 L=10 nf=16 model=pfet_g5v0d10v5 spiceprefix=X ad=18.56 as=20.88 pd=132.64 ps=149.22 nrd=0.002266 nrs=0.002266}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -480 0 0 {name=M2d W=128 L=10 nf=16 model=pfet_g5v0d10v5 spiceprefix=X ad=18.56 as=20.88 pd=132.64 ps=149.22 nrd=0.002266 nrs=0.002266}
 C {lab_pin.sym} 680 -720 0 0 {name=l21 sig_type=std_logic lab=VF}
 C {lab_pin.sym} 980 -720 0 0 {name=l22 sig_type=std_logic lab=VREF_BUF}
 C {lab_pin.sym} 1280 -720 0 0 {name=l23 sig_type=std_logic lab=VREF_BUF}
@@ -171,11 +171,12 @@ T {B: VREF_BUF unit} 740 -444 0 0 0.2 0.2 {}
 T {A: VF unit} 1040 -444 0 0 0.2 0.2 {}
 T {A: VF unit} 1340 -444 0 0 0.2 0.2 {}
 T {B: VREF_BUF unit} 1640 -444 0 0 0.2 0.2 {}
-T {input pair, drawn as in the layout: ABBA over BAAB, four units W/L 64/20 a side (A = VF,
+T {input pair, drawn as in the layout: ABBA over BAAB, four units W/L 128/10 a side (A = VF,
 non-inverting; B = VREF_BUF, inverting), each its own mismatch draw. With the kit's 5 V PMOS at
 sigma(VT) = 12 mV um / sqrt(WL), 5120 um2 a side gives sigma(dVT) 0.24 mV, inside the 0.3 mV of
-sigma(Vos). Weak inversion at 1.3 uA a side (gm about 40 uA/V). Each unit's well at TAIL, so no
-body effect raises VSG at 1.2 V of common mode.} 700 -400 0 0 0.2 0.2 {}
+sigma(Vos). L 10 rather than 20 at the same area: W/L 51 a side puts 1.3 uA deeper in weak
+inversion (gm about 25 uA/V, less noise for CC) and lowers VSG, so the tail keeps 0.4 V at 2.7 V,
+ss, -20 C. Each unit's well at TAIL: no body effect on VSG at 1.2 V of common mode.} 700 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1920 -300 0 1 {name=MCA W=32 L=4 nf=4 model=pfet_g5v0d10v5 spiceprefix=X ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0.009062 nrs=0.009062}
 C {lab_pin.sym} 1900 -330 0 0 {name=l80 sig_type=std_logic lab=PA}
 C {lab_pin.sym} 1900 -300 0 0 {name=l81 sig_type=std_logic lab=PA}
@@ -245,12 +246,13 @@ follower's gate voltage and the wake needs no slew} 2640 -380 0 0 0.2 0.2 {}
 N 2600 -270 2600 -250 {lab=CCT}
 N 2600 -250 2600 -230 {lab=CCT}
 C {lab_pin.sym} 2600 -250 0 1 {name=l60 sig_type=std_logic lab=CCT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -200 0 0 {name=CC W=56 L=56 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -200 0 0 {name=CC W=48 L=48 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 N 2600 -170 2600 200 {lab=VSS}
-T {CC: four MIM 56 x 56 um, 25 pF to VSS: the
-outer loop's dominant pole, unity gain near
-250 kHz with the pair's 40 uA/V; its size also
-sets the buffer's own noise, about kT/CC} 2640 -160 0 0 0.2 0.2 {}
+T {CC: four MIM 48 x 48 um, 18.4 pF to VSS: the
+outer loop's dominant pole, unity gain 110 to
+200 kHz (settling within 2 us of a load step);
+its size also sets the buffer's own noise,
+a few times kT/CC} 2640 -160 0 0 0.2 0.2 {}
 T {output stage} 3050 -1060 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3480 -930 0 0 {name=MH W=40 L=1 nf=4 model=pfet_g5v0d10v5 spiceprefix=X ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725}
 C {lab_pin.sym} 3460 -930 0 0 {name=l61 sig_type=std_logic lab=ENB}
@@ -265,17 +267,18 @@ N 3200 -800 3350 -800 {lab=VDDS}
 C {lab_pin.sym} 3350 -800 0 0 {name=l63 sig_type=std_logic lab=VDDS}
 N 3500 -800 3500 -630 {lab=VDDS}
 N 3200 -800 3200 -750 {lab=VDDS}
-C {sky130_fd_pr/res_high_po.sym} 3200 -720 0 0 {name=RX W=0.35 L=300 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 3200 -720 0 0 {name=RX W=0.35 L=150 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 3180 -720 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {RX: res_high_po 0.35/300, about 300 kOhm: the
-local loop's gain (MSH's gm RX, about 25) and
-the pole at X, set for 45 deg or more at 20 pF} 2760 -760 0 1 0.2 0.2 {}
+T {RX: res_high_po 0.35/150, about 150 kOhm: sets
+the local loop's gain (MSH's gm RX, about 15) and
+the pole at X, for 55 deg or more at 20 pF; with
+MIP, the follower's current (2.6 + VSG/RX uA)} 2760 -760 0 1 0.2 0.2 {}
 N 3200 -690 3200 -650 {lab=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3080 -880 0 0 {name=MIP W=8 L=4 nf=1 model=pfet_g5v0d10v5 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625}
 C {lab_pin.sym} 3060 -880 0 0 {name=l65 sig_type=std_logic lab=VBPL}
 C {lab_pin.sym} 3100 -880 0 1 {name=l66 sig_type=std_logic lab=VDDA}
 T {MIP: one bias unit, 2.6 uA into X: with
-RX's 4 uA, the follower's fixed 6.6 uA} 2760 -920 0 1 0.2 0.2 {}
+RX's 6 uA, the follower's fixed 8.6 uA} 2760 -920 0 1 0.2 0.2 {}
 N 3100 -1000 3100 -910 {lab=VDDA}
 N 3100 -850 3100 -650 {lab=X}
 N 3000 -650 3100 -650 {lab=X}
@@ -283,18 +286,18 @@ N 3100 -650 3200 -650 {lab=X}
 N 3200 -650 3200 -530 {lab=X}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 3180 -500 0 0 {name=MN W=40 L=2 nf=8 model=nfet_05v0_nvt spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725}
 C {lab_pin.sym} 3200 -500 0 1 {name=l67 sig_type=std_logic lab=VSS}
-T {MN: native follower W/L 40/2 at a fixed 6.6 uA:
-weak inversion, gm about 140 uA/V; native, so its
+T {MN: native follower W/L 40/2 at a fixed 8.6 uA:
+weak inversion, gm about 200 uA/V; native, so its
 VGS (about 0.4 V with body effect) leaves OUT
 headroom at 2.7 V} 2760 -480 0 1 0.2 0.2 {}
 N 2900 -500 3160 -500 {lab=GATE}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3480 -600 0 0 {name=MSH W=50 L=0.5 nf=10 model=pfet_g5v0d10v5 spiceprefix=X ad=7.25 as=8.7 pd=52.9 ps=63.48 nrd=0.0058 nrs=0.0058}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3480 -600 0 0 {name=MSH W=36 L=0.5 nf=6 model=pfet_g5v0d10v5 spiceprefix=X ad=5.22 as=6.96 pd=37.74 ps=50.32 nrd=0.008056 nrs=0.008056}
 C {lab_pin.sym} 3460 -600 0 0 {name=l68 sig_type=std_logic lab=XG}
 C {lab_pin.sym} 3500 -600 0 1 {name=l69 sig_type=std_logic lab=VDDA}
-T {MSH: shunt PMOS W/L 50/0.5, sources the
-load: 4 uA idle to 54 uA at 50 uA of load;
-short and no wider than its VSG at 2.7 V
-needs, so that X stays a fast node} 3540 -660 0 0 0.2 0.2 {}
+T {MSH: shunt PMOS W/L 36/0.5, sources the load:
+about 5 uA idle, 55 uA at 50 uA of load with X
+still 0.25 V above VREF_BUF at 2.7 V, ss, -20 C;
+short and no wider, so that X stays a fast node} 3540 -660 0 0 0.2 0.2 {}
 N 3200 -470 3200 -400 {lab=VREF_BUF}
 N 3500 -570 3500 -400 {lab=VREF_BUF}
 N 3200 -400 3500 -400 {lab=VREF_BUF}
@@ -305,8 +308,9 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3480 0 0 0 {name=MSK W=8 L=4 nf=1 model=nfet
 C {lab_pin.sym} 3460 0 0 0 {name=l70 sig_type=std_logic lab=VBNL}
 C {lab_pin.sym} 3500 0 0 1 {name=l71 sig_type=std_logic lab=VSS}
 N 3500 30 3500 200 {lab=VSS}
-T {MSK: sink, four NMOS bias units (2/4),
-10.4 uA: the follower's 6.6 and MSH's idle 3.8} 3300 60 0 1 0.2 0.2 {}
+T {MSK: sink, four NMOS bias units (2/4), 11 uA;
+with RD's 2.6 uA, the follower's 8.6 and MSH's
+idle 5: the output stage's whole current} 3300 60 0 1 0.2 0.2 {}
 N 3700 -400 3700 -30 {lab=VREF_BUF}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3680 0 0 0 {name=MPD W=2 L=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
 C {lab_pin.sym} 3660 0 0 0 {name=l72 sig_type=std_logic lab=ENB}
