@@ -17,14 +17,18 @@ is the IP.
                            │   └── kalvo_trimsel <── taps T0..T15 ┤     │
    kalvo_startup ─kick─> GATE      ^ C[3:0]      kalvo_core: R1-A-Q1 ; R2a-segment-R3-E2-Q2
                                    │             Q1 x1, Q2 x8 (3x3 common centroid)
- VCCD: kalvo_tmctl (RTL) ─> kalvo_ls x8 (1.8->3.3 V) ─> S[3:0] ─> kalvo_mux ─> TPIN
+ VREF ─ RF ─┬─ VF ─> kalvo_buf: OTA + follower with a local loop ─> VREF_BUF pin (column ADCs)
+            CF                 ^ EN, ENB <── kalvo_ls <── EN_BUF (VCCD)
+            VSS
+ VCCD: kalvo_tmctl (RTL) ─> kalvo_ls x8 (1.8->3.3 V) ─> S[3:0], C[3:0] ─> kalvo_mux ─> TPIN
         TCK TDI RST_N TRIM[3:0]                  (VREF, VBE1 = A, VBE2 = E2, VREF_BUF)
  ═ : a loop connection that kalvo_open brings out as two ports and kalvo joins
 ```
 
-The leaves (kalvo_core, kalvo_trimsel, kalvo_amp, kalvo_bias, kalvo_startup, kalvo_mux,
-kalvo_ls) are xschem schematics in `xschem/`, each device with the reason for its size beside it.
-kalvo_amp, kalvo_bias, kalvo_startup, kalvo_mux and kalvo_ls are drawn in xschem: their .sch and
+The leaves (kalvo_core, kalvo_trimsel, kalvo_amp, kalvo_bias, kalvo_startup, kalvo_buf,
+kalvo_mux, kalvo_ls) are xschem schematics in `xschem/`, each device with the reason for its size
+beside it. kalvo_amp, kalvo_bias, kalvo_startup, kalvo_buf, kalvo_mux and kalvo_ls are drawn in
+xschem: their .sch and
 .sym are the sources. Only the regular arrays (kalvo_core's unit strings, kalvo_trimsel's switch
 and decoder array) are typed out by `tools/schgen.py` from their block sources in `xschem/src/`
 and committed beside them. kalvo_core and kalvo_amp are also drawn in Magic (`layout/`, one Tcl

@@ -1,8 +1,8 @@
 # Kalvo datasheet: trimmed 1.200 V bandgap reference, SKY130, 3.3 V analog domain
 
 Kalvo is a trimmed 1.200 V Kuijk bandgap reference IP for the 3.3 V analog domain of a SKY130
-image-sensor chip. It feeds the column ADC references (a later buffer's input: no DC load) and
-sits beside the pixel timing logic, so its main figure is its supply-noise attenuation (PSNA):
+image-sensor chip. It feeds the column ADC references through its buffered, filtered output
+VREF_BUF, and sits beside the pixel timing logic, so its main figure is its supply-noise attenuation (PSNA):
 -50 dB or lower at DC and -32 dB or lower at 100 kHz at every corner, on the extracted core. A
 4-bit fuse code trims VREF at 27 C; a serial-unlocked test mode brings VREF, VBE1 and VBE2 to a
 test pin, so that the production tester can measure and trim each die, and the buffered output
@@ -21,7 +21,10 @@ their footer. The rest of this sheet is fixed text, kept with the design.
                            │   └── kalvo_trimsel <── taps T0..T15 ┤     │
    kalvo_startup ─kick─> GATE      ^ C[3:0]      kalvo_core: R1-A-Q1 ; R2a-segment-R3-E2-Q2
                                    │             Q1 x1, Q2 x8 (3x3 common centroid)
- VCCD: kalvo_tmctl (RTL) ─> kalvo_ls x8 (1.8->3.3 V) ─> S[3:0] ─> kalvo_mux ─> TPIN
+ VREF ─ RF ─┬─ VF ─> kalvo_buf: OTA + follower with a local loop ─> VREF_BUF pin (column ADCs)
+            CF                 ^ EN, ENB <── kalvo_ls <── EN_BUF (VCCD)
+            VSS
+ VCCD: kalvo_tmctl (RTL) ─> kalvo_ls x8 (1.8->3.3 V) ─> S[3:0], C[3:0] ─> kalvo_mux ─> TPIN
         TCK TDI RST_N TRIM[3:0]                  (VREF, VBE1 = A, VBE2 = E2, VREF_BUF)
 ```
 
@@ -40,8 +43,12 @@ their footer. The rest of this sheet is fixed text, kept with the design.
 - **kalvo_mux**: four transmission gates to TPIN, from VREF, VBE1, VBE2 and VREF_BUF, one for
   each select S[3:0]; the VREF switch's edges are slowed to 0.5 us or more, so that leaving test
   mode does not step VREF.
-- **kalvo_ls** (7): 1.8 V to 3.3 V level shifters with a defined state when VCCD is absent
-  (no route, code 0).
+- **kalvo_buf**: the output buffer: a res_high_po filter RF and a MIM capacitor CF from VREF to
+  VF (a time constant of about 20 to 60 us over the corners, no bypass switch), then a unity-gain
+  buffer whose output stage has a local loop, so that VREF_BUF holds its value under the column
+  ADCs' load steps. EN_BUF low turns it off and holds VREF_BUF at VSS; the filter stays charged.
+- **kalvo_ls** (9): 1.8 V to 3.3 V level shifters, one for each select, code bit and EN_BUF,
+  with a defined state when VCCD is absent (no route, code 0, buffer off).
 - **kalvo_tmctl**: the test-mode controller, SystemVerilog on VCCD, on the kit's sky130hd cells;
   its outputs are the one-hot select SEL[3:0] (VREF, VBE1, VBE2, VREF_BUF) and the code
   CODE[3:0].
@@ -53,7 +60,9 @@ their footer. The rest of this sheet is fixed text, kept with the design.
 | VDDA | supply | 2.7-3.6 V | analog supply |
 | VSS | ground | 0 V | the only ground |
 | VCCD | supply | 1.6-1.95 V | logic supply of the controller and the level shifters' inputs |
-| VREF | output | analog | 1.200 V after trim; load up to 2 pF, no DC current (a buffer's input) |
+| VREF | output | analog | 1.200 V after trim; load up to 2 pF, no DC current (the filter's and buffer's input) |
+| VREF_BUF | output | analog | buffered, filtered copy of VREF for the column ADC references: 20 pF to 1 nF to VSS (100 pF nominal), 0 to 50 uA DC sourced; held at VSS while EN_BUF is low |
+| EN_BUF | input | VCCD | buffer enable, active high; low, or VCCD absent: the buffer is off (100 nA or less) and VREF_BUF is held at VSS |
 | TPIN | inout | analog | test pin; open (undriven) when test mode is off and when VCCD is absent |
 | TRIM[3:0] | input | VCCD | fuse code, two's complement; 0 (unblown) selects the centre tap |
 | RST_N | input | VCCD | controller reset, active low, asynchronous |
@@ -68,6 +77,7 @@ their footer. The rest of this sheet is fixed text, kept with the design.
 | VCCD | 1.6 to 1.95 V |
 | Temperature | -20 to 85 C |
 | VREF load | up to 2 pF, no DC current |
+| VREF_BUF load | 20 pF to 1 nF to VSS, 0 to 50 uA DC sourced |
 | Test pin load (tester) | 10 MOhm in parallel with 10 pF |
 | TCK (tester) | up to 333 kHz in the benches (one TCK must outlast the VREF switch's slowed opening, 1.8 us at ss_cold) |
 
@@ -87,6 +97,23 @@ trimmed value within 20 us of VCCD reaching its level. A system that needs the t
 must count the settling from the later of the two supplies. The benches ramp and ramp_late
 show both orders with fuse code -5 (rows settle, late_logic_supply_settle,
 late_logic_trim_settle, late_logic_trim_step and late_logic_supply_pin).
+
+## The buffered output (VREF_BUF, EN_BUF)
+
+VREF is a high-impedance node that can source no DC current, and it carries about 350 uV rms of
+noise from 10 Hz to 1 MHz, which every column ADC would see at once (row noise). VREF_BUF is its
+filtered, buffered copy: RF CF filter VREF's noise above a few kilohertz, and the buffer drives
+the ADCs' reference lines. VREF itself, and its rows, are the same with the buffer on or off.
+
+- **EN_BUF high**: the buffer runs (its current is within the supply-current row at tt, read with
+  the buffer on and VREF_BUF loaded by its capacitor only). After the supply ramp VREF_BUF
+  settles within 300 us, the filter's charge through RF at the slowest corner (row buf_settle).
+- **EN_BUF low, or VCCD absent** (the level shifter's unpowered state reads low): the buffer draws
+  100 nA or less (row buf_off) and an NMOS holds VREF_BUF at VSS. VF stays charged, so after
+  EN_BUF rises VREF_BUF is back within 0.1 % in 10 us or less (row buf_wake): a power-down mode
+  between frames.
+- The tester reads VREF_BUF on TPIN through the fourth route (0x14) as a check after the trim
+  (below); the trim itself reads VREF, VBE1 and VBE2.
 
 ## Trim and test mode
 
@@ -123,8 +150,12 @@ clears the override.
 3. Compute the code with the product arithmetic (kalvo.trim: the step of each code from the
    core's ratios and the measured PTAT term), load it as the override (0x2n), route VREF, and
    read the neighbouring codes; keep the code whose VREF is nearest 1.200 V.
-4. Route VREF and exit (0x3A): VREF moves by less than 1 mV (row testmode_exit). Blow the fuses
-   to the chosen code. The trimmed VREF lies within 4 mV of 1.200 V at 27 C (row vref_trimmed).
+4. With the code loaded, wait at least 300 us (five of the filter's longest time constants after
+   the last change of code or route: VF follows VREF through RF CF), route VREF_BUF (0x14) and
+   read it: it lies within 1 mV of VREF (the buffer's budget, row buf_dc).
+5. Exit (0x3A) from the VREF or VREF_BUF route: VREF moves by less than 1 mV (row
+   testmode_exit). Blow the fuses to the chosen code. The trimmed VREF lies within 4 mV of
+   1.200 V at 27 C (row vref_trimmed).
 
 A code step is 5 to 7 mV (largest 6.8 mV or less), code +7 reaches at least +37 mV and code -8
 at least -40 mV from code 0 at every corner (trim transfer plot below).
