@@ -5,7 +5,7 @@
 * move over the sweep); printed only when VREF_BUF is within 100 mV of 1.2 V.
 .param vdd=3.3
 * The leaf with its loop ports joined, as kalvo_ana joins them; EN high (ENB low).
-Xbuf vref vref_buf en enb vbp vbn vdda 0 out out x x kalvo_buf
+Xbuf vref vref_buf en enb vbp vbpc vbn vbnc vdda 0 out out x x kalvo_buf
 Xbias vbp vbpc vbn vbnc vdda 0 kalvo_bias
 Vref vref 0 1.2
 Ven en 0 {vdd}

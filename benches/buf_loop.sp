@@ -11,23 +11,23 @@ Ven en 0 {vdd}
 Venb enb 0 0
 Vdd vdda 0 {vdd}
 * Outer loop, 20 pF and 1 nF
-Xo1 vref vb_o1 en enb vbp vbn vdda 0 out_o1 gate_o1 x_o1 x_o1 kalvo_buf
+Xo1 vref vb_o1 en enb vbp vbpc vbn vbnc vdda 0 out_o1 gate_o1 x_o1 x_o1 kalvo_buf
 Lo1 out_o1 gate_o1 1G
 Co1 gate_o1 inj_o1 1
 Vo1 inj_o1 0 dc 0 ac 1
 Clo1 vb_o1 0 20p
-Xo2 vref vb_o2 en enb vbp vbn vdda 0 out_o2 gate_o2 x_o2 x_o2 kalvo_buf
+Xo2 vref vb_o2 en enb vbp vbpc vbn vbnc vdda 0 out_o2 gate_o2 x_o2 x_o2 kalvo_buf
 Lo2 out_o2 gate_o2 1G
 Co2 gate_o2 inj_o2 1
 Vo2 inj_o2 0 dc 0 ac 1
 Clo2 vb_o2 0 1n
 * Local loop, 20 pF and 1 nF
-Xl1 vref vb_l1 en enb vbp vbn vdda 0 out_l1 out_l1 x_l1 xg_l1 kalvo_buf
+Xl1 vref vb_l1 en enb vbp vbpc vbn vbnc vdda 0 out_l1 out_l1 x_l1 xg_l1 kalvo_buf
 Ll1 x_l1 xg_l1 1G
 Cl1 xg_l1 inj_l1 1
 Vl1 inj_l1 0 dc 0 ac 1
 Cll1 vb_l1 0 20p
-Xl2 vref vb_l2 en enb vbp vbn vdda 0 out_l2 out_l2 x_l2 xg_l2 kalvo_buf
+Xl2 vref vb_l2 en enb vbp vbpc vbn vbnc vdda 0 out_l2 out_l2 x_l2 xg_l2 kalvo_buf
 Ll2 x_l2 xg_l2 1G
 Cl2 xg_l2 inj_l2 1
 Vl2 inj_l2 0 dc 0 ac 1

@@ -1,4 +1,4 @@
-"""The xschem leaves. The drawn leaves (kalvo_amp, kalvo_bias, kalvo_startup, kalvo_mux, kalvo_ls) are
+"""The xschem leaves. The drawn leaves (kalvo_amp, kalvo_bias, kalvo_startup, kalvo_buf, kalvo_mux, kalvo_ls) are
 their own sources: each has wires and, beside every device, the reason for its size. The generated
 leaves are the regular arrays (kalvo_core, kalvo_trimsel) that tools/schgen.py types out from
 xschem/src (generated files committed with their generator). Every leaf netlists to a .subckt with
@@ -12,7 +12,7 @@ import re
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-DRAWN = ["kalvo_amp", "kalvo_bias", "kalvo_startup", "kalvo_mux", "kalvo_ls"]
+DRAWN = ["kalvo_amp", "kalvo_bias", "kalvo_startup", "kalvo_buf", "kalvo_mux", "kalvo_ls"]
 REASON_RADIUS = 200     # xschem units from a device's origin to the anchor of its reason text
 
 
