@@ -15,6 +15,8 @@
 #                            build/flow/: violations and the slow and fast corners' slacks
 #   make crossings           each block's shortest bench at the crossings of benches/crossings.toml
 #                            (outside CI; figures in build/crossings/summary.txt)
+#   make grid                the benches ramp, testmode and loop at the 28 corners of benches/grid.toml
+#                            (outside CI; GRID_JOBS at a time, default 3; build/grid/summary.txt)
 #   make model               the model bench at CORNER (default tt) through signoff sim, into
 #                            build/model/CORNER/: fits, PSNA against the transistors, noise; prints
 #                            the figures and leaves the datasheet's tables (model_*.csv)
@@ -42,7 +44,7 @@ LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all schematics netlists rtl test pytest signoff bench psna trim logic layout layout-png pex flow model datasheet clean crossings
+.PHONY: all schematics netlists rtl test pytest signoff bench psna trim logic layout layout-png pex flow model datasheet clean crossings grid grid-summary
 
 all: netlists rtl $(LAYOUTS:%=build/layout/%.gds)
 
@@ -157,3 +159,30 @@ crossings: all
 	@for c in $(CROSSINGS); do for b in $(CROSSING_BENCHES); do echo "$$b $$c"; done; done | \
 	  xargs -P 3 -n 2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --samples 0 --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; head -1 build/crossings/$$0_$$1.log'
 	@cat build/crossings/*.log | grep -v '^Not a sign-off' > build/crossings/summary.txt
+
+# The grid (benches/grid.toml): each process at both supply ends and both temperature ends, the
+# passives with and against the process; the benches with the controller and the loop bench at
+# each corner, GRID_JOBS at a time. summary.txt holds one line a pair in the order below: the
+# figures as the bench printed them, then each row that missed or could not be judged there (a
+# row's own corners do not bound it in a grid run), or FAILED with the run's exit status and the
+# sign-off tool's reason.
+GRID_CORNERS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' benches/grid.toml)
+GRID_BENCHES := ramp testmode loop
+GRID_JOBS ?= 3
+grid: all
+	@rm -rf build/grid; mkdir -p build/grid
+	@for c in $(GRID_CORNERS); do for b in $(GRID_BENCHES); do echo "$$b $$c"; done; done | \
+	  xargs -P $(GRID_JOBS) -n 2 sh -c 'signoff sim benches/grid.toml $$0 --corner $$1 --samples 0 --out build/grid/$$0_$$1 > build/grid/$$0_$$1.log 2>&1; echo $$? > build/grid/$$0_$$1.rc; echo "$$0 $$1 done (exit $$(cat build/grid/$$0_$$1.rc))"'
+	@$(MAKE) --no-print-directory grid-summary
+
+# The summary of the runs in build/grid, alone.
+grid-summary:
+	@for c in $(GRID_CORNERS); do for b in $(GRID_BENCHES); do \
+	  f=build/grid/$${b}_$$c; rc=$$(cat $$f.rc 2>/dev/null || echo none); first=$$(head -1 $$f.log 2>/dev/null); \
+	  rows=$$(sed -n 's/^row \([a-z0-9_]*\), \(missed\|unmet\|failed\)[^:]*: \([^(]*([^)]*)\).*/\1 \3/p; s/^row \([a-z0-9_]*\), not measured: \(.\{0,90\}\).*/\1 not measured: \2/p' $$f.log 2>/dev/null | paste -sd ';' -); \
+	  if ! grep -q "^$$b $$c: [a-z0-9_]*=" $$f.log 2>/dev/null; then echo "$$b $$c: FAILED (exit $$rc): $${first#$$b $$c: }"; \
+	  elif [ -n "$$rows" ]; then echo "$$first; ROWS: $$rows"; \
+	  elif [ "$$rc" != 0 ]; then echo "$$first; FAILED (exit $$rc)"; \
+	  else echo "$$first"; fi; \
+	done; done > build/grid/summary.txt
+	@cat build/grid/summary.txt

@@ -1,10 +1,11 @@
 * Kalvo bench buf_dc: DC offset of the buffered output, VREF_BUF - VREF, whole IP
-* Fuse code 0, test mode off, EN_BUF high, VREF_BUF loaded by its nominal 100 pF; a tight reltol,
-* since the row resolves 0.1 mV. Figure buf_dc_mv (signed, mV), printed only when the operating
-* point is the working one (VREF and VREF_BUF within 100 mV of 1.2 V, start-up off).
+* Fuse code 0, test mode off, EN_BUF high, VREF_BUF loaded by its nominal 100 pF; the
+* configuration's reltol (1e-5, about 12 uV on 1.2 V) resolves the row, and a deck's own 1e-6 left
+* one mismatch sample without an operating point (design note "buf_dc sample without an operating
+* point"). Figure buf_dc_mv (signed, mV), printed only when the operating point is the working one
+* (VREF and VREF_BUF within 100 mV of 1.2 V, start-up off).
 .param vdd=3.3 vccd=1.8
 .include ../spice/kalvo.spice
-.option reltol=1e-6 vntol=1e-9
 Xdut vdda 0 vccd vref tpin trim0 trim1 trim2 trim3 rst_n tck tdi vref_buf en_buf kalvo
 Vdd vdda 0 {vdd}
 Vccd vccd 0 {vccd}

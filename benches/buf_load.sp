@@ -25,6 +25,8 @@ if abs(vb - 1.2) lt 0.1
   print load_dc_mv
 * Transient: the step down (load on) and up (load off), each against the value before its edge
   tran 2n 60u
+* the datasheet's load-step plot: VREF_BUF against time
+  wrdata load_table.txt v(vref_buf)
   meas tran vpre1 find v(vref_buf) at=19.99u
   meas tran vlow1 min v(vref_buf) from=20u to=39.99u
   meas tran vpre2 find v(vref_buf) at=39.99u

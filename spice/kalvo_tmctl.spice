@@ -14,9 +14,17 @@
 * An RTL that was never reset holds unknown values, which d_cosim does not pass on: its outputs
 * read 0 V, like the reset state. Benches must reset it.
 *
-* Timing: adc_bridge delays 1 ns, d_cosim output delay 1 ns, dac_bridge edges 1 ns (the XSPICE
-* defaults, written out below), 1 ns more for RST_N through the gate below. The Verilog time
-* unit is 1 ns: the RTL sees its inputs on a 1 ns grid.
+* Timing: adc_bridge delays 1 ns, dac_bridge edges 1 ns (the XSPICE defaults, written out
+* below), 1 ns more for RST_N through the gate below. The Verilog time unit is 1 ns: the RTL sees
+* its inputs on a 1 ns grid.
+* d_cosim's output delay is 100 ns, longer than the largest time step of any bench that carries
+* the controller (50 ns, tran's TMAX, which defaults to its TSTEP): a bench must keep its steps
+* below it. An output then always lies within one delay of the accepted step that found it, so
+* d_cosim never cuts that step back to the output's time. Such a cut, with the default 1 ns, let
+* ngspice reject the shortened step after Icarus had run to the output and accept a point behind
+* Icarus' time: "time reversal ... in Icarus Shim VPI", the run void (design note "d_cosim time
+* reversal in the supply ramp"). The outputs follow the RTL 100 ns late, against a TCK half period
+* of 0.5 us or more.
 *
 * Bit order: the Icarus shim maps a vector port MSB first, so TRIM and the outputs are listed
 * TRIM3..TRIM0, SEL3..SEL0 and CODE3..CODE0 on the d_cosim instance.
@@ -45,7 +53,7 @@ Arst [d_rst_pin d_start] d_rst_n kalvo_tmctl_or
 * The RTL. Inputs and outputs in the module's port order, vectors MSB first.
 Artl [d_tck d_tdi d_rst_n d_trim3 d_trim2 d_trim1 d_trim0]
 + [d_sel3 d_sel2 d_sel1 d_sel0 d_code3 d_code2 d_code1 d_code0] kalvo_tmctl_rtl
-.model kalvo_tmctl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kalvo_tmctl.vvp"] delay=1n
+.model kalvo_tmctl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kalvo_tmctl.vvp"] delay=100n
 
 * Output bridges: 0 / 1.8 V against VSS, into the buffers below.
 Aout [d_sel0 d_sel1 d_sel2 d_sel3 d_code0 d_code1 d_code2 d_code3]
