@@ -54,11 +54,12 @@ Vdd vdda 0 dc {vdd}
 Vddc vddc 0 dc {vdd} ac 1
 Vddh vddh 0 dc {vdd} ac 1
 Vccd vccd 0 {vccd}
-* A guess for the operating point, as in the trim bench: without it Newton, gmin and source
-* stepping all fail at ff, 2.7 V, -20 C with res and cap high, and the transient fallback can not
-* serve this deck, whose 1 GH and 1 F hold the breaks open in a transient (design note "Operating
-* points and AC with the buffered output"). The check below still judges the point found.
-.nodeset v(vref1)=1.2 v(vref2)=1.2 v(vref3)=1.2 v(vref4)=1.2
+* A guess for the operating point: VREF_BUF at 1.2 V in each case. Without it Newton, gmin and
+* source stepping all fail at ff, 2.7 V, -20 C with res and cap high; a guess of VREF instead fails
+* at ss, 2.7 V, -20 C with res and cap low. The transient fallback can not serve this deck: its
+* 1 GH and 1 F hold the breaks open in a transient (design note "Operating points and AC with the
+* buffered output"). The check below still judges the point found.
+.nodeset v(vbuf1)=1.2 v(vbuf2)=1.2 v(vbuf3)=1.2 v(vbuf4)=1.2
 .control
 * One analysis only: d_cosim runs the controller's Icarus simulation once in an ngspice run. The
 * AC analysis keeps its operating point (keepopinfo), which is checked before any figure.

@@ -43,5 +43,14 @@ Attempts (ff_hot_2v7, 0 C, one operating point, and the loop deck at ss_cold):
 
 Fix: `[spice] options = "reltol=1e-5 pivrel=0.5"` and `init = ["optran 1 1 1 100n 1m 0"]` in
 every configuration (the grid and crossings include signoff/kalvo.toml). tc at ff_hot_2v7 then
-gives tc_ppm 40.079 (as before the buffer) and tc_buf_ppm 40.079; the loop bench runs at ss_cold
-and at the three grid points above (`signoff sim` on this commit's configuration).
+gives tc_ppm 40.079 (as before the buffer) and tc_buf_ppm 40.079, and the loop bench at ss_cold
+gives pm_routed_deg 63.9 deg (`signoff sim` on commit 90126a5).
+
+The loop bench can not use the transient fallback: its 1 GH and 1 F hold each break open in a
+transient, so GATE sits on its 1 F and the core never starts. Its operating point must come from
+Newton or the steppings, and at ff, 2.7 V, -20 C with res and cap low these failed. A guess of
+VREF at 1.2 V for each case mended that point but made ss, 2.7 V, -20 C with res and cap low fail
+(the first grid run on 90126a5 stopped there after 30 minutes in the transient fallback); a guess
+of VREF_BUF at 1.2 V converges at both after dynamic gmin stepping, with the same figures as the
+runs without a guess where those converged (psna_match_db 1.1327 and pm_deg 54.804 at the second
+point). The deck keeps that guess, and its check of the working point stands.
