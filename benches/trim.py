@@ -89,7 +89,11 @@ def simulate(folder, steps, vdd, vccd, tag):
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{tag}.log").write_text(done.stdout + done.stderr)
     found = {int(n): tuple(map(float, rest)) for n, *rest in re.findall(r"^STEP (\d+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$", done.stdout, re.M)}
-    if done.returncode or len(found) != len(steps) or re.search(r"(?m)^Error|singular|Timestep too small", done.stdout + done.stderr):
+    # A failed analysis: an error, a time step too small, an aborted analysis. A "Warning: singular
+    # matrix" inside gmin stepping that ngspice then gets past is not one: that point still has to
+    # pass the working-point check below (seen at ff_hot with KLU, design note "Operating points
+    # and AC with the buffered output").
+    if done.returncode or len(found) != len(steps) or re.search(r"(?m)^\s*Error|Timestep too small|aborted|doAnalyses", done.stdout + done.stderr):
         raise SystemExit(f"trim bench: ngspice failed in {tag} ({len(found)} of {len(steps)} points); see {folder / (tag + '.log')}")
     for number, (vr, _, sx, _, _, vb) in found.items():
         # Within 100 mV of 1.2 V at code 0; another code may move VREF by up to 45 mV more. The

@@ -278,8 +278,9 @@ Met while building the model, the controller's benches and flow, and the planted
        notes/fault-bias-bypass.md).
      - faults ``bias_bypass_rails_swapped`` (psna_100k) and ``bias_bypass_rails_swapped_model``
        (model_match); own row ``model_psna_100k``
-     - open: both faults caught; the model's PSNA under the fault misses -32 dB, on
-       signoff/pending as ``fault_bias_bypass_model_psna`` with its best figure
+     - answered by S5 (round 5): both faults caught; the model's PSNA under this fault still
+       misses -32 dB (-38.1 dB), which the model can not see; the fault that h carries,
+       ``cc_to_vdda``, takes that part, and the pending row ``fault_bias_bypass_model_psna`` is gone
    * - M3 a reset net tied low from time 0 never resets in Icarus
      - minor
      - A constant RST_N gives no negedge event, so the controller's outputs stay unknown until the
@@ -302,6 +303,142 @@ Met while building the model, the controller's benches and flow, and the planted
        names that figure in ``as_printed``, as the tool asks where the figure is right.
      - row ``exit_on_vbe_routes_vref``
      - answered (L6)
+
+Round 5: review of the second landing (S1 to S6)
+------------------------------------------------
+
+Held on the clean-clone CI run of the second landing and on runs outside CI; the fixes are in
+the fourth issue. Figures: the run named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 40 30 14
+
+   * - Finding
+     - Severity
+     - Failing case, and the fix
+     - Test or run that answers it
+     - Status
+   * - S1 solver tolerance coarser than the rows
+     - serious
+     - ngspice's default reltol (1e-3) let a 1.2 V node stop about 1 mV from the solution (tc at
+       ff_hot stepped 0.17 to 0.34 mV between 50 and 55 C). Every configuration's ``[spice]``
+       options now set reltol 1e-5 (about 12 uV on 1.2 V); with the buffered output they also set
+       pivrel 0.5 and a 1 ms transient fallback for the operating point (B1 below). Cause and
+       first runs: notes/solver-tolerance.md.
+     - the record below: the sub-millivolt rows at tt at reltol 1e-5 (the whole run) and 1e-6
+       (``signoff sim`` with a copy of signoff/kalvo.toml whose options read reltol=1e-6, kept
+       outside the repository)
+     - answered: S1RESULT
+   * - S2 the start-up transient with the controller stops at one corner
+     - serious
+     - "time reversal ... in Icarus Shim VPI" in the ramp bench at ss, 3.6 V, 85 C (reproduced on
+       9308fb6): d_cosim cut a step back to an output 1 ns after Icarus' time, and ngspice then
+       went behind it. d_cosim's output delay is now 100 ns, longer than any controller bench's
+       largest step (50 ns): notes/cosim-time-reversal.md. The same commit with only that change
+       runs to its end.
+     - ``make grid`` (benches/grid.toml): ramp, testmode and loop at tt, ss, ff, sf and fs, at
+       2.7 and 3.6 V, at -20 and 85 C, with the passives at both ends for ss and ff: 28 corners,
+       84 runs; record in "Grid" below
+     - answered: GRIDRESULT
+   * - S3 psna_closed_vs_budget misses at a second point
+     - moderate
+     - The own row read 3.1 dB against 3 dB at a point outside CI besides the listed crossing.
+       The grid includes the loop bench; every point where the row misses is listed with its
+       figure on signoff/pending; the vbnc source's headroom is not changed in this issue.
+     - ``make grid``, loop bench; "Grid" below
+     - open: S3RESULT
+   * - S4 an ammeter in the product
+     - minor
+     - spice/kalvo.spice held VISU, a 0 V source in the injector's supply lead. It is gone; the
+       ramp bench reads the injector's current from its devices' drain currents.
+     - row ``injector_off`` (bench ``ramp``)
+     - answered: S4RESULT
+   * - S5 the model-moving fault asks more than the model can see
+     - moderate
+     - The swapped bias bypass stays (psna_100k, model_match); a slip that h carries is planted
+       beside it: kalvo_amp's CC returned to VDDA, in schematic and layout script
+       (notes/fault-bias-bypass.md). The pending row of the old fault's model PSNA is gone.
+     - faults ``cc_to_vdda`` (psna_100k) and ``cc_to_vdda_model`` (model_psna_100k)
+     - answered: S5RESULT
+   * - S6 a checkout path with capitals breaks the benches
+     - minor
+     - ngspice lowercases d_cosim's library path. The decks' copies of the SPICE levels
+       (kalvo.decks.spice_copies) name the compiled controller as ./kalvo_tmctl.vvp, a link in
+       the run folder, so the path that ngspice lowercases holds no capitals.
+     - tests/test_tmctl_cosim.py, ``test_cosim_from_a_path_with_capitals`` (a checkout copied
+       under a folder with capitals runs the co-simulation check)
+     - answered: passes in CI
+
+Round 6: review of the plan for the ADC output (X1 to X5) and the buffered output's own findings
+-----------------------------------------------------------------------------------------------
+
+X1 to X5 changed the architecture before the buffer was drawn. B1 and B2 were met while building
+it. Figures: FIGRUN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 40 30 14
+
+   * - Finding
+     - Severity
+     - Failing case, and the fix
+     - Test or run that answers it
+     - Status
+   * - X1 the additions break the locked supply current
+     - serious
+     - Buffer and correction would have brought 81.85 uA against 80 uA. The buffer is held to
+       17 uA with its bias at tt; the ramp bench loads VREF_BUF with its 100 pF only, EN_BUF high.
+     - row ``supply_current`` (bench ``ramp``, EN_BUF high); ``buf_wake`` prints the buffer's
+       own current (on_ua)
+     - answered: X1RESULT
+   * - X2 a correction current mirrored from VDDA is a supply path into the core
+     - serious
+     - The curvature correction is the architecture's order item 5, not built in this issue.
+     - none yet
+     - open: the correction is not built (next issue)
+   * - X3 a plain follower cannot hold the buffer's rows at its current
+     - serious
+     - kalvo_buf: a native NMOS pair OTA with native cascodes and a cascoded PMOS mirror, and a
+       native follower with a shunt PMOS in a local loop (a flipped voltage follower); the step
+       rows at 0 to 20 uA, 5 mV and 1.2 mV at 2 us, at 20 pF and 1 nF (notes
+       buf-local-loop-margin.md, buf-pair-output-resistance.md).
+     - rows ``buf_load_step``, ``buf_load_settle``, ``buf_load_dc`` (bench ``buf_load``) and
+       ``buf_loop`` (bench ``buf_loop``: the outer loop at 20 pF and 1 nF and the local loop)
+     - answered: X3RESULT
+   * - X4 the filter cannot settle in 100 us everywhere; the trim could read it early
+     - moderate
+     - No bypass switch; RF CF sized 20 to 60 us; the filter stays charged with the buffer off
+       (its wake-up kick: notes/buf-wake-vf-kick.md); VREF_BUF settling row 300 us; the tester
+       reads VREF_BUF only as a check, after the trim's last change.
+     - rows ``buf_settle`` (bench ``ramp``), ``buf_wake`` and ``buf_off`` (bench ``buf_wake``);
+       the tester's trim in transients (``make trim``, benches/tester_trim.py)
+     - answered: X4RESULT
+   * - X5 TC rows below what the trim step allows
+     - serious (for the plan's own rows)
+     - The curvature rows (bow, die TC on 30 samples, corner TC, sigma(Vos)) belong to the
+       correction, order item 5; not built in this issue. ``tc_buf`` holds VREF_BUF to the
+       specification's 60 ppm/C meanwhile.
+     - row ``tc_buf`` (bench ``tc``)
+     - open: the correction's rows are not built (next issue); TCBUF
+   * - B1 operating points and AC with the buffer in
+     - serious
+     - With kalvo_buf in, Newton, gmin and source stepping fail at some points, and ngspice's
+       10 us transient fallback left VF charging (tc at ff_hot_2v7 stopped at 0 C; buf_dc
+       sample 30 had no operating point); the loop bench's routed case gave noise above 3 kHz at
+       ss_cold (pivots at pivrel 1e-3). Fix: pivrel 0.5 and a 1 ms fallback in every
+       configuration, the loop bench's guess VREF = 1.2 V; which device stops Newton was not
+       found (notes/buf-op-and-ac-solver.md, notes/buf-dc-op-tolerance.md).
+     - bench ``tc`` at ff_hot_2v7 and ``loop`` at ss_cold in the whole run; ``make grid``'s
+       loop runs
+     - answered: B1RESULT
+   * - B2 a planted fault's patch no longer applied
+     - moderate
+     - The top's new ports (VREF_BUF, EN_BUF) moved the line that ota_inputs_swapped patches:
+       the fault check failed with "1 out of 1 hunk FAILED" (whole run of 0139b43). The patch is
+       made again on the new line; nothing in the product changed.
+     - fault ``ota_inputs_swapped`` (vref_untrimmed)
+     - answered: B2RESULT
 
 Crossings
 ---------

@@ -132,7 +132,7 @@ SKY130 kit under `$PDK_ROOT` and the `signoff` command; Python 3.11 with pytest,
 scipy, and matplotlib for the datasheet's plots (`.ci/run` installs those); the controller's
 flow uses Yosys, OpenROAD, OpenROAD-flow-scripts (`$FLOW_HOME`) and KLayout. The checkout may lie
 on any path: ngspice lowercases the d_cosim model's path to the compiled controller, so every
-deck names it through a link in its run folder (tests/test_capital_path.py runs the controller's
+deck names it through a link in its run folder (tests/test_tmctl_cosim.py runs the controller's
 co-simulation from a path with capitals).
 
     make bench CORNER=ss TEMP=-20 VDD=2.7   # the whole reference at one corner
@@ -141,7 +141,8 @@ co-simulation from a path with capitals).
 `make all` builds everything from source (schematics, leaf netlists, the controller, the drawn
 leaves' GDS); `make psna` prints T(s), h(s), h/(1+T) and PSNA against frequency; `make trim` runs
 the tester's trim in transients (serial key, VREF then VBE1 then VBE2 on the pin, the code, a
-check against 4 mV). `make model CORNER=tt` runs the model's bench (kalvo/model.py through
+check against 4 mV, then VREF_BUF on the pin against VREF as a check, 300 us after the last
+change of code). `make model CORNER=tt` runs the model's bench (kalvo/model.py through
 benches/model.py: the pnps' VBE(T) fits, VREF(T) at every code, T(s) and h(s) fitted to the loop's
 block simulations, PSNA = h/(1+T) against the transistors', output noise from .noise) into
 build/model/CORNER/ and prints its figures. `make logic` runs the controller's self-checking bench
@@ -157,7 +158,10 @@ each drawn leaf off alone (DRC, LVS, one row on the block). `make datasheet` dra
 datasheet's plots (doc/plots/) and writes its results section (doc/datasheet.md) from the whole
 run of signoff/kalvo.toml in build/signoff/kalvo, running it first if there is none; each plot
 names its run. `make crossings` runs each block's shortest bench at the crossings of
-benches/crossings.toml, outside CI.
+benches/crossings.toml, outside CI. `make grid` runs the benches with the controller (ramp,
+testmode) and the loop bench at the 28 corners of benches/grid.toml (every process at both supply
+ends and both temperature ends, the passives at both ends for ss and ff), GRID_JOBS at a time,
+outside CI, and writes build/grid/summary.txt (the record is doc/grid_record.txt).
 
 `signoff` is a tool this project needs: it is the project's sign-off, and only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.

@@ -39,18 +39,36 @@ Attempts (ff_hot_2v7, 0 C, one operating point, and the loop deck at ss_cold):
   gmin and source stepping first): VF within 7 uV of VREF, VREF_BUF 1.201128 V, the same to 1 uV
   as the rshunt answer; the deck takes 33 s instead of 13 s where the fallback is needed;
 - pivrel 0.5 on the loop deck at ss_cold: T2 falls smoothly like T1, pm_routed_deg 63.9 deg,
-  and every other figure of the deck unchanged to its last printed digit.
+  and every other figure of the deck unchanged to its last printed digit;
+- pivrel 0.5 with SPARSE then broke another deck: the buffer's outer loop at 1 nF at tt (bench
+  buf_loop) no longer crossed 0 dB, and its local loop's margin read 62.1 deg against 65.6 deg at
+  pivrel 1e-3 (whole run on commit 90126a5);
+- the KLU solver with pivrel 0.5: both decks give the smooth answers (loop at ss_cold
+  pm_routed_deg 63.928 deg as SPARSE at 0.5; buf_loop at tt outer_1n_pm_deg 66.28 deg and
+  local_20p_pm_deg 65.58 deg as SPARSE at 1e-3), and the loop deck takes 19 s instead of about a
+  minute. With KLU at pivrel 1e-3, Newton and both steppings failed on the loop deck. KLU has
+  no .noise: "Noise simulation is not (yet) supported with 'option KLU'".
 
-Fix: `[spice] options = "reltol=1e-5 pivrel=0.5"` and `init = ["optran 1 1 1 100n 1m 0"]` in
-every configuration (the grid and crossings include signoff/kalvo.toml). tc at ff_hot_2v7 then
-gives tc_ppm 40.079 (as before the buffer) and tc_buf_ppm 40.079, and the loop bench at ss_cold
-gives pm_routed_deg 63.9 deg (`signoff sim` on commit 90126a5).
+Fix: `[spice] options = "reltol=1e-5 pivrel=0.5 klu"` and `init = ["optran 1 1 1 100n 1m 0"]` in
+every configuration (the grid and crossings include signoff/kalvo.toml); the model bench's noise
+deck chooses SPARSE again (`option sparse`). tc at ff_hot_2v7 then gives tc_ppm 40.079 (as before
+the buffer) and tc_buf_ppm 40.079; loop at ss_cold pm_routed_deg 63.9 deg; psna at ss_cold
+-101.29 dB at DC as before; testmode at tt route_err_mv 1.3015 and exit 0.287 mV as before; the
+model bench at ss_cold runs (psna_err_db 1.46) (`signoff sim` on commit 8705953).
 
-The loop bench can not use the transient fallback: its 1 GH and 1 F hold each break open in a
-transient, so GATE sits on its 1 F and the core never starts. Its operating point must come from
-Newton or the steppings, and at ff, 2.7 V, -20 C with res and cap low these failed. A guess of
-VREF at 1.2 V for each case mended that point but made ss, 2.7 V, -20 C with res and cap low fail
-(the first grid run on 90126a5 stopped there after 30 minutes in the transient fallback); a guess
-of VREF_BUF at 1.2 V converges at both after dynamic gmin stepping, with the same figures as the
-runs without a guess where those converged (psna_match_db 1.1327 and pm_deg 54.804 at the second
-point). The deck keeps that guess, and its check of the working point stands.
+The loop bench, and the model bench's loop deck, can not use the transient fallback: their 1 GH
+and 1 F hold each break open in a transient, so GATE sits on its 1 F and the core never starts
+(the whole run on 90126a5: the model bench at ss_cold had not finished after 30 minutes). Their
+operating points must come from Newton or the steppings, and at ff, 2.7 V, -20 C with res and cap
+high these failed. A guess of VREF at 1.2 V for each case mended that point but made ss, 2.7 V,
+-20 C with res and cap low fail (the first grid run on 90126a5 stopped there after 30 minutes in
+the transient fallback); a guess of VREF_BUF at 1.2 V converges at both after dynamic gmin
+stepping, with the same figures as the runs without a guess where those converged (psna_match_db
+1.1327 and pm_deg 54.804 at the second point). Both decks keep that guess, and their checks of the
+working point stand.
+
+With KLU the tc bench at ff_hot printed "Warning: singular matrix: check node ...#emitter" once,
+inside a dynamic gmin stepping that then completed, and the trim bench took any "singular" in the
+log as a failed run (whole run on commit 8705953). The trim bench now fails on an error, a time
+step too small or an aborted analysis, and every point must still pass its working-point check:
+tc at ff_hot then gives tc_ppm 40.079, as before.
