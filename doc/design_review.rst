@@ -329,7 +329,14 @@ the fourth issue. Figures: the run named in each row.
      - the record below: the sub-millivolt rows at tt at reltol 1e-5 (the whole run) and 1e-6
        (``signoff sim`` with a copy of signoff/kalvo.toml whose options read reltol=1e-6, kept
        outside the repository)
-     - answered: S1RESULT
+     - answered: at tt every sub-millivolt figure read the same at 1e-6 as at 1e-5 to its last printed
+       digit: testmode exit 0.287 mV, override exit 0.286 mV, VBE-exit pin 0.057 mV, route error
+       1.3015 mV, VREF_BUF route 0.118 mV; trim VREF 1199.95 mV, largest step 6.49 mV, VBE pin
+       error 1.413 mV, reach +42.63 and -41.90 mV; tc 13.651 ppm/C for VREF and VREF_BUF;
+       buf_dc 0.0023 mV, load DC 3.2e-5 mV, load settle 0.276 mV; the load step 3.846 against
+       3.845 mV (1 uV). Earlier, on the last landed design at ff_hot, tc read 40.0794 ppm/C at
+       both (notes/solver-tolerance.md). Runs: whole run of 8705953 (1e-5) and ``signoff sim``
+       of the same benches at tt with reltol 1e-6 on 408f5b5 (no bench or circuit change between)
    * - S2 the start-up transient with the controller stops at one corner
      - serious
      - "time reversal ... in Icarus Shim VPI" in the ramp bench at ss, 3.6 V, 85 C (reproduced on
@@ -340,27 +347,36 @@ the fourth issue. Figures: the run named in each row.
      - ``make grid`` (benches/grid.toml): ramp, testmode and loop at tt, ss, ff, sf and fs, at
        2.7 and 3.6 V, at -20 and 85 C, with the passives at both ends for ss and ff: 28 corners,
        84 runs; record in "Grid" below
-     - answered: GRIDRESULT
+     - answered: all 84 runs ran to their end (``make grid`` on 408f5b5, 2026-12-26,
+       doc/grid_record.txt)
    * - S3 psna_closed_vs_budget misses at a second point
      - moderate
      - The own row read 3.1 dB against 3 dB at a point outside CI besides the listed crossing.
        The grid includes the loop bench; every point where the row misses is listed with its
        figure on signoff/pending; the vbnc source's headroom is not changed in this issue.
      - ``make grid``, loop bench; "Grid" below
-     - open: S3RESULT
+     - open: the row misses at six of the 28 grid points: 22.1 dB at ss, 2.7 V, 85 C, res/cap
+       low (the listed crossing); 5.85 dB at ff, 2.7 V, -20 C, res/cap high; 4.73 dB at ff,
+       3.6 V, -20 C, res/cap high; 4.11 dB at sf, 2.7 V, -20 C; 3.23 dB at sf, 3.6 V, -20 C;
+       3.13 dB at ff, 2.7 V, -20 C (the review's 3.1 dB). PSNA itself is not judged there. On
+       signoff/pending as ``grid_psna_closed_vs_budget``; the vbnc source's headroom is left
+       for a later issue
    * - S4 an ammeter in the product
      - minor
      - spice/kalvo.spice held VISU, a 0 V source in the injector's supply lead. It is gone; the
        ramp bench reads the injector's current from its devices' drain currents.
      - row ``injector_off`` (bench ``ramp``)
-     - answered: S4RESULT
+     - answered: injector_off 20.9 nA at tt, 28.6 nA worst (ff_hot) against 100 nA, whole run of
+       8705953
    * - S5 the model-moving fault asks more than the model can see
      - moderate
      - The swapped bias bypass stays (psna_100k, model_match); a slip that h carries is planted
        beside it: kalvo_amp's CC returned to VDDA, in schematic and layout script
        (notes/fault-bias-bypass.md). The pending row of the old fault's model PSNA is gone.
      - faults ``cc_to_vdda`` (psna_100k) and ``cc_to_vdda_model`` (model_psna_100k)
-     - answered: S5RESULT
+     - answered: both caught in the whole run of 8705953: cc_to_vdda by psna_100k (-14.6 dB at
+       ss_cold, all five corners past -32 dB), cc_to_vdda_model by model_psna_100k (-15.0 dB at
+       ss_cold, all five past)
    * - S6 a checkout path with capitals breaks the benches
      - minor
      - ngspice lowercases d_cosim's library path. The decks' copies of the SPICE levels
@@ -391,7 +407,9 @@ it. Figures: FIGRUN.
        17 uA with its bias at tt; the ramp bench loads VREF_BUF with its 100 pF only, EN_BUF high.
      - row ``supply_current`` (bench ``ramp``, EN_BUF high); ``buf_wake`` prints the buffer's
        own current (on_ua)
-     - answered: X1RESULT
+     - answered: supply_current 68.36 uA at tt (limit 80 uA, budget 72 uA), whole run of 8705953; the
+       buffer alone 16.5 uA at tt (buf_wake's on_ua, budget 17 uA); it rises to 25.1 uA at ff_hot,
+       where the row does not bind (the specification states it at tt)
    * - X2 a correction current mirrored from VDDA is a supply path into the core
      - serious
      - The curvature correction is the architecture's order item 5, not built in this issue.
@@ -405,7 +423,10 @@ it. Figures: FIGRUN.
        buf-local-loop-margin.md, buf-pair-output-resistance.md).
      - rows ``buf_load_step``, ``buf_load_settle``, ``buf_load_dc`` (bench ``buf_load``) and
        ``buf_loop`` (bench ``buf_loop``: the outer loop at 20 pF and 1 nF and the local loop)
-     - answered: X3RESULT
+     - answered: at the five corners (whole run of 8705953): load step 4.74 mV worst (ss_hot_2v7,
+       limit 5), settled error at 2 us 0.66 mV worst (ss_hot_2v7, limit 1.2), DC load error
+       6.4e-5 mV (limit 0.5); buf_loop's worst margin 60.2 deg (ff_hot_2v7, outer loop at 1 nF;
+       limit 45)
    * - X4 the filter cannot settle in 100 us everywhere; the trim could read it early
      - moderate
      - No bypass switch; RF CF sized 20 to 60 us; the filter stays charged with the buffer off
@@ -413,7 +434,10 @@ it. Figures: FIGRUN.
        reads VREF_BUF only as a check, after the trim's last change.
      - rows ``buf_settle`` (bench ``ramp``), ``buf_wake`` and ``buf_off`` (bench ``buf_wake``);
        the tester's trim in transients (``make trim``, benches/tester_trim.py)
-     - answered: X4RESULT
+     - answered: buf_settle 169.3 us worst (ss_hot_2v7, limit 300 us); buf_wake 5.12 us worst
+       (ss_cold, limit 10 us); buf_off 0.054 nA worst (ff_hot, limit 100 nA), whole run of
+       8705953; ``make trim`` at tt on 90126a5: trim PASS, VREF 1199.95 mV at code 0, VREF_BUF on
+       the pin -0.050 mV from VREF on the pin
    * - X5 TC rows below what the trim step allows
      - serious (for the plan's own rows)
      - The curvature rows (bow, die TC on 30 samples, corner TC, sigma(Vos)) belong to the
@@ -438,7 +462,29 @@ it. Figures: FIGRUN.
        the fault check failed with "1 out of 1 hunk FAILED" (whole run of 0139b43). The patch is
        made again on the new line; nothing in the product changed.
      - fault ``ota_inputs_swapped`` (vref_untrimmed)
-     - answered: B2RESULT
+     - answered: caught in the whole run of 8705953 by vref_untrimmed (no working point on 29 of 30
+       samples)
+
+Grid
+----
+
+``make grid`` (benches/grid.toml, outside CI): the benches with the controller (ramp, testmode)
+and the loop bench at every process (tt, ss, ff, sf, fs) at 2.7 and 3.6 V and at -20 and 85 C,
+and for ss and ff with the passives at the other end as well: 28 corners, 84 runs. Record:
+doc/grid_record.txt, ``make grid`` on commit 408f5b5, 2026-12-26 (design review, S2 and S3).
+Every run ran to its end; none stopped with an error (the first grid run, on 90126a5, stopped once,
+in the loop bench at ss, 2.7 V, -20 C, res/cap low: notes/buf-op-and-ac-solver.md).
+
+- ramp: settle error 0.012 % worst (ss, 3.6 V, 85 C, res/cap low; limit 1 %), bias start 0.066 %
+  worst (limit 5 %), injector 29.7 nA worst (limit 100 nA), VREF_BUF settling 180 us worst (ff,
+  2.7 V, 85 C, res/cap high; limit 300 us). Supply current 40 to 122 uA: above 80 uA at ten
+  hot or low-resistance points, which the row does not bind (the specification states it at tt).
+- testmode: route error 1.574 mV worst (ff, 2.7 V, -20 C, res/cap high; limit 2 mV), exit move
+  0.364 mV and override exit 0.361 mV worst (ff, 3.6 V, 85 C, res/cap high; limit 1 mV), VREF_BUF
+  route 0.327 mV worst (limit 2 mV), exit on VBE1 0.006 mV and its pin 0.154 mV worst.
+- loop: phase margin 49.9 deg worst (ss, 3.6 V, 85 C, res/cap low; limit 45), loop gain at 1 Hz
+  68.6 dB least (limit 60). psna_closed_vs_budget misses at six points (S3 above), 0.69 to 22.1 dB
+  over the 28.
 
 Crossings
 ---------
