@@ -12,8 +12,9 @@ and ss_hot_2v7 (ss, 2.7 V, 85 C, res and cap high); mismatch rows on 30 fixed-se
 Since the second issue the core and the amplifier are drawn and the whole reference simulates
 their extraction (capacitance only); the other leaves are schematics.
 
-Figures: CI run of commit bf9a7f7 (2026-12-25), unless another run is named. Rounds 1 to 3 were first
-answered on the CI runs of 7c44c2b and f7443d7; every figure quoted below is the later run's.
+Figures: CI run of commit bf9a7f7 (2026-12-25), unless another run is named; rounds 5 and 6 and the
+grid name their runs. Rounds 1 to 3 were first answered on the CI runs of 7c44c2b and f7443d7; every
+figure quoted below is the later run's.
 
 Round 1: design review of the architecture (F1 to F15)
 ------------------------------------------------------
@@ -335,8 +336,8 @@ the fourth issue. Figures: the run named in each row.
        error 1.413 mV, reach +42.63 and -41.90 mV; tc 13.651 ppm/C for VREF and VREF_BUF;
        buf_dc 0.0023 mV, load DC 3.2e-5 mV, load settle 0.276 mV; the load step 3.846 against
        3.845 mV (1 uV). Earlier, on the last landed design at ff_hot, tc read 40.0794 ppm/C at
-       both (notes/solver-tolerance.md). Runs: whole run of 8705953 (1e-5) and ``signoff sim``
-       of the same benches at tt with reltol 1e-6 on 408f5b5 (no bench or circuit change between)
+       both (notes/solver-tolerance.md). Runs: whole run of 408f5b5 (1e-5) and ``signoff sim``
+       of the same benches at tt with reltol 1e-6 on the same commit
    * - S2 the start-up transient with the controller stops at one corner
      - serious
      - "time reversal ... in Icarus Shim VPI" in the ramp bench at ss, 3.6 V, 85 C (reproduced on
@@ -367,14 +368,14 @@ the fourth issue. Figures: the run named in each row.
        ramp bench reads the injector's current from its devices' drain currents.
      - row ``injector_off`` (bench ``ramp``)
      - answered: injector_off 20.9 nA at tt, 28.6 nA worst (ff_hot) against 100 nA, whole run of
-       8705953
+       408f5b5
    * - S5 the model-moving fault asks more than the model can see
      - moderate
      - The swapped bias bypass stays (psna_100k, model_match); a slip that h carries is planted
        beside it: kalvo_amp's CC returned to VDDA, in schematic and layout script
        (notes/fault-bias-bypass.md). The pending row of the old fault's model PSNA is gone.
      - faults ``cc_to_vdda`` (psna_100k) and ``cc_to_vdda_model`` (model_psna_100k)
-     - answered: both caught in the whole run of 8705953: cc_to_vdda by psna_100k (-14.6 dB at
+     - answered: both caught in the whole run of 408f5b5: cc_to_vdda by psna_100k (-14.6 dB at
        ss_cold, all five corners past -32 dB), cc_to_vdda_model by model_psna_100k (-15.0 dB at
        ss_cold, all five past)
    * - S6 a checkout path with capitals breaks the benches
@@ -387,10 +388,10 @@ the fourth issue. Figures: the run named in each row.
      - answered: passes in CI
 
 Round 6: review of the plan for the ADC output (X1 to X5) and the buffered output's own findings
------------------------------------------------------------------------------------------------
+------------------------------------------------------------------------------------------------
 
 X1 to X5 changed the architecture before the buffer was drawn. B1 and B2 were met while building
-it. Figures: FIGRUN.
+it. Figures: the whole run of signoff/kalvo.toml on 408f5b5 (2026-12-26), unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -407,7 +408,7 @@ it. Figures: FIGRUN.
        17 uA with its bias at tt; the ramp bench loads VREF_BUF with its 100 pF only, EN_BUF high.
      - row ``supply_current`` (bench ``ramp``, EN_BUF high); ``buf_wake`` prints the buffer's
        own current (on_ua)
-     - answered: supply_current 68.36 uA at tt (limit 80 uA, budget 72 uA), whole run of 8705953; the
+     - answered: supply_current 68.36 uA at tt (limit 80 uA, budget 72 uA), whole run of 408f5b5; the
        buffer alone 16.5 uA at tt (buf_wake's on_ua, budget 17 uA); it rises to 25.1 uA at ff_hot,
        where the row does not bind (the specification states it at tt)
    * - X2 a correction current mirrored from VDDA is a supply path into the core
@@ -423,7 +424,7 @@ it. Figures: FIGRUN.
        buf-local-loop-margin.md, buf-pair-output-resistance.md).
      - rows ``buf_load_step``, ``buf_load_settle``, ``buf_load_dc`` (bench ``buf_load``) and
        ``buf_loop`` (bench ``buf_loop``: the outer loop at 20 pF and 1 nF and the local loop)
-     - answered: at the five corners (whole run of 8705953): load step 4.74 mV worst (ss_hot_2v7,
+     - answered: at the five corners (whole run of 408f5b5): load step 4.74 mV worst (ss_hot_2v7,
        limit 5), settled error at 2 us 0.66 mV worst (ss_hot_2v7, limit 1.2), DC load error
        6.4e-5 mV (limit 0.5); buf_loop's worst margin 60.2 deg (ff_hot_2v7, outer loop at 1 nF;
        limit 45)
@@ -436,7 +437,7 @@ it. Figures: FIGRUN.
        the tester's trim in transients (``make trim``, benches/tester_trim.py)
      - answered: buf_settle 169.3 us worst (ss_hot_2v7, limit 300 us); buf_wake 5.12 us worst
        (ss_cold, limit 10 us); buf_off 0.054 nA worst (ff_hot, limit 100 nA), whole run of
-       8705953; ``make trim`` at tt on 90126a5: trim PASS, VREF 1199.95 mV at code 0, VREF_BUF on
+       408f5b5; ``make trim`` at tt on 90126a5: trim PASS, VREF 1199.95 mV at code 0, VREF_BUF on
        the pin -0.050 mV from VREF on the pin
    * - X5 TC rows below what the trim step allows
      - serious (for the plan's own rows)
@@ -444,7 +445,7 @@ it. Figures: FIGRUN.
        correction, order item 5; not built in this issue. ``tc_buf`` holds VREF_BUF to the
        specification's 60 ppm/C meanwhile.
      - row ``tc_buf`` (bench ``tc``)
-     - open: the correction's rows are not built (next issue); TCBUF
+     - open: the correction's rows are not built (next issue); tc_buf 40.08 ppm/C worst (ff_hot and ff_hot_2v7; limit 60), whole run of 408f5b5
    * - B1 operating points and AC with the buffer in
      - serious
      - With kalvo_buf in, Newton, gmin and source stepping fail at some points, and ngspice's
@@ -455,14 +456,16 @@ it. Figures: FIGRUN.
        found (notes/buf-op-and-ac-solver.md, notes/buf-dc-op-tolerance.md).
      - bench ``tc`` at ff_hot_2v7 and ``loop`` at ss_cold in the whole run; ``make grid``'s
        loop runs
-     - answered: B1RESULT
+     - answered: in the whole run of 408f5b5 tc runs at every corner (tc_trimmed
+       40.08 ppm/C worst, ff_hot), buf_dc solves on all 30 samples (-0.566 to +0.485 mV), the loop
+       bench at ss_cold gives 63.9 deg, buf_loop 60.2 deg worst; the grid's 28 loop runs all ran
    * - B2 a planted fault's patch no longer applied
      - moderate
      - The top's new ports (VREF_BUF, EN_BUF) moved the line that ota_inputs_swapped patches:
        the fault check failed with "1 out of 1 hunk FAILED" (whole run of 0139b43). The patch is
        made again on the new line; nothing in the product changed.
      - fault ``ota_inputs_swapped`` (vref_untrimmed)
-     - answered: caught in the whole run of 8705953 by vref_untrimmed (no working point on 29 of 30
+     - answered: caught in the whole run of 408f5b5 by vref_untrimmed (no working point on 29 of 30
        samples)
 
 Grid

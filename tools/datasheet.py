@@ -131,7 +131,7 @@ def plot_noise(spec, out, label):
 
 
 def plot_load(spec, out, label):
-    fig, ax = axes("VREF_BUF on a load step of 0 to 20 uA and back (10 ns edges, 100 pF)",
+    fig, ax = axes("VREF_BUF, load step 0 to 20 uA and back, 100 pF",
                    "time (us)", "VREF_BUF - its value before the step (mV)")
     for corner in CORNERS:
         t, v = read_wrdata(spec / "buf_load" / corner / "load_table.txt", 1)
