@@ -385,7 +385,7 @@ the fourth issue. Figures: the run named in each row.
        the run folder, so the path that ngspice lowercases holds no capitals.
      - tests/test_tmctl_cosim.py, ``test_cosim_from_a_path_with_capitals`` (a checkout copied
        under a folder with capitals runs the co-simulation check)
-     - answered: passes in CI
+     - answered: passes in the CI run of 19b6296 (2026-12-26)
 
 Round 6: review of the plan for the ADC output (X1 to X5) and the buffered output's own findings
 ------------------------------------------------------------------------------------------------
