@@ -475,8 +475,12 @@ Grid
 and the loop bench at every process (tt, ss, ff, sf, fs) at 2.7 and 3.6 V and at -20 and 85 C,
 and for ss and ff with the passives at the other end as well: 28 corners, 84 runs. Record:
 doc/grid_record.txt, ``make grid`` on commit 408f5b5, 2026-12-26 (design review, S2 and S3).
-Every run ran to its end; none stopped with an error (the first grid run, on 90126a5, stopped once,
-in the loop bench at ss, 2.7 V, -20 C, res/cap low: notes/buf-op-and-ac-solver.md).
+Every run ran to its end; none stopped with an error. Earlier grid runs, with their failures
+(notes/buf-op-and-ac-solver.md): on 0139b43, stopped by hand after 60 of 84 runs, the loop bench
+stopped at ss, 2.7 V, -20 C, res/cap low and at ff, 2.7 V, -20 C, res/cap high (no operating
+point) and at ss, 3.6 V, -20 C, res/cap low (divide error), and gave no routed margin at ss,
+2.7 and 3.6 V, -20 C; on 90126a5 every run ran but one, the loop bench at ss, 2.7 V, -20 C, res/cap low
+(30 minutes in the transient fallback).
 
 - ramp: settle error 0.012 % worst (ss, 3.6 V, 85 C, res/cap low; limit 1 %), bias start 0.066 %
   worst (limit 5 %), injector 29.7 nA worst (limit 100 nA), VREF_BUF settling 180 us worst (ff,
