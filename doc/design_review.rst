@@ -323,9 +323,10 @@ the fourth issue. Figures: the run named in each row.
    * - S1 solver tolerance coarser than the rows
      - serious
      - ngspice's default reltol (1e-3) let a 1.2 V node stop about 1 mV from the solution (tc at
-       ff_hot stepped 0.17 to 0.34 mV between 50 and 55 C). Every configuration's ``[spice]``
-       options now set reltol 1e-5 (about 12 uV on 1.2 V); with the buffered output they also set
-       pivrel 0.5 and a 1 ms transient fallback for the operating point (B1 below). Cause and
+       ff_hot stepped 0.17 to 0.34 mV between 50 and 55 C). Every configuration includes
+       signoff/solver.toml, whose ``[spice]`` options set reltol 1e-5 (about 12 uV on 1.2 V); with
+       the buffered output it also sets KLU with pivrel 0.5 and a 1 ms transient fallback for the
+       operating point (B1 below). Cause and
        first runs: notes/solver-tolerance.md.
      - the record below: the sub-millivolt rows at tt at reltol 1e-5 (the whole run) and 1e-6
        (``signoff sim`` with a copy of signoff/kalvo.toml whose options read reltol=1e-6, kept
@@ -451,8 +452,8 @@ it. Figures: the whole run of signoff/kalvo.toml on 408f5b5 (2026-12-26), unless
      - With kalvo_buf in, Newton, gmin and source stepping fail at some points, and ngspice's
        10 us transient fallback left VF charging (tc at ff_hot_2v7 stopped at 0 C; buf_dc
        sample 30 had no operating point); the loop bench's routed case gave noise above 3 kHz at
-       ss_cold (pivots at pivrel 1e-3). Fix: pivrel 0.5 and a 1 ms fallback in every
-       configuration, the loop bench's guess VREF = 1.2 V; which device stops Newton was not
+       ss_cold (pivots at pivrel 1e-3). Fix: KLU with pivrel 0.5 and a 1 ms fallback in
+       signoff/solver.toml, the loop decks' guess VREF_BUF = 1.2 V; which device stops Newton was not
        found (notes/buf-op-and-ac-solver.md, notes/buf-dc-op-tolerance.md).
      - bench ``tc`` at ff_hot_2v7 and ``loop`` at ss_cold in the whole run; ``make grid``'s
        loop runs

@@ -18,3 +18,9 @@ Attempts:
 
 Fix: the deck has no tolerance of its own; the configuration's 1e-5 bounds a 1.2 V node to about
 12 uV against a row of +-1 mV.
+
+Later: the same failure came back at other points with the buffer in, at the configuration's own
+tolerance, and its deeper cause is ngspice's 10 us transient fallback, shorter than RF CF; the fix
+there (a 1 ms fallback, signoff/solver.toml) is in design note "Operating points and AC with the
+buffered output". With it, buf_dc solves on all 30 samples (-0.566 to +0.485 mV, whole run of
+408f5b5).

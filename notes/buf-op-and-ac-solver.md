@@ -50,7 +50,8 @@ Attempts (ff_hot_2v7, 0 C, one operating point, and the loop deck at ss_cold):
   no .noise: "Noise simulation is not (yet) supported with 'option KLU'".
 
 Fix: `[spice] options = "reltol=1e-5 pivrel=0.5 klu"` and `init = ["optran 1 1 1 100n 1m 0"]` in
-every configuration (the grid and crossings include signoff/kalvo.toml); the model bench's noise
+signoff/solver.toml, which every configuration includes (the grid and crossings through
+signoff/kalvo.toml); the model bench's noise
 deck chooses SPARSE again (`option sparse`). tc at ff_hot_2v7 then gives tc_ppm 40.079 (as before
 the buffer) and tc_buf_ppm 40.079; loop at ss_cold pm_routed_deg 63.9 deg; psna at ss_cold
 -101.29 dB at DC as before; testmode at tt route_err_mv 1.3015 and exit 0.287 mV as before; the
