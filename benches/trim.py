@@ -15,7 +15,8 @@ vbe2_pin_err_m8_mv, and their largest, vbe_pin_err_mv (design review, L4).
 
 tc (--tc): the same trim at 27 C, then VREF at the chosen code from -20 to 85 C in 5 C steps at
 the corner's process and supply. Figures: tc_ppm (box method), tc_buf_ppm (the same of VREF_BUF,
-the buffered output), code, vref27_mv.
+the buffered output), bow_mv (VREF(T) less its best straight line, peak to peak: the curvature
+that the correction in kalvo_core leaves), slope_uvk (that line's slope), code, vref27_mv.
 
 Both write a table in $SIGNOFF_DIR for the datasheet's plots: trim_table.csv (VREF at every code)
 and tc_table.csv (VREF against temperature).
@@ -105,6 +106,14 @@ def simulate(folder, steps, vdd, vccd, tag):
     return [found[n] for n in range(len(steps))]
 
 
+def best_line(xs, ys):
+    """Least-squares straight line through (xs, ys): its slope and the residuals ys - line."""
+    n = len(xs)
+    xm, ym = sum(xs) / n, sum(ys) / n
+    slope = sum((x - xm) * (y - ym) for x, y in zip(xs, ys)) / sum((x - xm) ** 2 for x in xs)
+    return slope, [y - ym - slope * (x - xm) for x, y in zip(xs, ys)]
+
+
 def trim_die(folder, vdd, vccd, temp=None, pin_errors=True):
     """Readings at code 0, the predicted code, the neighbour read; VREF at every code; with
     pin_errors, the VBE routes' pin errors at codes 0 and -8 (else an empty dict)."""
@@ -171,6 +180,9 @@ def main():
     print(f"vref27_mv = {(vrefs[9] + 0.4 * (vrefs[10] - vrefs[9])) * 1e3:.4f}")
     print(f"tc_ppm = {(max(vrefs) - min(vrefs)) / (1.2 * 105) * 1e6:.4f}")
     print(f"tc_buf_ppm = {(max(bufs) - min(bufs)) / (1.2 * 105) * 1e6:.4f}")
+    slope, residuals = best_line(TEMPS, vrefs)
+    print(f"slope_uvk = {slope * 1e6:.4f}")
+    print(f"bow_mv = {(max(residuals) - min(residuals)) * 1e3:.4f}")
 
 
 if __name__ == "__main__":

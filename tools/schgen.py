@@ -35,6 +35,7 @@ SYMBOLS = {
     "pfet_01v8": ("sky130_fd_pr/pfet_01v8.sym", PFET),
     "pnp_05v5": ("sky130_fd_pr/pnp_05v5.sym", {"C": (20, 30), "B": (-20, 0), "E": (20, -30)}),
     "res_high_po": ("sky130_fd_pr/res_high_po.sym", {"P": (0, -30), "M": (0, 30), "B": (-20, 0)}),
+    "res_generic_nd": ("sky130_fd_pr/res_generic_nd.sym", {"P": (0, -30), "M": (0, 30), "B": (-20, 0)}),
     "cap_mim_m3_1": ("sky130_fd_pr/cap_mim_m3_1.sym", {"c0": (0, -30), "c1": (0, 30)}),
 }
 PORT_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
@@ -95,8 +96,8 @@ def schematic(block):
         elif kind == "pnp_05v5":
             attributes.setdefault("model", "pnp_05v5_W0p68L0p68")
             attributes.setdefault("spiceprefix", "X")
-        elif kind == "res_high_po":
-            attributes.setdefault("model", "res_high_po")
+        elif kind in ("res_high_po", "res_generic_nd"):
+            attributes.setdefault("model", kind)
             attributes.setdefault("spiceprefix", "X")
         elif kind == "cap_mim_m3_1":
             attributes.setdefault("model", "cap_mim_m3_1")

@@ -8,6 +8,7 @@ import tomllib
 
 ABOUT = "Kuijk core, 3x3 pnp_05v5 array, res_high_po unit strings, 16-tap trim segment"
 CORE = tomllib.loads((pathlib.Path(__file__).resolve().parents[2] / "kalvo" / "core.toml").read_text())["core"]
+RU_OHM = 4193.1     # one Ru (res_high_po, W 1.41 um, L 17 um) at 27 C, tt, in the kit's model
 
 
 def string(block, prefix, top, bottom, units, why):
@@ -22,8 +23,9 @@ def draw(block):
     taps = CORE["ladder_units"] + 1
     for name in ["VREF", "A", "E2", *[f"T{k}" for k in range(taps)], "VSS"]:
         block.port(name)
-    block.device("pnp_05v5", "Q1", {"C": "VSS", "B": "VSS", "E": "A"}, {},
-                 "Q1: one W0p68L0p68 unit at the array centre; about 2.9 uA, below 10 % of ikf (33 uA), and 30 times the test pin's 10 MOhm load [F1, L4]")
+    block.device("pnp_05v5", "Q1", {"C": "VSS", "B": "QB1", "E": "A"}, {},
+                 "Q1: one W0p68L0p68 unit at the array centre; about 2.9 uA, below 10 % of ikf (33 uA), and 30 times the test pin's 10 MOhm load [F1, L4]; "
+                 "its base through RB to VSS (curvature correction)")
     for k in range(CORE["area_ratio"]):
         block.device("pnp_05v5", f"Q2_{k + 1}", {"C": "VSS", "B": "VSS", "E": "E2"}, {},
                      f"Q2 unit {k + 1} of {CORE['area_ratio']}: own instance for its own mismatch draw, common centroid around Q1")
@@ -37,8 +39,17 @@ def draw(block):
             block.device("res_high_po", f"R1H_{k}", {"P": "r1_p", "M": "A", "B": "VSS"},
                          {"W": CORE["ru_w_um"], "L": CORE["ru_l_um"], "mult": 1},
                          "R1's half unit: two Ru in parallel; a whole unit moves the zero-TC point by 9 mV" if k == 1 else "second unit of R1's half")
-    string(block, "R2A", "VREF", "T0", CORE["r2a_units"],
-           f"R2a: {CORE['r2a_units']} Ru above the trim segment; R2a about R1 so I2 about I1")
+    # R2a: the n-diffusion segment at the top, then res_high_po units down to the trim segment.
+    poly = CORE["r2a_units"] - CORE["r2a_nd_ru"]
+    if poly != int(poly):
+        raise SystemExit(f"r2a_units - r2a_nd_ru = {poly}: the poly part of R2a must be whole units")
+    nd_l = round(CORE["r2a_nd_ru"] * RU_OHM / CORE["nd_sheet_ohm"] * CORE["nd_w_um"], 2)
+    block.device("res_generic_nd", "RN", {"P": "VREF", "M": "r2a_0", "B": "VSS"},
+                 {"W": CORE["nd_w_um"], "L": nd_l, "mult": 1},
+                 f"RN: curvature correction, the top {CORE['r2a_nd_ru']} Ru of R2a in n+ diffusion (W {CORE['nd_w_um']} um, L {nd_l} um): "
+                 "its TC of 1.42e-3/K against the poly's 0.51e-3/K makes G rise with T, a convex T(T - T0) term in VREF that cancels most of the bow")
+    string(block, "R2A", "r2a_0", "T0", int(poly),
+           f"R2a: {int(poly)} Ru above the trim segment, below RN; R2a about R1 so I2 about I1")
     for k, units in enumerate(CORE["seg_shunt_strings"]):
         string(block, f"RS{k + 1}", "T0", f"T{taps - 1}", units,
                f"trim shunt string {k + 1}: {units} Ru; the strings in parallel with the ladder make one step 0.044 Ru, about 5.5 mV, "
@@ -53,6 +64,19 @@ def draw(block):
         below = "r2b_bot"
     string(block, "R3", below, "E2", CORE["r3_units"],
            f"R3: {CORE['r3_units']} Ru; dVBE about 55 mV across R3 and the part of the segment below the tap sets I2 = 3.0 uA")
+    # RB: Q1's base to VSS, whole Ru in series and, for a half unit, two Ru in parallel at the end.
+    rb_whole = int(CORE["rb_units"])
+    rb_half = CORE["rb_units"] - rb_whole == 0.5
+    if CORE["rb_units"] not in (rb_whole, rb_whole + 0.5) or rb_whole < 1:
+        raise SystemExit(f"rb_units = {CORE['rb_units']}: whole units, or whole units and one half")
+    string(block, "RB", "QB1", "qb1_p" if rb_half else "VSS", rb_whole,
+           f"RB: curvature correction, {CORE['rb_units']} Ru from Q1's base to VSS: Q1's base current I1/beta, with beta rising as "
+           "T^2.2, lifts A by a cold-heavy convex term and raises the zero-TC point; no current of its own")
+    if rb_half:
+        for k in (1, 2):
+            block.device("res_high_po", f"RBH_{k}", {"P": "qb1_p", "M": "VSS", "B": "VSS"},
+                         {"W": CORE["ru_w_um"], "L": CORE["ru_l_um"], "mult": 1},
+                         "RB's half unit: two Ru in parallel" if k == 1 else "second unit of RB's half")
     for k in (1, 2):
         block.device("res_high_po", f"RD_{k}", {"P": "VSS", "M": "VSS", "B": "VSS"},
                      {"W": CORE["ru_w_um"], "L": CORE["ru_l_um"], "mult": 1},
