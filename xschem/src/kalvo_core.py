@@ -19,6 +19,21 @@ def string(block, prefix, top, bottom, units, why):
                      {"W": CORE["ru_w_um"], "L": CORE["ru_l_um"], "mult": 1}, why if k == 0 else f"unit {k + 1} of {prefix}")
 
 
+def halved(block, prefix, top, bottom, units, why, half_why):
+    """units Ru from top to bottom: whole units in series and, for a half, two Ru in parallel at the
+    bottom end (prefix + "H_1", "H_2"); each its own instance."""
+    whole = int(units)
+    if units not in (whole, whole + 0.5) or whole < 1:
+        raise SystemExit(f"{prefix}: {units} Ru, whole units or whole units and one half")
+    half = units != whole
+    string(block, prefix, top, f"{prefix.lower()}_p" if half else bottom, whole, why)
+    if half:
+        for k in (1, 2):
+            block.device("res_high_po", f"{prefix}H_{k}", {"P": f"{prefix.lower()}_p", "M": bottom, "B": "VSS"},
+                         {"W": CORE["ru_w_um"], "L": CORE["ru_l_um"], "mult": 1},
+                         half_why if k == 1 else f"second unit of {prefix}'s half")
+
+
 def draw(block):
     taps = CORE["ladder_units"] + 1
     for name in ["VREF", "A", "E2", *[f"T{k}" for k in range(taps)], "VSS"]:
@@ -30,15 +45,9 @@ def draw(block):
         block.device("pnp_05v5", f"Q2_{k + 1}", {"C": "VSS", "B": "VSS", "E": "E2"}, {},
                      f"Q2 unit {k + 1} of {CORE['area_ratio']}: own instance for its own mismatch draw, common centroid around Q1")
     ru = f"Ru W {CORE['ru_w_um']} um L {CORE['ru_l_um']} um, about 4.2 k"
-    whole = int(CORE["r1_units"])
-    half = CORE["r1_units"] - whole == 0.5
-    string(block, "R1", "VREF", "r1_p" if half else "A", whole,
-           f"R1: {CORE['r1_units']} x {ru}; sets I1 = P/R1 = 2.9 uA at the 1.200 V zero-TC point [F1, L4]")
-    if half:
-        for k in (1, 2):
-            block.device("res_high_po", f"R1H_{k}", {"P": "r1_p", "M": "A", "B": "VSS"},
-                         {"W": CORE["ru_w_um"], "L": CORE["ru_l_um"], "mult": 1},
-                         "R1's half unit: two Ru in parallel; a whole unit moves the zero-TC point by 9 mV" if k == 1 else "second unit of R1's half")
+    halved(block, "R1", "VREF", "A", CORE["r1_units"],
+           f"R1: {CORE['r1_units']} x {ru}; sets I1 = P/R1 = 2.9 uA at the 1.200 V zero-TC point [F1, L4]",
+           "R1's half unit: two Ru in parallel; a whole unit moves the zero-TC point by 9 mV")
     # R2a: the n-diffusion segment at the top, then res_high_po units down to the trim segment.
     poly = CORE["r2a_units"] - CORE["r2a_nd_ru"]
     if poly != int(poly):
@@ -51,9 +60,10 @@ def draw(block):
     string(block, "R2A", "r2a_0", "T0", int(poly),
            f"R2a: {int(poly)} Ru above the trim segment, below RN; R2a about R1 so I2 about I1")
     for k, units in enumerate(CORE["seg_shunt_strings"]):
-        string(block, f"RS{k + 1}", "T0", f"T{taps - 1}", units,
-               f"trim shunt string {k + 1}: {units} Ru; the strings in parallel with the ladder make one step 0.044 Ru, about 5.5 mV, "
-               "so -8 reaches -40 mV and no step exceeds 6.8 mV [F4, F14]")
+        halved(block, f"RS{k + 1}", "T0", f"T{taps - 1}", units,
+               f"trim shunt string {k + 1}: {units} Ru; the strings in parallel with the ladder make one step about 0.041 Ru, "
+               "about 5.3 mV, so -8 reaches -40 mV and no step exceeds 6.8 mV at any corner [F4, F14]",
+               f"RS{k + 1}'s half unit: two Ru in parallel")
     for k in range(CORE["ladder_units"]):
         block.device("res_high_po", f"RL_{k + 1}", {"P": f"T{k}", "M": f"T{k + 1}", "B": "VSS"},
                      {"W": CORE["ru_w_um"], "L": CORE["ru_l_um"], "mult": 1},
@@ -64,19 +74,11 @@ def draw(block):
         below = "r2b_bot"
     string(block, "R3", below, "E2", CORE["r3_units"],
            f"R3: {CORE['r3_units']} Ru; dVBE about 55 mV across R3 and the part of the segment below the tap sets I2 = 3.0 uA")
-    # RB: Q1's base to VSS, whole Ru in series and, for a half unit, two Ru in parallel at the end.
-    rb_whole = int(CORE["rb_units"])
-    rb_half = CORE["rb_units"] - rb_whole == 0.5
-    if CORE["rb_units"] not in (rb_whole, rb_whole + 0.5) or rb_whole < 1:
-        raise SystemExit(f"rb_units = {CORE['rb_units']}: whole units, or whole units and one half")
-    string(block, "RB", "QB1", "qb1_p" if rb_half else "VSS", rb_whole,
+    # RB: Q1's base to VSS.
+    halved(block, "RB", "QB1", "VSS", CORE["rb_units"],
            f"RB: curvature correction, {CORE['rb_units']} Ru from Q1's base to VSS: Q1's base current I1/beta, with beta rising as "
-           "T^2.2, lifts A by a cold-heavy convex term and raises the zero-TC point; no current of its own")
-    if rb_half:
-        for k in (1, 2):
-            block.device("res_high_po", f"RBH_{k}", {"P": "qb1_p", "M": "VSS", "B": "VSS"},
-                         {"W": CORE["ru_w_um"], "L": CORE["ru_l_um"], "mult": 1},
-                         "RB's half unit: two Ru in parallel" if k == 1 else "second unit of RB's half")
+           "T^2.2, lifts A by a cold-heavy convex term and raises the zero-TC point; no current of its own",
+           "RB's half unit: two Ru in parallel")
     for k in (1, 2):
         block.device("res_high_po", f"RD_{k}", {"P": "VSS", "M": "VSS", "B": "VSS"},
                      {"W": CORE["ru_w_um"], "L": CORE["ru_l_um"], "mult": 1},
