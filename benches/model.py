@@ -15,19 +15,22 @@ temperature, seed) and $SIGNOFF_NETLIST (the leaves), with the hand-written leve
                   The break and the holds are the loop bench's; T and h are taken with the
                   level-shifter inputs at the controller's reset values (no route, code 0), so
                   that d_cosim runs once, for the closed-loop case.
-  model_unit.sp   one res_high_po unit (W 1.41 um, L 17 um) from -20 to 85 C in 15 C steps, and
+  model_unit.sp   one res_high_po unit (W 1.41 um, L 17 um) and kalvo_core's RN (the n+ diffusion
+                  at the top of R2a, its W and L read from the leaf netlist) from -20 to 85 C in
+                  15 C steps, and
                   at the corner's temperature the on resistance Ron of one selector switch
                   (nfet_g5v0d10v5 W 2 L 0.5, gate at VDDA as the decoder drives it, source at the
                   tap's operating voltage read in model_loop.sp).
   model_pnp.sp    Q1 (one pnp) and Q2 (eight pnps, separate instances) at the same temperatures,
                   each at its branch current along the core's law (branch_currents()), and at
-                  0.9 and 1.1 times it.
+                  0.9 and 1.1 times it; Q1's base current read through a 0 V source.
   model_noise.sp  .noise of v(VREF) from 0.1 Hz to 10 MHz, the analog IP with the selector
                   path replaced by a resistor of 4 Ron (see noise_top()), default sparse solver;
                   then .noise of v(VREF_BUF), the buffer on (EN_BUF high) into 100 pF.
 
-It then fits (kalvo.model): IS, XTI and NF of Q1 and Q2; Ru(T); VREF(T) at every trim code
-through kalvo.trim's ratios; T(s) = T0/((1 + s/p1)(1 + s/p2)) from 1 Hz to 10 MHz; h(s) from
+It then fits (kalvo.model): IS, XTI and NF of Q1 and Q2; Q1's BF and XTB; Ru(T) and Rn(T); VREF(T)
+at every trim code through kalvo.trim's ratios, with the curvature correction (Q1's base current
+through RB, RN in R2a); T(s) = T0/((1 + s/p1)(1 + s/p2)) from 1 Hz to 10 MHz; h(s) from
 1 Hz to 3 MHz, of the first order (the architecture's form, kept for the record) and of the
 second order (the model's: notes/model-supply-gain-order.md); PSNA = h/(1 + T). Figures, `name = number`:
 
@@ -40,6 +43,8 @@ second order (the model's: notes/model-supply-gain-order.md); PSNA = h/(1 + T). 
   z_hz p_hz h1_fit_err_db               the first-order h fit
   is_q1_aa xti_q1 nf_q1 is_q2_aa xti_q2 nf_q2 vbe_fit_err_uv   pnp fits (IS in aA), largest
                     VBE error on the branch current; vbe_err_10pct_uv the same 10 % off it
+  bf_q1 xtb_q1      Q1's current gain BETA(T) = BF (T/Tnom)^XTB on its branch current
+  rn_ohm rn_tc1     RN at the corner's temperature, and its linear TC at 27 C (1/K)
   i1_ua i2_ua ru_ohm   branch currents and Ru at the corner's operating point
   vref_model_mv vref_tr_mv vref_model_err_mv  VREF at code 0 and the corner's temperature,
                     model (ideal op-amp) and transistors (closed loop), and their difference;
@@ -73,6 +78,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 
 import numpy as np
 
@@ -178,17 +184,39 @@ def loop_deck(spice: pathlib.Path, vdd: float, vccd: float) -> list[str]:
         ".endc", ".end"]
 
 
-def unit_deck(vdd: float, vtap: float) -> list[str]:
-    """Ron of one selector switch at the corner's temperature, and Ru from -20 to 85 C."""
+def rn_size(netlist: pathlib.Path) -> tuple[float, float]:
+    """W and L (um) of kalvo_core's n+ diffusion resistor RN in the leaf netlist (schematic or
+    extraction); several segments in series count as one of their summed length."""
+    text = netlist.read_text().replace("\n+", " ")
+    body = re.search(r"(?ims)^\.subckt\s+kalvo_core\b(.*?)^\.ends", text)
+    if not body:
+        raise BenchError(f"{netlist} has no kalvo_core subcircuit")
+    sizes = []
+    for line in body.group(1).splitlines():
+        if re.search(r"\bsky130_fd_pr__res_generic_nd\b", line, re.I):
+            w = re.search(r"(?i)\bw\s*=\s*([0-9.eE+-]+)", line)
+            l = re.search(r"(?i)\bl\s*=\s*([0-9.eE+-]+)", line)
+            if not (w and l):
+                raise BenchError(f"kalvo_core's n+ diffusion resistor has no W or L: {line.strip()}")
+            sizes.append((float(w.group(1)), float(l.group(1))))
+    if not sizes or len({w for w, _ in sizes}) != 1:
+        raise BenchError(f"kalvo_core in {netlist}: no n+ diffusion resistor, or segments of different W")
+    return sizes[0][0], sum(l for _, l in sizes)
+
+
+def unit_deck(vdd: float, vtap: float, rn_w: float, rn_l: float) -> list[str]:
+    """Ron of one selector switch at the corner's temperature, and Ru and RN from -20 to 85 C."""
     return preamble("selector switch and resistor unit, DC") + [
         "* Selector switch at the tap's operating voltage, gate at VDDA (the decoder's supply at DC).",
         f"Xsw dsw vgsw ssw 0 {SWITCH}",
         f"Vg vgsw 0 {vdd}", f"Vs ssw 0 {vtap:.6f}", f"Vd dsw 0 {vtap + 1e-3:.6f}",
         "* One res_high_po unit Ru (W 1.41 um, L 17 um) carrying 1 uA: v(ru) / 1 uA = Ru.",
         "Xru 0 ru 0 sky130_fd_pr__res_high_po_1p41 l=17", "Iru 0 ru 1u",
+        "* kalvo_core's RN, the n+ diffusion at the top of R2a, carrying 1 uA: v(rn) / 1 uA = Rn.",
+        f"Xrn 0 rn 0 sky130_fd_pr__res_generic_nd w={rn_w:g} l={rn_l:g}", "Irn 0 rn 1u",
         ".control", "op", "let ron = 1e-3/abs(i(vd))", 'echo "RON $&ron"',
         f"dc temp {TEMPS_C[0]} {TEMPS_C[-1]} {TEMPS_C[1] - TEMPS_C[0]}",
-        "wrdata model_unit_table.txt v(ru)", ".endc", ".end"]
+        "wrdata model_unit_table.txt v(ru) v(rn)", ".endc", ".end"]
 
 
 def branch_currents(dv: float, units: float, temps_c, ru_ohm, temp: float) -> np.ndarray:
@@ -202,11 +230,12 @@ def branch_currents(dv: float, units: float, temps_c, ru_ohm, temp: float) -> np
 
 def pnp_deck(i1: np.ndarray, i2: np.ndarray) -> list[str]:
     """Q1 (one unit) and Q2 (eight units, separate instances) at each temperature and current of
-    i1 and i2 (rows: TRAJECTORY, columns: TEMPS_C); base and collector at VSS."""
+    i1 and i2 (rows: TRAJECTORY, columns: TEMPS_C); base and collector at VSS, Q1's base through a
+    0 V source that reads its base current."""
     lines = preamble("pnp VBE against temperature, DC")
     for k, factor in enumerate(TRAJECTORY):
         lines += [f"* Q1 and Q2 at {factor} times their branch currents.",
-                  f"Xq1_{k} 0 0 e1_{k} sky130_fd_pr__pnp_05v5_W0p68L0p68", f"Iq1_{k} 0 e1_{k} 1u"]
+                  f"Xq1_{k} 0 b1_{k} e1_{k} sky130_fd_pr__pnp_05v5_W0p68L0p68", f"Vb1_{k} b1_{k} 0 0", f"Iq1_{k} 0 e1_{k} 1u"]
         lines += [f"Xq2_{k}_{j} 0 0 e2_{k} sky130_fd_pr__pnp_05v5_W0p68L0p68" for j in range(Q2_UNITS)]
         lines += [f"Iq2_{k} 0 e2_{k} 1u"]
     lines.append(".control")
@@ -214,7 +243,8 @@ def pnp_deck(i1: np.ndarray, i2: np.ndarray) -> list[str]:
         lines.append(f"option temp={temp_c}")
         for k in range(len(TRAJECTORY)):
             lines += [f"alter Iq1_{k} dc = {i1[k, n]:.9g}", f"alter Iq2_{k} dc = {i2[k, n]:.9g}"]
-        lines += ["op", 'echo "PNP ' + f"{n} " + " ".join(f"$&v(e{q}_{k})" for q in (1, 2) for k in range(len(TRAJECTORY))) + '"']
+        lines += ["op", 'echo "PNP ' + f"{n} " + " ".join(f"$&v(e{q}_{k})" for q in (1, 2) for k in range(len(TRAJECTORY))) + '"',
+                  "let ib = i(vb1_0)", f'echo "IB {n} $&ib"']
     lines += [".endc", ".end"]
     return lines
 
@@ -312,6 +342,7 @@ def main() -> None:
     temp = float(os.environ["SIGNOFF_TEMP"])
     spice = spice_copies(folder)
     core = trim.Core.load(ROOT / "kalvo" / "core.toml")
+    core_table = tomllib.loads((ROOT / "kalvo" / "core.toml").read_text())["core"]
     figures: dict[str, float] = {}
 
     # 1. T, h and the transistors' PSNA.
@@ -326,31 +357,36 @@ def main() -> None:
 
     # 2. Ron and Ru, then Q1 and Q2 along their branch currents.
     n = len(TRAJECTORY)
-    log = run(folder, "model_unit", unit_deck(vdd, vtap))
+    rn_w, rn_l = rn_size(pathlib.Path(os.environ["SIGNOFF_NETLIST"]))
+    log = run(folder, "model_unit", unit_deck(vdd, vtap, rn_w, rn_l))
     (ron,) = values(log, "RON", 1, "model_unit.sp")
     dv1, dv2 = vr4 - va4, vr4 - vtap
     above = trim.r_above(core, trim.tap(core, 0))
     try:
-        temps, table = model.read_wrdata(folder / "model_unit_table.txt", 1, min_rows=len(TEMPS_C))
+        temps, table = model.read_wrdata(folder / "model_unit_table.txt", 2, min_rows=len(TEMPS_C))
         if temps.size != len(TEMPS_C) or not np.allclose(temps, TEMPS_C):
             raise model.ModelError("model_unit_table.txt: temperatures differ from the sweep")
         ru = table[:, 0] / 1e-6
         unit = model.fit_unit(temps, ru)
+        rn = model.fit_unit(temps, table[:, 1] / 1e-6)
     except model.ModelError as error:
         raise BenchError(str(error))
     i1, i2 = branch_currents(dv1, core.r1, temps, ru, temp), branch_currents(dv2, above, temps, ru, temp)
     log = run(folder, "model_pnp", pnp_deck(i1, i2))
     vbe = np.array([values(log, f"PNP {k}", 2 * n, "model_pnp.sp") for k in range(len(TEMPS_C))])
+    ib1 = np.array([values(log, f"IB {k}", 1, "model_pnp.sp")[0] for k in range(len(TEMPS_C))])
     try:
+        beta = model.fit_beta(temps, i1[0], ib1)
+        correction = model.Correction(beta, core_table["rb_units"], core_table["r2a_nd_ru"], rn)
         q1 = model.fit_pnp(i1[0], temps, vbe[:, 0])
         q2 = model.fit_pnp(i2[0], temps, vbe[:, n])
         off = max(float(np.max(np.abs(q.pnp.vbe(i[k], temps) - vbe[:, col + k])))
                   for q, i, col in ((q1, i1, 0), (q2, i2, n)) for k in range(1, n))
         # 3. VREF(T) at every code, the op-amp ideal.
-        vrefs = model.vref_table(core, q1.pnp, q2.pnp, unit, TEMPS_C)
-        here = model.core_point(core, q1.pnp, q2.pnp, unit, 0, temp)
+        vrefs = model.vref_table(core, q1.pnp, q2.pnp, unit, TEMPS_C, correction=correction)
+        here = model.core_point(core, q1.pnp, q2.pnp, unit, 0, temp, correction)
         # The trim as production makes it: at 27 C at every corner, as the trim bench reads it.
-        by_code = {c: model.core_point(core, q1.pnp, q2.pnp, unit, c, trim.TRIM_TEMP_C).vref for c in trim.CODES}
+        by_code = {c: model.core_point(core, q1.pnp, q2.pnp, unit, c, trim.TRIM_TEMP_C, correction).vref for c in trim.CODES}
         reach_p7, reach_m8 = trim.reach_mv(by_code)
         # 4. Fits of T and h; PSNA.
         loop_gain, t_report = model.fit_loop_gain(f, t, fmax=T_FIT_MAX_HZ)
@@ -444,6 +480,7 @@ def main() -> None:
         "is_q1_aa": q1.pnp.is_a * 1e18, "xti_q1": q1.pnp.xti, "nf_q1": q1.pnp.nf,
         "is_q2_aa": q2.pnp.is_a * 1e18, "xti_q2": q2.pnp.xti, "nf_q2": q2.pnp.nf,
         "vbe_fit_err_uv": max(q1.max_err_v, q2.max_err_v) * 1e6, "vbe_err_10pct_uv": off * 1e6,
+        "bf_q1": beta.bf, "xtb_q1": beta.xtb, "rn_ohm": float(rn(temp)), "rn_tc1": rn.a,
         "i1_ua": dv1 / (core.r1 * float(unit(temp))) * 1e6, "i2_ua": dv2 / (above * float(unit(temp))) * 1e6,
         "ru_ohm": float(unit(temp)), "vref_model_mv": here.vref * 1e3, "vref_tr_mv": vr4 * 1e3,
         "vref_model_err_mv": (here.vref - vr4) * 1e3, "dvbe_model_mv": here.dvbe * 1e3,

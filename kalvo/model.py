@@ -22,8 +22,16 @@ Core (kalvo.trim gives the resistor counts in Ru; Ru(T) of one res_high_po unit 
 Ru27 (1 + a (T - 27) + b (T - 27)^2) to its block simulation). The op-amp holds tap t at A:
 
     I1 R1 = I2 Rabove(t) = P            so I1/I2 = Rabove/R1
-    I2 Rbelow(t) Ru(T) = dVBE = VBE1(I1, T) - VBE2(I2, T)          solved for I2 (Brent)
-    P = G(t) dVBE,   G = Rabove/Rbelow,   VREF = VBE1 + P
+    I2 Rbelow(t) Ru(T) = dVBE = A - VBE2(I2, T)                     solved for I2 (Brent)
+    P = G(t) dVBE,   G = Rabove/Rbelow,   VREF = A + P
+
+with the curvature correction of kalvo_core: Q1's base current through RB, and RN, the top of R2a
+in n+ diffusion, whose Rn(T) is fitted like Ru(T) to its own block simulation:
+
+    A = VBE1(I1, T) + IB1 RB Ru(T),   IB1 = I1 / (1 + BETA(T)),   BETA(T) = BF (T/Tnom)^XTB
+    Rabove(t) = (R2a - RN) Ru(T) + Rn(T) + t Rseg Ru(T) / ladder            (ohms)
+
+BF and XTB are fitted (least squares on ln BETA) to Q1's base current in its block simulation.
 
 Loop (Giustolisi and Palumbo, Section IV, equation (24), the Kuijk reference):
 
@@ -180,6 +188,43 @@ def fit_unit(temp_c, r_ohm) -> Unit:
     return Unit(float(b0), float(b1 / b0), float(b2 / b0))
 
 
+# --- curvature correction ------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Beta:
+    """BETA(T) = BF (T/Tnom)^XTB, the current gain of Q1 on its branch current."""
+
+    bf: float
+    xtb: float
+    tnom_c: float = PNP_TNOM_C
+
+    def __call__(self, temp_c):
+        return self.bf * (kelvin(temp_c) / kelvin(self.tnom_c)) ** self.xtb
+
+
+def fit_beta(temp_c, emitter_a, base_a, tnom_c: float = PNP_TNOM_C) -> Beta:
+    """BF and XTB by least squares on ln BETA = ln(IE/IB - 1) against ln(T/Tnom)."""
+    temp, ie, ib = (np.asarray(a, dtype=float).ravel() for a in (temp_c, emitter_a, base_a))
+    if not (temp.size == ie.size == ib.size) or np.unique(temp).size < 3:
+        raise ModelError("beta fit needs three or more temperatures, one emitter and base current each")
+    _finite("beta data", temp, ie, ib)
+    if np.any(ib <= 0) or np.any(ie <= ib):
+        raise ModelError("beta data: a base current <= 0 or not below the emitter current")
+    slope, intercept = np.polyfit(np.log(kelvin(temp) / kelvin(tnom_c)), np.log(ie / ib - 1), 1)
+    return Beta(float(np.exp(intercept)), float(slope), tnom_c)
+
+
+@dataclass(frozen=True)
+class Correction:
+    """kalvo_core's curvature correction: Q1's base to VSS through rb_units Ru, and RN, worth
+    rn_units Ru of R2a at 27 C, with its own Rn(T) in ohms."""
+
+    beta: Beta
+    rb_units: float
+    rn_units: float
+    rn: Unit
+
+
 # --- core and trim -------------------------------------------------------------------------------
 
 @dataclass(frozen=True)
@@ -188,38 +233,47 @@ class CorePoint:
     temp_c: float
     i1: float
     i2: float
-    vbe1: float
+    vbe1: float                  # node A: VBE1, with the correction plus IB1 RB
     vbe2: float
-    dvbe: float
+    dvbe: float                  # A - VBE2, across Rbelow
     p: float                     # PTAT term G dVBE
     vref: float
 
 
-def core_point(core: trim.Core, q1: Pnp, q2: Pnp, unit: Unit, code: int, temp_c: float) -> CorePoint:
-    """VREF at one code and temperature, the op-amp ideal (A held at the tap)."""
+def core_point(core: trim.Core, q1: Pnp, q2: Pnp, unit: Unit, code: int, temp_c: float,
+               correction: Correction | None = None) -> CorePoint:
+    """VREF at one code and temperature, the op-amp ideal (A held at the tap); with the
+    correction, A carries Q1's base current through RB and Rabove holds Rn(T)."""
     t = trim.tap(core, code)
-    above, below = trim.r_above(core, t), trim.r_below(core, t)
-    ratio = above / core.r1                                  # I1/I2
-    r_below_ohm = below * float(unit(temp_c))
+    ru = float(unit(temp_c))
+    if correction is None:
+        above_ohm, rb_ohm, beta = trim.r_above(core, t) * ru, 0.0, 1.0
+    else:
+        above_ohm = (trim.r_above(core, t) - correction.rn_units) * ru + float(correction.rn(temp_c))
+        rb_ohm, beta = correction.rb_units * ru, float(correction.beta(temp_c))
+    ratio = above_ohm / (core.r1 * ru)                       # I1/I2
+    r_below_ohm = trim.r_below(core, t) * ru
+
+    def node_a(i1):
+        return float(q1.vbe(i1, temp_c)) + i1 / (1 + beta) * rb_ohm
 
     def mismatch(i2):
-        dvbe = float(q1.vbe(ratio * i2, temp_c) - q2.vbe(i2, temp_c))
-        return i2 * r_below_ohm - dvbe
+        return i2 * r_below_ohm - (node_a(ratio * i2) - float(q2.vbe(i2, temp_c)))
 
     low, high = 1e-12, 1e-3
     if not mismatch(low) < 0 < mismatch(high):
         raise ModelError(f"core at code {code}, {temp_c} C: no branch current solves I2 Rbelow = dVBE")
     i2 = brentq(mismatch, low, high, xtol=1e-18, rtol=1e-12)
-    vbe1, vbe2 = float(q1.vbe(ratio * i2, temp_c)), float(q2.vbe(i2, temp_c))
+    vbe1, vbe2 = node_a(ratio * i2), float(q2.vbe(i2, temp_c))
     dvbe = vbe1 - vbe2
-    p = trim.gain(core, t) * dvbe
+    p = i2 * above_ohm
     return CorePoint(code, float(temp_c), ratio * i2, i2, vbe1, vbe2, dvbe, p, vbe1 + p)
 
 
 def vref_table(core: trim.Core, q1: Pnp, q2: Pnp, unit: Unit, temps_c: Sequence[float],
-               codes: Sequence[int] = trim.CODES) -> dict[int, list[CorePoint]]:
+               codes: Sequence[int] = trim.CODES, correction: Correction | None = None) -> dict[int, list[CorePoint]]:
     """Core points at every code (rows) and temperature (columns)."""
-    return {code: [core_point(core, q1, q2, unit, code, t) for t in temps_c] for code in codes}
+    return {code: [core_point(core, q1, q2, unit, code, t, correction) for t in temps_c] for code in codes}
 
 
 def box_tc_ppm(vrefs: Sequence[float], temps_c: Sequence[float], nominal: float = 1.2) -> float:

@@ -221,6 +221,40 @@ def test_core_point_solves_the_core_equations():
     assert all(b > a for a, b in zip(vrefs, vrefs[1:]))
 
 
+BETA_KNOWN = model.Beta(bf=13.0, xtb=2.2)
+RN_KNOWN = model.Unit(3.4 * 4193.0, 1.42e-3, 6.6e-7)
+
+
+def test_beta_fit_recovers_known_parameters():
+    emitter = 3e-6 * (TEMPS + model.KELVIN_AT_0C) / 300.15
+    base = emitter / (1 + BETA_KNOWN(TEMPS))
+    fit = model.fit_beta(TEMPS, emitter, base)
+    assert (fit.bf, fit.xtb) == pytest.approx((13.0, 2.2), rel=1e-9)
+    with pytest.raises(model.ModelError):
+        model.fit_beta(TEMPS, emitter, -base)
+
+
+def test_core_point_with_the_correction():
+    """A = VBE1 + IB1 RB Ru with IB1 = I1/(1 + BETA(T)), Rabove = (R2a - RN) Ru + Rn(T) + ...: at
+    27 C the base current lifts VREF by about (1 + G) IB1 RB; the correction holds the core's
+    equations, and with RB = 0 and Rn = RN Ru it is the plain core."""
+    core = trim.Core.load()
+    unit = model.Unit(4193.0, 0.5e-3, 1e-6)
+    t = trim.tap(core, 0)
+    plain = model.core_point(core, Q1_KNOWN, Q2_KNOWN, unit, 0, 27.0)
+    same = model.Correction(BETA_KNOWN, 0.0, 3.4, model.Unit(3.4 * unit.ru27, unit.a, unit.b))
+    assert model.core_point(core, Q1_KNOWN, Q2_KNOWN, unit, 0, 27.0, same).vref == pytest.approx(plain.vref, abs=1e-9)
+    corrected = model.Correction(BETA_KNOWN, 1.5, 3.4, RN_KNOWN)
+    point = model.core_point(core, Q1_KNOWN, Q2_KNOWN, unit, 0, 27.0, corrected)
+    ru = float(unit(27.0))
+    above = (trim.r_above(core, t) - 3.4) * ru + float(RN_KNOWN(27.0))
+    lift = point.i1 / (1 + float(BETA_KNOWN(27.0))) * 1.5 * ru
+    assert point.vbe1 == pytest.approx(float(Q1_KNOWN.vbe(point.i1, 27.0)) + lift, rel=1e-12)
+    assert point.i1 * core.r1 * ru == pytest.approx(point.i2 * above, rel=1e-9)
+    assert point.i2 * trim.r_below(core, t) * ru == pytest.approx(point.dvbe, rel=1e-9)
+    assert point.vref - plain.vref == pytest.approx((1 + trim.gain(core, t)) * lift, rel=0.1)
+
+
 def test_unit_fit():
     unit = model.Unit(4193.0, 1.2e-3, 2e-6)
     fitted = model.fit_unit(TEMPS, unit(TEMPS))
