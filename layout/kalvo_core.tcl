@@ -3,17 +3,25 @@
 # run in build/layout (make layout); writes kalvo_core.gds there.
 #
 # Resistors: every Ru is one res_high_po_1p41 unit (W 1.41 um, L 17 um) from the kit's generator,
-# all in one row at the generator's own pitch. The row is symmetric about its centre: R1 and R2
-# (R2a, trim segment, ladder, R3) hold mirrored slots, so they share one centroid; R3's units sit
+# all in one row at the generator's own pitch. R1 and R2 (R2a's poly units, trim segment, ladder,
+# R3) hold mirrored slots about the row's middle slot, so they share one centroid; R3's units sit
 # at the centre, two each side of the one-unit shunt string in the middle slot (R1's innermost
-# units between them); a dummy at each end of the row, shorted to VSS, gives the outer units the
-# same etch neighbours as the inner ones. The row has a substrate tap ring (VSS). Each unit end has
-# a metal2 stub to a metal3 track, one track a net on each side of the row; a net with ends on both
-# sides crosses the row in metal2 between two units.
+# units between them). RB (Q1's base to VSS: whole units, then a half unit as two in parallel)
+# needs no matching: its units follow R1 and R2's slots at the right end of the row, so the
+# centroid stays where it was. A dummy at each end of the row, shorted to VSS, gives the outer
+# units the same etch neighbours as the inner ones. The row has a substrate tap ring (VSS). Each
+# unit end has a metal2 stub to a metal3 track, one track a net on each side of the row; a net
+# with ends on both sides crosses the row in metal2 between two units; an end on VSS (RB's last
+# units) is strapped in metal1 to the ring, as the dummies are.
+# RN, the top of R2a in n+ diffusion, is one res_generic_nd from the kit's generator in snake
+# geometry, left of the row in its own bay of the tap ring (its body is the p-substrate), both
+# ends on top: one to VREF's track, one to r2a_0's, whose other end is R2a's first poly unit.
 # pnp: the kit's fixed W0p68L0p68 cell, 3x3 at abutting pitch below the row, Q1 in the middle and
 # Q2 the eight around it (common centroid); their collector rings, 0.26 um apart when the cells
-# abut (less than the 0.27 um tap spacing), are merged into one substrate ring; each base ring is
-# joined to its collector ring (bases at VSS).
+# abut (less than the 0.27 um tap spacing), are merged into one substrate ring; each Q2 base ring
+# is joined to its collector ring (bases at VSS). Q1's base ring is not: it goes in metal1 under
+# the emitter loop to a gap right of the array and up to QB1's track, RB's first end. The cells
+# abut pwell to pwell: Q1's n-well (its base) is 1.53 um from each neighbour's and stays its own.
 # The counts come from kalvo/core.toml, as for the schematic and the trim arithmetic.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -25,6 +33,11 @@ proc key {name} {
 }
 set shunts [key seg_shunt_strings]
 if {[key r2b_units] != 0 || [lindex $shunts 0] != 1} {error "the row is drawn for r2b = 0 and a one-unit shunt in the middle"}
+# R2a: r2a_nd_ru of it in n+ diffusion (RN), the rest whole res_high_po units
+set nd_ru [key r2a_nd_ru]
+set n2a [expr {[key r2a_units] - $nd_ru}]
+if {$nd_ru <= 0 || abs($n2a - round($n2a)) > 1e-9} {error "r2a_units - r2a_nd_ru = $n2a: the drawing needs an RN and whole poly units"}
+set n2a [expr {int(round($n2a))}]
 
 # --- Geometry (um), as the generator draws a unit of length L ---
 set ru_w [key ru_w_um]; set ru_l [key ru_l_um]
@@ -38,6 +51,24 @@ set ring_in 0.50      ;# tap ring to poly, at least res_diff_spacing (0.48 um)
 set ring_w 0.60
 set tpitch 0.80       ;# metal3 tracks 0.40 wide, 0.40 apart
 set vw 0.40           ;# via1 / via2 pads and metal2 stubs
+set qp 3.98           ;# pnp cell's own size: neighbours abut, pwell to pwell
+set qc 1.99           ;# emitter centre in the cell
+# RN: its length from the same numbers as the schematic (one Ru at 27 C, tt, in the kit's model,
+# as the core's block source has it), drawn as a snake of nx fingers, nx even so that both ends
+# are at one side. Magic extracts a snake's length as its fingers' sum, plus the 0.22 um of body
+# that the generator adds at each end, less (w - 0.30 um) at each bend (0.30 um between fingers);
+# the fingers are at most ru_l + 2 um long, so that RN and its end pads fit inside the ring.
+set ru_ohm 4193.1
+set nd_w [key nd_w_um]
+set nd_l [expr {round($nd_ru * $ru_ohm / [key nd_sheet_ohm] * $nd_w * 100) / 100.0}]
+set nd_s 0.30; set nd_end 0.22
+for {set nd_nx 2} {1} {incr nd_nx 2} {
+    set nd_lf [expr {round(($nd_l - 2 * $nd_end + ($nd_nx - 1) * ($nd_w - $nd_s)) / $nd_nx * 100) / 100.0}]
+    if {$nd_lf <= $ru_l + 2.0} break
+}
+set nd_lx [expr {$nd_nx * $nd_lf + 2 * $nd_end - ($nd_nx - 1) * ($nd_w - $nd_s)}]
+if {abs($nd_lx - $nd_l) > 0.001 * $nd_l} {error "RN: $nd_nx fingers of $nd_lf um extract as $nd_lx um against $nd_l um"}
+set rn_sp 0.44        ;# n+ diffusion to the tap ring, as the generator's own guard ring
 
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -62,18 +93,23 @@ proc spread {counts} {
 set r1 [key r1_units]; set n1s [expr {int($r1)}]
 if {$r1 != $n1s && $r1 != $n1s + 0.5} {error "r1_units = $r1: whole units or one half unit"}
 set n1par [expr {$r1 != $n1s ? 2 : 0}]; set n1 [expr {$n1s + $n1par}]
-set n2a [key r2a_units]; set n3 [key r3_units]; set nl [key ladder_units]
+set n3 [key r3_units]; set nl [key ladder_units]
 set ns2 [lindex $shunts 1]; set ns3 [lindex $shunts 2]
 set half [expr {($n1 + $n2a + 1 + $ns2 + $ns3 + $nl + $n3 - 1) / 2}]
+# RB may end in a half unit too: two units in parallel from qb1_p to VSS
+set rb [key rb_units]; set nbs [expr {int($rb)}]
+if {$nbs < 1 || ($rb != $nbs && $rb != $nbs + 0.5)} {error "rb_units = $rb: whole units, or whole units and one half unit"}
+set nbpar [expr {$rb != $nbs ? 2 : 0}]; set nb [expr {$nbs + $nbpar}]
 set left [concat [lrepeat [expr {$n3 / 2}] R3] \
               [spread [list RS3 [expr {$ns3 / 2}] RL [expr {$nl / 2}] RS2 [expr {$ns2 - $ns2 / 2}]]] \
               [lrepeat [expr {$n2a / 2}] R2A]]
 set right [concat [lrepeat [expr {$n3 - $n3 / 2}] R3] \
               [spread [list RS3 [expr {$ns3 - $ns3 / 2}] RL [expr {$nl - $nl / 2}] RS2 [expr {$ns2 / 2}]]] \
               [lrepeat [expr {$n2a - $n2a / 2}] R2A]]
-set nslot [expr {2 * $half + 3}]
+set nslot [expr {2 * $half + 3 + $nb}]
 set slot [lrepeat $nslot {}]
 lset slot 0 RD; lset slot end RD; lset slot [expr {$half + 1}] RS1
+for {set k 0} {$k < $nb} {incr k} { lset slot [expr {2 * $half + 2 + $k}] RB }
 foreach side {left right} {
     set r1at {}
     for {set j 0} {$j < $n1 / 2} {incr j} { lappend r1at [expr {int(($j + 0.5) * $half / ($n1 / 2))}] }
@@ -93,8 +129,9 @@ proc slots_of {g} {
     for {set i 0} {$i < [llength $slot]} {incr i} { if {[lindex $slot $i] eq $g} { lappend s $i } }
     return $s
 }
-# R1 and R2a run inwards on the left and inwards on the right, so that VREF is at the left end
-# and A and T0 near the centre; the segment's strings and R3 run left to right.
+# R1 and R2a run inwards on the left and inwards on the right, so that VREF (and r2a_0, where RN
+# meets R2a's poly units) is at the left end and A and T0 near the centre; the segment's strings,
+# R3 and RB run left to right.
 proc inwards {g} {
     global half
     set s [slots_of $g]
@@ -111,27 +148,32 @@ proc nets {prefix top bottom n} {
 }
 set strings [list \
     R1  [inwards R1]   [nets R1 VREF [expr {$n1par ? "r1_p" : "A"}] $n1s] \
-    R2A [inwards R2A]  [nets R2A VREF T0 $n2a] \
+    R2A [inwards R2A]  [nets R2A r2a_0 T0 $n2a] \
     RS1 [slots_of RS1] {T0 T15} \
     RS2 [slots_of RS2] [nets RS2 T0 T15 $ns2] \
     RS3 [slots_of RS3] [nets RS3 T0 T15 $ns3] \
     RL  [slots_of RL]  [taps $nl] \
     R3  [slots_of R3]  [nets R3 T15 E2 $n3] \
+    RB  [slots_of RB]  [nets RB QB1 [expr {$nbpar ? "qb1_p" : "VSS"}] $nbs] \
 ]
-set sideof [dict create VREF 1]   ;# 1 top, 0 bottom: where a string's first end goes
+# A string's half unit: {units, the net above it, the net below it, the units' name}
+set halves [dict create R1 [list $n1par r1_p A R1H] RB [list $nbpar qb1_p VSS RBH]]
+# 1 top, 0 bottom: where a string's first end goes (QB1 below, towards the pnp array)
+set sideof [dict create VREF 1 r2a_0 1 QB1 0]
 set ends {}                       ;# {net slot side}
 set unitname [lrepeat $nslot {}]
 foreach {g sl nl_} $strings {
-    set npar [expr {$g eq "R1" ? $n1par : 0}]
+    set npar 0
+    if {[dict exists $halves $g]} { lassign [dict get $halves $g] npar ptop pbot pname }
     if {[llength $sl] != [llength $nl_] - 1 + $npar} {error "$g: [llength $sl] slots for [expr {[llength $nl_] - 1 + $npar}] units"}
     set s [dict get $sideof [lindex $nl_ 0]]
     set k 0
     foreach i $sl {
         if {$k == [llength $nl_] - 1} {
-            # R1's half unit: each of the last two units from r1_p (side s) to A
-            lappend ends [list r1_p $i $s] [list A $i [expr {1 - $s}]]
-            lset unitname $i R1H_$npar; incr npar -1
-            if {![dict exists $sideof A]} { dict set sideof A [expr {1 - $s}] }
+            # the half unit: each of the last two units from ptop (side s) to pbot
+            lappend ends [list $ptop $i $s] [list $pbot $i [expr {1 - $s}]]
+            lset unitname $i ${pname}_$npar; incr npar -1
+            if {![dict exists $sideof $pbot]} { dict set sideof $pbot [expr {1 - $s}] }
             continue
         }
         lappend ends [list [lindex $nl_ $k] $i $s]
@@ -143,6 +185,9 @@ foreach {g sl nl_} $strings {
     }
 }
 lset unitname 0 RD_1; lset unitname end RD_2
+# Ends on VSS are strapped to the ring, not taken to a track
+set vss_ends [concat {*}[lmap e $ends {expr {[lindex $e 0] eq "VSS" ? [lrange $e 1 2] : [continue]}}]]
+set ends [lmap e $ends {expr {[lindex $e 0] ne "VSS" ? $e : [continue]}}]
 
 # --- Draw ---
 cellname create kalvo_core
@@ -155,11 +200,29 @@ for {set i 0} {$i < $nslot} {incr i} {
     magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 [lindex $unitname $i] w $ru_w l $ru_l guard 0
 }
 
-# Tap ring around the row (VSS)
+# RN left of the row: the generator's snake has both ends at its bottom; flipped, they are on top.
+# It sits rn_sp above the ring's bottom side and rn_sp left of the row's left ring side.
 set rx0 [expr {-0.705 - $ring_in - $ring_w}]; set rx1 [expr {[xs [expr {$nslot - 1}]] + 0.705 + $ring_in + $ring_w}]
 set ry1 [expr {$yhead + $ring_in + $ring_w}]; set ry0 [expr {-$ry1}]
-foreach {x1 y1 x2 y2} [list $rx0 $ry0 $rx1 [expr {$ry0 + $ring_w}]  $rx0 [expr {$ry1 - $ring_w}] $rx1 $ry1 \
-                          $rx0 $ry0 [expr {$rx0 + $ring_w}] $ry1  [expr {$rx1 - $ring_w}] $ry0 $rx1 $ry1] {
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__res_generic_nd RN w $nd_w l $nd_lf nx $nd_nx snake 1 guard 0
+select cell RN
+upsidedown
+lassign [lmap v [box values] {expr {$v * 0.005}}] bx0 by0 bx1 by1
+set bx0 [expr {$rx0 - $rn_sp - ($bx1 - $bx0)}]; set by0 [expr {$ry0 + $ring_w + $rn_sp}]
+move to ${bx0}um ${by0}um
+lassign [lmap v [box values] {expr {$v * 0.005}}] bx0 by0 bx1 by1
+select clear
+# its end contacts: the first and last fingers' centres, a li strip just below the top edge
+set rn_in [expr {($bx1 - $bx0 - $nd_nx * $nd_w - ($nd_nx - 1) * $nd_s) / 2 + $nd_w / 2}]
+set rn_xv [expr {$bx0 + $rn_in}]; set rn_xr [expr {$bx1 - $rn_in}]
+if {$by1 + 1.1 + 0.3 > $ry1 - $ring_w} {error "RN: its end pads reach the ring"}
+set rxn [expr {$bx0 - $rn_sp - $ring_w}]
+
+# Tap ring around the row and RN (VSS), with a side between them
+foreach {x1 y1 x2 y2} [list $rxn $ry0 $rx1 [expr {$ry0 + $ring_w}]  $rxn [expr {$ry1 - $ring_w}] $rx1 $ry1 \
+                          $rxn $ry0 [expr {$rxn + $ring_w}] $ry1  $rx0 $ry0 [expr {$rx0 + $ring_w}] $ry1 \
+                          [expr {$rx1 - $ring_w}] $ry0 $rx1 $ry1] {
     rect psd $x1 $y1 $x2 $y2
     rect locali $x1 $y1 $x2 $y2
     rect metal1 $x1 $y1 $x2 $y2
@@ -167,10 +230,11 @@ foreach {x1 y1 x2 y2} [list $rx0 $ry0 $rx1 [expr {$ry0 + $ring_w}]  $rx0 [expr {
     rect psc [expr {$x1 + $c}] [expr {$y1 + $c}] [expr {$x2 - $c}] [expr {$y2 - $c}]
     rect mcon [expr {$x1 + $c}] [expr {$y1 + $c}] [expr {$x2 - $c}] [expr {$y2 - $c}]
 }
-port_label VSS metal1 $rx0 [expr {$ry1 - $ring_w}] [expr {$rx0 + $ring_w}] $ry1
-# Dummies: each end (slot, side) strapped in metal1 to the ring, so both are shorted to VSS
+port_label VSS metal1 $rxn [expr {$ry1 - $ring_w}] [expr {$rxn + $ring_w}] $ry1
+# Dummies: each end (slot, side) strapped in metal1 to the ring, so both are shorted to VSS; so
+# are the unit ends on VSS
 set dummy_ends [list 0 1  0 0  [expr {$nslot - 1}] 1  [expr {$nslot - 1}] 0]
-foreach {i s} $dummy_ends {
+foreach {i s} [concat $dummy_ends $vss_ends] {
     set x [xs $i]
     if {$s} { rect metal1 [expr {$x - 0.5}] $ypad0 [expr {$x + 0.5}] $ry1 } else { rect metal1 [expr {$x - 0.5}] $ry0 [expr {$x + 0.5}] -$ypad0 }
 }
@@ -189,10 +253,16 @@ proc freegap {near} {
 }
 set pts [dict create]             ;# {net side} -> x list
 foreach e $ends { lassign $e n i s; dict lappend pts [list $n $s] [xs $i] }
-# The two emitter nets go down to the pnp array through gaps near the centre.
+# RN's ends on top
+dict lappend pts {VREF 1} $rn_xv
+dict lappend pts {r2a_0 1} $rn_xr
+# The two emitter nets go down to the pnp array through gaps near the centre; QB1 through the
+# first gap right of the array (Q1's column is one pitch left of E2's gap).
 set mid [expr {$half + 1}]
 set gA [freegap [expr {$mid - 2}]]; set gE [freegap [expr {$mid}]]
-set drops [list A $gA E2 $gE]
+set xq [expr {[gapx $gE] - $pitch}]
+set gQ [freegap [expr {int(ceil(($xq + $qp + $qc + 0.5) / $pitch - 0.5))}]]
+set drops [list A $gA E2 $gE QB1 $gQ]
 foreach {n g} $drops {
     set s [expr {[dict exists $pts [list $n 0]] ? 0 : 1}]
     dict lappend pts [list $n $s] [gapx $g]
@@ -236,6 +306,16 @@ foreach e $ends {
     rect metal2 [expr {$x - $vw / 2}] [expr {min($yp, $y) - $vw / 2}] [expr {$x + $vw / 2}] [expr {max($yp, $y) + $vw / 2}]
     rect via2 [expr {$x - $vw / 2}] [expr {$y - $vw / 2}] [expr {$x + $vw / 2}] [expr {$y + $vw / 2}]
 }
+# RN's ends: a li pad over the contact strip, mcon, metal1, via1, and metal2 up to the track
+foreach {n x} [list VREF $rn_xv r2a_0 $rn_xr] {
+    set y [dict get $tracky [list $n 1]]
+    rect locali [expr {$x - 0.9}] [expr {$by1 - 0.25}] [expr {$x + 0.9}] [expr {$by1 + 0.55}]
+    rect mcon [expr {$x - 0.4}] [expr {$by1 + 0.05}] [expr {$x + 0.4}] [expr {$by1 + 0.45}]
+    rect metal1 [expr {$x - 0.4}] [expr {$by1 + 0.05}] [expr {$x + 0.4}] [expr {$by1 + 1.1}]
+    rect via1 [expr {$x - $vw / 2}] [expr {$by1 + 0.65}] [expr {$x + $vw / 2}] [expr {$by1 + 1.05}]
+    rect metal2 [expr {$x - $vw / 2}] [expr {$by1 + 0.65}] [expr {$x + $vw / 2}] [expr {$y + $vw / 2}]
+    rect via2 [expr {$x - $vw / 2}] [expr {$y - $vw / 2}] [expr {$x + $vw / 2}] [expr {$y + $vw / 2}]
+}
 # Crossings: metal2 between two units, from the bottom track to the top track
 foreach {n g} $cross {
     set x [gapx $g]; set y0 [dict get $tracky [list $n 0]]; set y1 [dict get $tracky [list $n 1]]
@@ -244,8 +324,6 @@ foreach {n g} $cross {
 }
 
 # --- pnp array, below the bottom tracks ---
-set qp 3.98                       ;# the cell's own size: neighbours abut, pwell to pwell
-set qc 1.99                       ;# emitter centre in the cell
 set ybot [expr {-($ry1 + 0.8 + ([lindex $ntrack 0] - 1) * $tpitch) - 0.2}]
 set ay [expr {$ybot - 3.0 - 3 * $qp}]
 set ax [expr {[gapx $gE] - $pitch - $qc - $qp}]    ;# Q1's column one pitch left of E2's drop
@@ -256,8 +334,8 @@ for {set r 0} {$r < 3} {incr r} {
         getcell sky130_fd_pr__rf_pnp_05v5_W0p68L0p68
         set k [expr {$r * 3 + $c}]
         identify [expr {$k == 4 ? "Q1" : "Q2_[expr {$k < 4 ? $k + 1 : $k}]"}]
-        # base ring to collector ring in local interconnect: bases at VSS
-        rect locali [expr {$x + 0.50}] [expr {$y + 1.85}] [expr {$x + 1.10}] [expr {$y + 2.15}]
+        # Q2: base ring to collector ring in local interconnect, bases at VSS; Q1's base is QB1
+        if {$k != 4} { rect locali [expr {$x + 0.50}] [expr {$y + 1.85}] [expr {$x + 1.10}] [expr {$y + 2.15}] }
     }
 }
 # Merge the abutting collector rings (0.26 um apart) into one substrate ring
@@ -298,6 +376,15 @@ set x [gapx $gA]
 rect metal3 [expr {min($x, $qx) - $vw / 2}] [expr {$yj - $vw / 2}] [expr {max($x, $qx) + $vw / 2}] [expr {$yj + $vw / 2}]
 rect via2 [expr {$x - $vw / 2}] [expr {$yj - $vw / 2}] [expr {$x + $vw / 2}] [expr {$yj + $vw / 2}]
 drop A $x [expr {$yj - $vw / 2}]
+# QB1: an mcon on the lower right corner of Q1's base ring (0.685 to 1.045 um from its centre),
+# metal1 to the right under the emitter loop, past Q2's emitter pad, to QB1's gap; via1 and
+# metal2 up to its track
+set ql [expr {$qy - 0.865}]
+set x [gapx $gQ]
+rect mcon [expr {$qx + 0.685}] [expr {$ql - 0.18}] [expr {$qx + 1.045}] [expr {$ql + 0.18}]
+rect metal1 [expr {$qx + 0.685}] [expr {$ql - 0.18}] [expr {$x + $vw / 2}] [expr {$ql + 0.18}]
+rect via1 [expr {$x - $vw / 2}] [expr {$ql - $vw / 2}] [expr {$x + $vw / 2}] [expr {$ql + $vw / 2}]
+drop QB1 $x [expr {$ql - $vw / 2}]
 # VSS: the array's ring to the row's ring in metal1
 set x [expr {$ax + 0.38}]
 rect mcon [expr {$x - 0.2}] [expr {$ay + 3 * $qp - 0.58}] [expr {$x + 0.2}] [expr {$ay + 3 * $qp - 0.18}]
@@ -314,6 +401,7 @@ foreach n [concat VREF A E2 [taps $nl]] {
 select top cell
 puts "kalvo_core: [llength $ends] unit ends, tracks [lindex $ntrack 1] above and [lindex $ntrack 0] below, crossings [expr {[llength $cross] / 2}]"
 puts "kalvo_core: slots [join $slot { }]"
+puts "kalvo_core: RN $nd_nx fingers of $nd_lf um, W $nd_w um, extracted L $nd_lx um (schematic $nd_l um)"
 puts "kalvo_core: bbox um [lmap v [box values] {expr {$v * 0.005}}]"
 gds write kalvo_core.gds
 quit -noprompt
