@@ -94,9 +94,14 @@ set r1 [key r1_units]; set n1s [expr {int($r1)}]
 if {$r1 != $n1s && $r1 != $n1s + 0.5} {error "r1_units = $r1: whole units or one half unit"}
 set n1par [expr {$r1 != $n1s ? 2 : 0}]; set n1 [expr {$n1s + $n1par}]
 set n3 [key r3_units]; set nl [key ladder_units]
-set ns2 [lindex $shunts 1]; set ns3 [lindex $shunts 2]
+set ns2 [lindex $shunts 1]
+# The shunt's third string may end in a half unit too: two units in parallel from rs3_p to T15
+set rs3 [lindex $shunts 2]; set ns3s [expr {int($rs3)}]
+if {$ns3s < 1 || ($rs3 != $ns3s && $rs3 != $ns3s + 0.5)} {error "seg_shunt_strings: the third string $rs3 is whole units or whole units and one half unit"}
+if {$ns2 != int($ns2)} {error "seg_shunt_strings: the second string $ns2 must be whole units"}
+set ns3par [expr {$rs3 != $ns3s ? 2 : 0}]; set ns3 [expr {$ns3s + $ns3par}]
 set half [expr {($n1 + $n2a + 1 + $ns2 + $ns3 + $nl + $n3 - 1) / 2}]
-# RB may end in a half unit too: two units in parallel from qb1_p to VSS
+# RB may end in a half unit too: two units in parallel from rb_p to VSS
 set rb [key rb_units]; set nbs [expr {int($rb)}]
 if {$nbs < 1 || ($rb != $nbs && $rb != $nbs + 0.5)} {error "rb_units = $rb: whole units, or whole units and one half unit"}
 set nbpar [expr {$rb != $nbs ? 2 : 0}]; set nb [expr {$nbs + $nbpar}]
@@ -151,13 +156,13 @@ set strings [list \
     R2A [inwards R2A]  [nets R2A r2a_0 T0 $n2a] \
     RS1 [slots_of RS1] {T0 T15} \
     RS2 [slots_of RS2] [nets RS2 T0 T15 $ns2] \
-    RS3 [slots_of RS3] [nets RS3 T0 T15 $ns3] \
+    RS3 [slots_of RS3] [nets RS3 T0 [expr {$ns3par ? "rs3_p" : "T15"}] $ns3s] \
     RL  [slots_of RL]  [taps $nl] \
     R3  [slots_of R3]  [nets R3 T15 E2 $n3] \
-    RB  [slots_of RB]  [nets RB QB1 [expr {$nbpar ? "qb1_p" : "VSS"}] $nbs] \
+    RB  [slots_of RB]  [nets RB QB1 [expr {$nbpar ? "rb_p" : "VSS"}] $nbs] \
 ]
 # A string's half unit: {units, the net above it, the net below it, the units' name}
-set halves [dict create R1 [list $n1par r1_p A R1H] RB [list $nbpar qb1_p VSS RBH]]
+set halves [dict create R1 [list $n1par r1_p A R1H] RS3 [list $ns3par rs3_p T15 RS3H] RB [list $nbpar rb_p VSS RBH]]
 # 1 top, 0 bottom: where a string's first end goes (QB1 below, towards the pnp array)
 set sideof [dict create VREF 1 r2a_0 1 QB1 0]
 set ends {}                       ;# {net slot side}
