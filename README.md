@@ -140,7 +140,8 @@ on 408f5b5 (doc/grid_record.txt): all 84 runs ran to their end, every locked row
 binds, and the own row psna_closed_vs_budget missed at six points (listed on signoff/pending).
 
 Unmet, on signoff/pending with their reasons and best figures: the box TC after trim over the 30
-mismatch samples (60.08 ppm/C, 1 of 30 over, three attempts) and the own row
+mismatch samples (60.08 ppm/C, 1 of 30 over, three attempts), the amplifier's input offset against
+the own row's 0.3 mV (sigma 0.544 mV over the 30 samples, three attempts), and the own row
 psna_closed_vs_budget at one crossing (22.1 dB) and at six grid points (3.13 to 22.1 dB), all
 outside CI. The buffered output's rows (buf_* and tc_buf, testmode_vbuf_route) are met at the five
 corners; kalvo_buf is a schematic, not drawn yet.

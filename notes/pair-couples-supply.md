@@ -14,3 +14,10 @@ Fix: the pair stays at 1280 um2 a side (4 units of 80/4); sigma(Vos) 0.57 mV ove
 samples, and the own row amp_offset_sigma holds it at 0.6 mV. The tc row over the 30 samples
 is what the offset must serve (tc_trimmed_samples, 54.8 ppm/C worst, tt, signoff sim,
 2026-12-25).
+
+Later (the 0.3 mV tightening of amp_offset_sigma): TAIL moves with VDDA mostly because the bias
+current does (3.4 %/V), not through the tail source's output resistance, so a cascoded tail
+alone moved it from -49.7 to -54.3 dB; and the row holds for the kept pair only because the pair's
+path and the trim selector's supply coupling into SNS together come to about twice h/(1+T) in
+anti-phase (design note "A larger input pair breaks the closed-loop row, which holds by a
+cancellation").

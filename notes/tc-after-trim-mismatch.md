@@ -28,3 +28,7 @@ A and SNS at equal source impedance), or a trim that is not purely PTAT.
 With the final drawings (sinks and loads interdigitated, cascodes side by side) the CI run of
 commit 7c44c2b reads 7.1 to 60.08 ppm/C over the 30 samples, 1 over (sample 23), and the
 amplifier's sigma(Vos) 0.544 mV: unmet by 0.08 ppm/C, pending.
+Attempt 4 (amp_offset_sigma tightened to 0.3 mV): a pair of 5120 um2 a side reached 0.294-0.296 mV
+in three variants (a larger CC, a lead capacitor, equal source impedances at the gates) with PSNA
+and phase margin held, but psna_closed_vs_budget read 5.1 to 20.9 dB; not kept (design note
+"kalvo_amp input offset: what sets sigma(Vos) and the attempts at 0.3 mV").
