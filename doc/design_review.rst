@@ -153,7 +153,8 @@ Round 2: second review of the plan
      - A die's offset reaches VREF as (1 + G) Vos; the PTAT trim leaves (1 + G) Vos dT/T of slope.
        4 of 30 samples over 60 ppm/C at the first landing (70.5 worst). Now L2.
      - own row ``tc_trimmed_samples`` (30 samples, tt)
-     - answered: unmet, pending: 60.08 ppm/C worst (sample 23), 1 of 30 over; see L2
+     - answered: met at the tightened 40 ppm/C in the whole run of 4a05708 (2.9 to 37.3 ppm/C over the
+       30 samples); see L2 and round 7 (C1)
    * - 2. Leaving test mode from a VBE route steps VREF
      - serious
      - kalvo_tmctl refuses an exit from a VBE route; the tester routes VREF first.
@@ -194,14 +195,19 @@ Round 3: review of the first landing (L1 to L8)
        0.48 mV but coupled the tail's supply ripple into the inputs (notes/pair-couples-supply.md).
      - own rows ``tc_trimmed_samples`` and ``amp_offset_sigma`` (bench ``amp_offset``: kalvo_amp
        with kalvo_bias alone, 30 samples)
-     - answered: sigma(Vos) 0.544 mV (amp_offset_sigma, limit 0.6, extracted amplifier); tc_trimmed_samples 60.08 ppm/C worst, 1 of 30 over: open, pending after three attempts (notes/tc-after-trim-mismatch.md)
+     - answered for the die's TC: tc_trimmed_samples 37.3 ppm/C worst over the 30 samples against the
+       tightened 40 ppm/C (whole run of 4a05708), after the zero-TC point was centred and the bow
+       corrected (round 7); open for the offset: sigma(Vos) 0.544 mV against the tightened
+       amp_offset_sigma of 0.3 mV, pending after three attempts (round 7, C4; notes/amp-offset-sigma.md)
    * - L3 the trim selector is a supply path of its own
      - serious
      - 15 on switches with gates on VDDA: PSNA at 100 kHz -39 dB where h/(1+T) gave -51 to -55 dB.
        One-hot selector: one on switch, the 15 off gates at VSS, the decoder on the RC-filtered VG.
      - own row ``psna_closed_vs_budget``: the loop bench closes the loop in its own deck and prints
        the largest gap between closed-loop PSNA and h/(1+T), 1 Hz to 1 MHz, every corner
-     - answered: 1.94 dB worst (ss_cold), 0.70 dB best; psna_100k -53.6 dB worst (ss_hot_2v7). Open at one crossing (below)
+     - answered: 1.94 dB worst (ss_cold), 0.70 dB best; psna_100k -53.6 dB worst (ss_hot_2v7). Open at one crossing (below).
+       Round 7 (C4) found that the row holds at the kept amplifier because the on switch's gate path
+       and the input pair's path cancel: open again for a selector gate quiet against VDDA
    * - L4 the pin error on the VBE1 route has no margin
      - serious
      - 1.91 mV at ss_cold, 2.08 mV at code -8. Branch currents about 3 uA, zero-TC point
@@ -414,9 +420,14 @@ it. Figures: the whole run of signoff/kalvo.toml on 408f5b5 (2026-12-26), unless
        where the row does not bind (the specification states it at tt)
    * - X2 a correction current mirrored from VDDA is a supply path into the core
      - serious
-     - The curvature correction is the architecture's order item 5, not built in this issue.
-     - none yet
-     - open: the correction is not built (next issue)
+     - The correction is built with no current and no path from VDDA: RB, Q1's base to VSS
+       through 1.5 Ru (its base current lifts A), and RN, the top 3.4 Ru of R2a in n+ diffusion
+       (G rises with T); both are core nodes to VSS or core resistors, with no trim of their own
+       (notes/tc-curvature-bow.md).
+     - own row ``psna_closed_vs_budget`` (bench ``loop``) with the correction in, at every corner;
+       fault and layout checks of signoff/kalvo_core.toml on the drawn core
+     - answered: psna_closed_vs_budget 2.42 dB worst (ss_cold, limit 3 dB), psna_100k and psna_dc met,
+       whole run of 4a05708; the drawn core with RB and RN: SIGNOFF PASS (kalvo_core.toml, 10832 um2)
    * - X3 a plain follower cannot hold the buffer's rows at its current
      - serious
      - kalvo_buf: a native NMOS pair OTA with native cascodes and a cascoded PMOS mirror, and a
@@ -442,11 +453,16 @@ it. Figures: the whole run of signoff/kalvo.toml on 408f5b5 (2026-12-26), unless
        the pin -0.050 mV from VREF on the pin
    * - X5 TC rows below what the trim step allows
      - serious (for the plan's own rows)
-     - The curvature rows (bow, die TC on 30 samples, corner TC, sigma(Vos)) belong to the
-       correction, order item 5; not built in this issue. ``tc_buf`` holds VREF_BUF to the
-       specification's 60 ppm/C meanwhile.
-     - row ``tc_buf`` (bench ``tc``)
-     - open: the correction's rows are not built (next issue); tc_buf 40.08 ppm/C worst (ff_hot and ff_hot_2v7; limit 60), whole run of 408f5b5
+     - The rows of the plan, in the order of the review: sigma(Vos) first, the zero-TC point's
+       spread over the process, the bow, then the die's TC. Each part's share of a die's TC is the
+       datasheet's TC budget, from the run.
+     - own rows ``amp_offset_sigma`` (0.3 mV), ``core_zero_tc_corners`` (1194 to 1206 mV, every
+       corner), ``tc_trimmed_corners`` (30 ppm/C), ``tc_bow`` (0.3 mV), ``tc_trimmed_samples``
+       (tightened to 40 ppm/C); round 7
+     - answered in part, whole run of 4a05708: tc_trimmed_corners 15.2 ppm/C worst (ff_hot; 40.1
+       before), core_zero_tc_corners 1194.7 to 1201.5 mV, tc_trimmed_samples 37.3 ppm/C worst (60.1
+       before): met; tc_bow 0.477 mV worst (ss_cold; 1.26 before) and amp_offset_sigma 0.544 mV:
+       open, pending after three attempts each (C3, C4)
    * - B1 operating points and AC with the buffer in
      - serious
      - With kalvo_buf in, Newton, gmin and source stepping fail at some points, and ngspice's
@@ -468,6 +484,90 @@ it. Figures: the whole run of signoff/kalvo.toml on 408f5b5 (2026-12-26), unless
      - fault ``ota_inputs_swapped`` (vref_untrimmed)
      - answered: caught in the whole run of 408f5b5 by vref_untrimmed (no working point on 29 of 30
        samples)
+
+Round 7: the curvature correction and the die's TC (C1 to C6)
+--------------------------------------------------------------
+
+Met while building the architecture's order item 5 (X2, X5). Figures: the whole run of
+signoff/kalvo.toml on 4a05708 (2026-12-26), unless another run is named; analysis runs outside CI
+are named with their design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 40 30 14
+
+   * - Finding
+     - Severity
+     - Failing case, and the fix
+     - Test or run that answers it
+     - Status
+   * - C1 the pnps' XTI mismatch sets much of a die's TC
+     - serious (for tc_trimmed_samples)
+     - The kit draws XTI with IS (xti = 1.1 (1 + mm_is), 1.66 % for one unit): a VBE error zero near
+       27 C, which a PTAT trim cannot see, about 14.3 uV/K of slope per sigma for Q1 (one unit) and
+       Q2; beside it the amplifier's offset (38 uV/K a mV, 20.7 uV/K per sigma) and the residual
+       (6.5 uV/K). The review's estimate held the offset alone. No fix inside the locked 3x3 array;
+       the die's TC was met by centring the zero-TC point and correcting the bow (C2, C3), which took
+       the nominal die's slope at tt from 12.3 to 3.3 uV/K (notes/tc-after-trim-mismatch.md).
+     - own row ``tc_trimmed_samples`` (40 ppm/C); the datasheet's TC budget of a die
+     - answered: 2.9 to 37.3 ppm/C over the 30 samples; the 30 schematic samples of the same seeds,
+       whose draws fall on other instances, read 58.9 ppm/C worst (sample 13), so the margin is a
+       draw of about 2.2 sigma
+   * - C2 the zero-TC point moves with the resistor corner
+     - serious (for tc_trimmed_corners)
+     - At ff the zero-TC VREF sat 9 mV under tt's (1191.1 against 1196.8 mV, core with an ideal
+       amplifier): the resistor card, through I1 and Q1's ikf roll-off; not the pnp card (0.3 mV)
+       nor the amplifier. Q1's base current through RB is largest at ff and lifts its zero-TC point
+       most; with RN the spread fell from 10.2 to 6.8 mV, centred on 1.198 V
+       (notes/tc-zero-tc-over-process.md). The core bench now prints the zero-TC VREF at every
+       corner from the taps' best lines (it printed the code-0 curve's peak, which is not the
+       zero-TC VREF when the curve has a slope).
+     - own rows ``tc_trimmed_corners`` (30 ppm/C), ``core_zero_tc_corners`` (within 6 mV of 1.200 V)
+       and ``core_zero_tc`` (tt; also in signoff/kalvo_core.toml on the drawn core)
+     - answered: box TC after trim 4.5 (tt), 8.7 (ss_cold, ss_hot_2v7) and 15.2 ppm/C (ff_hot,
+       ff_hot_2v7); zero-TC VREF 1199.1 (tt), 1201.5 (ss) and 1194.7 mV (ff)
+   * - C3 no fixed correction meets the bow's 0.3 mV at every corner
+     - moderate
+     - The card's concave curvature is partly cancelled by Q1's ikf term, whose size follows the
+       resistor corner: the bow's quadratic term runs from -2.1e-4 to -4.1e-4 mV/K^2. Fitted to the
+       three curves, the best fixed shape leaves 0.36 to 0.46 mV at the worst corner. Three attempts
+       (a third pnp, RN alone, RB with RN at three sizes); kept RB 1.5 Ru and RN 3.4 Ru
+       (notes/tc-curvature-bow.md).
+     - own row ``tc_bow`` (bench ``tc``)
+     - open, pending: 0.230 mV at tt, 0.460 mV at ff_hot, 0.477 mV at ss_cold (1.05, 0.75 and 1.26
+       before)
+   * - C4 the closed-loop row holds by a cancellation, and blocks a smaller offset
+     - serious
+     - psna_closed_vs_budget compares magnitudes: at the kept amplifier the trim selector's on gate
+       (VG, VDDA through an 800 kHz filter) and the input pair's path (the bias current's 3.4 %/V
+       on TAIL and vbnc, through the pair's gate capacitance into A and SNS) come to about twice
+       h/(1+T) in anti-phase. A pair of 5120 um2 a side reached sigma(Vos) 0.294-0.296 mV in three
+       attempts (a larger CC, a lead capacitor, equal source impedances) with PSNA, T0 and the phase
+       margin held, and the row read 5.1 to 20.9 dB; a cascoded bias core lowered h and left the row
+       failing (notes/amp-offset-sigma.md, notes/amp-pair-injection-closed-loop.md,
+       notes/bias-cascode-lowers-h.md). Fix: the selector's gate on a level quiet against VDDA and
+       the pair's path kept out of A and SNS, so that the row holds because the two agree.
+     - own rows ``amp_offset_sigma`` (0.3 mV) and ``psna_closed_vs_budget``
+     - open, pending: sigma(Vos) 0.544 mV, the amplifier unchanged; psna_closed_vs_budget 2.42 dB
+       worst (ss_cold). The grid's six points past 3 dB (S3) may be this balance slipping; not checked
+   * - C5 the trim step over 6.8 mV with the correction in
+     - moderate
+     - RN follows the resistor corner less than the poly and the base current adds to the voltage
+       across Rbelow: code 0 reads 1209.3 mV at ff_hot and 1192.0 mV at ss_cold, and the largest
+       step was 6.92 mV at ff_hot. The shunt's third string went from 6 to 4.5 Ru
+       (notes/trim-step-after-correction.md).
+     - own rows ``trim_step``, ``trim_reach_up``, ``trim_reach_down``
+     - answered: largest step 6.68 mV (ff_hot), reach -40.72 and +41.35 mV (ss_cold); the pytest
+       reach cases, the arithmetic's prediction with fixed readings, list -39.2 mV as a miss
+   * - C6 a 30-sample figure depends on the order of the instances
+     - minor
+     - The kit draws one random number an instance in netlist order: the same seeds give other
+       dies when a leaf is extracted or a device is added (the same amplifier read 0.294 to
+       0.356 mV with its instances reordered; tc_trimmed_samples 58.9 ppm/C on the schematics and
+       37.3 ppm/C on the extractions). A row on 30 samples is a draw with about 13 % of scatter in
+       its sigma.
+     - the rows with samples
+     - noted: the notes give each such figure with its netlist and commit
 
 Grid
 ----
