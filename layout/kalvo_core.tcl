@@ -53,12 +53,12 @@ set tpitch 0.80       ;# metal3 tracks 0.40 wide, 0.40 apart
 set vw 0.40           ;# via1 / via2 pads and metal2 stubs
 set qp 3.98           ;# pnp cell's own size: neighbours abut, pwell to pwell
 set qc 1.99           ;# emitter centre in the cell
-# RN: its length from the same numbers as the schematic (one Ru at 27 C, tt, in the kit's model,
-# as the core's block source has it), drawn as a snake of nx fingers, nx even so that both ends
-# are at one side. Magic extracts a snake's length as its fingers' sum, plus the 0.22 um of body
-# that the generator adds at each end, less (w - 0.30 um) at each bend (0.30 um between fingers);
+# RN: its length from the same numbers as the schematic (ru_ohm, one Ru at 27 C, tt), drawn as a
+# snake of nx fingers, nx even so that both ends are at one side. Magic extracts a snake's length
+# as its fingers' sum, plus the 0.22 um of body that the generator adds at each end, less
+# (w - 0.30 um) at each bend (0.30 um between fingers);
 # the fingers are at most ru_l + 2 um long, so that RN and its end pads fit inside the ring.
-set ru_ohm 4193.1
+set ru_ohm [key ru_ohm]
 set nd_w [key nd_w_um]
 set nd_l [expr {round($nd_ru * $ru_ohm / [key nd_sheet_ohm] * $nd_w * 100) / 100.0}]
 set nd_s 0.30; set nd_end 0.22

@@ -184,7 +184,7 @@ def tc_budget(spec, label):
              f"(a 1 mV source at INP, whole IP, tt) | sigma {sigma_offset:.1f} uV/K, {sigma_offset / 1.2:.1f} ppm/C |",
              f"| pnp mismatch | the kit's XTI mismatch of Q1 (one unit) and Q2 (eight), which a PTAT trim cannot see at 27 C "
              f"| sigma {SLOPE_SIGMA_XTI:.1f} uV/K, {SLOPE_SIGMA_XTI / 1.2:.1f} ppm/C |",
-             f"| The die, 30 samples at tt | slopes sigma {sigma_slope:.1f} uV/K (the parts above add to {expected:.1f}), "
+             f"| The die, 30 samples at tt | slopes sigma {sigma_slope:.1f} uV/K (residual, offset and pnp mismatch in quadrature: {expected:.1f}), "
              f"mean {float(np.mean(slopes)):.1f} uV/K | box TC {min(box(v) for _, v, _, _ in sampled):.1f} to "
              f"{max(box(v) for _, v, _, _ in sampled):.1f} ppm/C |"]
     return "\n".join(lines)

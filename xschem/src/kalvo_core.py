@@ -8,7 +8,6 @@ import tomllib
 
 ABOUT = "Kuijk core, 3x3 pnp_05v5 array, res_high_po unit strings, 16-tap trim segment"
 CORE = tomllib.loads((pathlib.Path(__file__).resolve().parents[2] / "kalvo" / "core.toml").read_text())["core"]
-RU_OHM = 4193.1     # one Ru (res_high_po, W 1.41 um, L 17 um) at 27 C, tt, in the kit's model
 
 
 def string(block, prefix, top, bottom, units, why):
@@ -52,7 +51,7 @@ def draw(block):
     poly = CORE["r2a_units"] - CORE["r2a_nd_ru"]
     if poly != int(poly):
         raise SystemExit(f"r2a_units - r2a_nd_ru = {poly}: the poly part of R2a must be whole units")
-    nd_l = round(CORE["r2a_nd_ru"] * RU_OHM / CORE["nd_sheet_ohm"] * CORE["nd_w_um"], 2)
+    nd_l = round(CORE["r2a_nd_ru"] * CORE["ru_ohm"] / CORE["nd_sheet_ohm"] * CORE["nd_w_um"], 2)
     block.device("res_generic_nd", "RN", {"P": "VREF", "M": "r2a_0", "B": "VSS"},
                  {"W": CORE["nd_w_um"], "L": nd_l, "mult": 1},
                  f"RN: curvature correction, the top {CORE['r2a_nd_ru']} Ru of R2a in n+ diffusion (W {CORE['nd_w_um']} um, L {nd_l} um): "
