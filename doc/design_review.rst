@@ -12,7 +12,7 @@ and ss_hot_2v7 (ss, 2.7 V, 85 C, res and cap high); mismatch rows on 30 fixed-se
 Since the second issue the core and the amplifier are drawn and the whole reference simulates
 their extraction (capacitance only); the other leaves are schematics.
 
-Figures: CI run of commit bf9a7f7 (2026-12-25), unless another run is named; rounds 5 and 6 and the
+Figures: CI run of commit bf9a7f7 (2026-12-25), unless another run is named; rounds 5 to 7 and the
 grid name their runs. Rounds 1 to 3 were first answered on the CI runs of 7c44c2b and f7443d7; every
 figure quoted below is the later run's.
 
