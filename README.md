@@ -196,7 +196,7 @@ outside CI, and writes build/grid/summary.txt (the record is doc/grid_record.txt
 
 `signoff` is a tool this project needs: it is the project's sign-off, and only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
-CI (`.ci/run`) runs `make test` on a clean clone; in the run of 19b6296 (2026-12-26, empty HOME)
-`make test` took 789 s on 8 cores (pytest 18 s; the whole reference's rows 660 s and its six planted
-faults 75 s; the two drawn leaves' configurations the rest). The verdicts were SIGNOFF OPEN for
+CI (`.ci/run`) runs `make test` on a clean clone; in the run of ae4ede2 (2026-12-26, empty HOME)
+`make test` took 770 s on 8 cores (pytest 18 s; the whole reference's rows 630 s and its six planted
+faults 82 s; the two drawn leaves' configurations the rest). The verdicts were SIGNOFF OPEN for
 signoff/kalvo.toml and SIGNOFF PASS for the two others.
