@@ -33,7 +33,9 @@ Xsu GATE VREF VBP VBN VDDA VSS kalvo_startup
 * the eighth level shifter (its unpowered state: off, VREF_BUF held at VSS).
 Xbuf VREF VREF_BUF EN ENB VBP VBPC VBN VBNC VDDA VSS BUF_OUT BUF_OUT BUF_X BUF_X kalvo_buf
 * Test mux: VREF, A (VBE1), E2 (VBE2) and VREF_BUF to TPIN; PMOS gates from the shifters' out_b.
-Xmux VREF A E2 VREF_BUF TPIN S0 S0B S1 S1B S2 S2B S3 S3B VDDA VSS kalvo_mux
+* Route 4 closes only while the buffer is on (S3 AND EN inside the mux; design review, Y6), so S3B
+* is left open.
+Xmux VREF A E2 VREF_BUF TPIN S0 S0B S1 S1B S2 S2B S3 EN VDDA VSS kalvo_mux
 * Level shifters, 1.8 V to 3.3 V, one a bit (the fourth route's select and EN_BUF too); unpowered
 * state out = 0, out_b = VDDA [F9].
 Xls0 SEL0 S0 S0B VCCD VDDA VSS kalvo_ls

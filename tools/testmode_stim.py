@@ -16,10 +16,15 @@ Pass 3: key, load the trim override +1 and hold with no route (VREF at the overr
         the exit [F12].
 Pass 4: key, route VREF_BUF, held and read on the pin, then exit straight from that route
         (allowed, as from VREF); the override of pass 3 still holds.
+Pass 5: EN_BUF falls (the bench's source, at t_en_off) and VREF settles; key, route VREF_BUF with
+        the buffer off (the pin must stay undriven: route 4 closes only while EN is high), held;
+        then VBE1, held and read; then an exit sent on the VBE1 route (design review, Y6).
 Named times (.csparam, seconds): t_entry (before the first key), t_read_vref, t_read_vbe1,
 t_read_vbe2 (end of each settled route), t_vbe_exit (the 9th edge of the exit sent on VBE1),
 t_exit1, t_exit2, t_exit3, t_exit4 (the exit frames' 9th edge), t_before3 (pass 3, the override
-loaded, no route yet), t_read_vbuf (end of the settled VREF_BUF route), t_stop (the end).
+loaded, no route yet), t_read_vbuf (end of the settled VREF_BUF route), t_en_off (EN_BUF falls),
+t_entry5 (before pass 5's key), t_route4_off (pass 5's route 4 frame, 9th edge), t_read_vbe15,
+t_vbe_exit5, t_stop (the end).
 """
 
 import pathlib
@@ -35,6 +40,7 @@ PERIOD = 3e-6   # one TCK of break-before-make must outlast the VREF switch's sl
 START = 40e-6
 SETTLE_VREF, SETTLE_VBE = 100e-6, 150e-6
 AFTER_EXIT = 60e-6
+ROUTE4_OFF_HOLD = 40e-6   # route 4 with the buffer off: long enough to see a driven pin, short beside the pin's 100 us
 
 SEQUENCE = [
     ("key1", KEY), ("vref1", CMD_ROUTE_VREF), ("hold_vref", Wait(SETTLE_VREF)),
@@ -50,10 +56,14 @@ SEQUENCE = [
     ("exit3", CMD_EXIT), ("after3", Wait(AFTER_EXIT)),
     ("key4", KEY), ("vbuf4", CMD_ROUTE_VBUF), ("hold_vbuf4", Wait(SETTLE_VREF)),
     ("exit4", CMD_EXIT), ("after4", Wait(AFTER_EXIT)),
+    ("en_off5", Wait(AFTER_EXIT)), ("key5", KEY), ("vbuf5", CMD_ROUTE_VBUF), ("hold_vbuf5", Wait(ROUTE4_OFF_HOLD)),
+    ("vbe15", CMD_ROUTE_VBE1), ("hold_vbe15", Wait(SETTLE_VBE)),
+    ("exit_on_vbe15", CMD_EXIT), ("after5", Wait(AFTER_EXIT)),
 ]
 NAMED = {"t_read_vref": "hold_vref", "t_read_vbe1": "hold_vbe1", "t_read_vbe2": "hold_vbe2", "t_vbe_exit": "exit_on_vbe1",
          "t_exit1": "exit1", "t_exit2": "exit2", "t_exit3": "exit3", "t_before3": "hold_override3",
-         "t_read_vbuf": "hold_vbuf4", "t_exit4": "exit4"}
+         "t_read_vbuf": "hold_vbuf4", "t_exit4": "exit4", "t_en_off": "after4", "t_entry5": "en_off5",
+         "t_route4_off": "vbuf5", "t_read_vbe15": "hold_vbe15", "t_vbe_exit5": "exit_on_vbe15"}
 
 
 # The recorded case [F10]: VBE1 routed first, with the pin's 10 pF at 0 V; then VREF, and exit.

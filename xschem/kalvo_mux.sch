@@ -6,7 +6,9 @@ S {}
 E {}
 T {kalvo_mux: test mux, transmission gates VREF / A / E2 / VBUF to TPIN; VREF route with slowed gate edges} -300 -900 0 0 0.5 0.5 {}
 T {Four transmission gates bring VREF (select S0), A = VBE1 (S1), E2 = VBE2 (S2) and VBUF = VREF_BUF (S3) to TPIN. Sx is a level shifter's OUT (1 = closed),
-SxB its OUTB; the PMOS gates take SxB, so that with the logic unpowered (S = 0, SB = VDDA) every route is open [F9]. TPIN has no
+SxB its OUTB; the PMOS gates take SxB, so that with the logic unpowered (S = 0, SB = VDDA) every route is open [F9]. The VREF_BUF route
+closes only while the buffer is on: its gates are S3 AND EN (EN_BUF's shifter output), so that with the buffer off, VREF_BUF held at VSS,
+route 4 leaves the pin undriven and a VBE route after it does not start from 0 V (design review, Y6). TPIN has no
 pull-down: it is high impedance when all routes are open.
 At 0.7-1.2 V the NMOS does the work (the PMOS, with its n-well at VDDA, barely conducts there), so the NMOS sets Ron (<= 2 k at ss_cold
 on the VREF and VBE1 routes [F4, F7]); each PMOS is as wide as its NMOS so that their gate overlap charges cancel when both gates move at once.
@@ -26,8 +28,8 @@ C {ipin.sym} 1720 100 0 0 {name=p7 lab=S1}
 C {ipin.sym} 2020 100 0 0 {name=p8 lab=S1B}
 C {ipin.sym} 1720 500 0 0 {name=p9 lab=S2}
 C {ipin.sym} 2020 500 0 0 {name=p10 lab=S2B}
-C {ipin.sym} 1720 900 0 0 {name=p14 lab=S3}
-C {ipin.sym} 2020 900 0 0 {name=p15 lab=S3B}
+C {ipin.sym} 700 560 0 0 {name=p14 lab=S3}
+C {ipin.sym} 700 600 0 0 {name=p15 lab=EN}
 C {iopin.sym} -300 -460 0 1 {name=p11 lab=VDDA}
 C {iopin.sym} -300 1060 0 1 {name=p12 lab=VSS}
 N -300 -460 20 -460 {lab=VDDA}
@@ -223,8 +225,10 @@ T {VREF_BUF switch NMOS W 4: the buffer drives the pin's 10 MOhm (120 nA), so 2 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 900 2 1 {name=MP3 W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
 C {lab_pin.sym} 2120 900 0 1 {name=l36 sig_type=std_logic lab=VDDA}
 T {VREF_BUF switch PMOS, as wide as MN3} 1960 975 0 0 0.2 0.2 {}
-N 1720 900 1780 900 {lab=S3}
-N 2020 900 2080 900 {lab=S3B}
+N 1720 900 1780 900 {lab=G3N}
+C {lab_pin.sym} 1720 900 0 0 {name=l40 sig_type=std_logic lab=G3N}
+N 2020 900 2080 900 {lab=G3P}
+C {lab_pin.sym} 2020 900 0 0 {name=l41 sig_type=std_logic lab=G3P}
 N 1820 870 1820 840 {lab=TPIN}
 N 1820 840 2120 840 {lab=TPIN}
 N 2120 840 2120 870 {lab=TPIN}
@@ -234,3 +238,40 @@ N 1620 960 1820 960 {lab=VBUF}
 N 1820 960 2120 960 {lab=VBUF}
 N 2120 960 2120 930 {lab=VBUF}
 N 2500 440 2500 840 {lab=TPIN}
+T {Route 4's gate lines: G3P = NAND(S3, EN), G3N = its inverse [Y6]} 840 500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 640 0 0 {name=MPA3 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29}
+C {lab_pin.sym} 880 640 0 0 {name=l42 sig_type=std_logic lab=S3}
+C {lab_pin.sym} 920 640 0 1 {name=l43 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 920 610 0 1 {name=l44 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 920 670 0 1 {name=l45 sig_type=std_logic lab=G3P}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1060 640 0 0 {name=MPB3 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29}
+C {lab_pin.sym} 1040 640 0 0 {name=l46 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1080 640 0 1 {name=l47 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1080 610 0 1 {name=l48 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1080 670 0 1 {name=l49 sig_type=std_logic lab=G3P}
+T {NAND PMOS W 1 L 0.5: logic, static;
+drives only MP3's gate (about 10 fF)} 1120 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 760 0 0 {name=MNA3 W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
+C {lab_pin.sym} 880 760 0 0 {name=l50 sig_type=std_logic lab=S3}
+C {lab_pin.sym} 920 760 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 730 0 1 {name=l52 sig_type=std_logic lab=G3P}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 860 0 0 {name=MNB3 W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
+C {lab_pin.sym} 880 860 0 0 {name=l53 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 920 860 0 1 {name=l54 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 890 0 1 {name=l55 sig_type=std_logic lab=VSS}
+N 920 790 920 830 {lab=n3}
+C {lab_pin.sym} 920 810 0 1 {name=l64 sig_type=std_logic lab=n3}
+T {NAND NMOS W 2 L 0.5: two in series,
+twice the PMOS width for like edges} 960 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 700 0 0 {name=MPI3 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29}
+C {lab_pin.sym} 1280 700 0 0 {name=l56 sig_type=std_logic lab=G3P}
+C {lab_pin.sym} 1320 700 0 1 {name=l57 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1320 670 0 1 {name=l58 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1320 730 0 1 {name=l59 sig_type=std_logic lab=G3N}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 800 0 0 {name=MNI3 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29}
+C {lab_pin.sym} 1280 800 0 0 {name=l60 sig_type=std_logic lab=G3P}
+C {lab_pin.sym} 1320 800 0 1 {name=l61 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 770 0 1 {name=l62 sig_type=std_logic lab=G3N}
+C {lab_pin.sym} 1320 830 0 1 {name=l63 sig_type=std_logic lab=VSS}
+T {inverter W 1 L 0.5: G3N for MN3's gate;
+unpowered or EN low: G3P = VDDA, G3N = 0, open} 1360 760 0 0 0.2 0.2 {}

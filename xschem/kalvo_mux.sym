@@ -47,9 +47,9 @@ T {S2B} -95 194 0 0 0.2 0.2 {}
 B 5 -102.5 217.5 -97.5 222.5 {name=S3 dir=in}
 L 7 -120 220 -100 220 {}
 T {S3} -95 214 0 0 0.2 0.2 {}
-B 5 -102.5 237.5 -97.5 242.5 {name=S3B dir=in}
+B 5 -102.5 237.5 -97.5 242.5 {name=EN dir=in}
 L 7 -120 240 -100 240 {}
-T {S3B} -95 234 0 0 0.2 0.2 {}
+T {EN} -95 234 0 0 0.2 0.2 {}
 B 5 -102.5 257.5 -97.5 262.5 {name=VDDA dir=inout}
 L 7 -120 260 -100 260 {}
 T {VDDA} -95 254 0 0 0.2 0.2 {}
