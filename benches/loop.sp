@@ -12,8 +12,11 @@
 * VDDA ac 1 on its own supply: the transistors' PSNA, set against h/(1 + T) from cases 1 and 3.
 * psna_match_db is the largest |closed-loop PSNA - h/(1 + T)| in dB from 1 Hz to 1 MHz: a supply
 * path that the h bench cannot see (the trim selector's switches, design review L3) shows there.
+* headroom_mv is the least VDS - VDSAT over the current sources and cascodes of kalvo_bias,
+* kalvo_amp and kalvo_buf in case 1 (EN_BUF high), with a line naming the device [R2]; the script
+* benches/headroom.py selects the devices by a rule a block (their gate nets) and reads their op.
 * Figures: t0_db, ugf_hz, pm_deg (worse of the two cases), pm_off_deg, pm_routed_deg, h0_db,
-* h100k_db, psna_match_db; printed only when every operating point is the working one.
+* h100k_db, psna_match_db, headroom_mv; printed only when every operating point is the working one.
 .param vdd=3.3 vccd=1.8
 .include ../spice/kalvo.spice
 * Case 1: whole IP, loop broken at OUT/GATE.
@@ -104,6 +107,10 @@ if ok1 and ok2 and ok3 and ok4
     let pm_deg = pm_routed_deg
   end
   print pm_deg
+* Bias headroom in case 1: the script writes the probe of the selected devices, then reads it.
+  shell python3 $ROOT/benches/headroom.py probe x1 headroom_probe.cir headroom_op.txt
+  source headroom_probe.cir
+  shell python3 $ROOT/benches/headroom.py report x1 headroom_op.txt
 else
   echo "op_ok = 0"
 end
