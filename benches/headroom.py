@@ -38,6 +38,12 @@ MIN_ID = 1e-9  # A; below it a device carries no current (the buffer off) and is
 PARAMS = ("vds", "vdsat", "id")
 
 
+def net(name: str) -> str:
+    """A net as the rules name it: lower case, without the piece suffix of an RC extraction
+    (NET__3 is a piece of NET)."""
+    return re.sub(r"__.*$", "", name.lower())
+
+
 class HeadroomError(Exception):
     """The check cannot run: no figure is printed."""
 
@@ -158,12 +164,12 @@ def select(devices: list[Device]) -> tuple[list[Device], list[str]]:
         mine = [d for d in devices if d.block == block]
         if not mine:
             raise HeadroomError(f"no device of {block} under the bench's instance")
-        gates = {d.nets[1].lower() for d in mine}
+        gates = {net(d.nets[1]) for d in mine}
         missing = sorted(rule["gates"] - gates)
         if missing:
             raise HeadroomError(f"{block}: no device has its gate on {', '.join(missing)}")
         for d in mine:
-            dn, gn, sn, _ = (n.lower() for n in d.nets)
+            dn, gn, sn, _ = (net(n) for n in d.nets)
             if gn not in rule["gates"]:
                 continue
             if gn in (dn, sn):

@@ -100,6 +100,14 @@ def test_block_without_current_fails(run_dir: Path):
         headroom.report(run_dir / "run.sp", "x1", run_dir / "values.txt")
 
 
+def test_extraction_pieces(run_dir: Path):
+    # An RC extraction's pieces of a net (VBNC__2) count as the net.
+    cells = (run_dir / "cells.spice").read_text().replace("X0 left VBNC f1", "X0 left VBNC__2 f1")
+    (run_dir / "cells.spice").write_text(cells)
+    chosen, _ = headroom.select(headroom.find_devices(run_dir / "run.sp", "x1"))
+    assert "X0" in names(chosen)["kalvo_amp"]
+
+
 def test_renamed_bias_net_fails(run_dir: Path):
     # The buffer's cascode line renamed: the rule's net vcn marks no device any more.
     cells = (run_dir / "cells.spice").read_text().replace(" VCN ", " VCAS ")
