@@ -162,10 +162,10 @@ crossings: all
 
 # The grid (benches/grid.toml): each process at both supply ends and both temperature ends, the
 # passives with and against the process; the benches with the controller and the loop bench at
-# each corner, GRID_JOBS at a time. summary.txt holds one line a pair in the order below: the
-# figures as the bench printed them, then each row that missed or could not be judged there (a
-# row's own corners do not bound it in a grid run), or FAILED with the run's exit status and the
-# sign-off tool's reason.
+# each corner, GRID_JOBS at a time. summary.txt holds one line a pair in the order below: every
+# figure the bench printed, then each row that missed or could not be judged there (a row's own
+# corners do not bound it in a grid run), or FAILED with the run's exit status and the sign-off
+# tool's reason (tools/grid_summary.py).
 GRID_CORNERS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' benches/grid.toml)
 GRID_BENCHES := ramp testmode loop
 GRID_JOBS ?= 3
@@ -175,14 +175,7 @@ grid: all
 	  xargs -P $(GRID_JOBS) -n 2 sh -c 'signoff sim benches/grid.toml $$0 --corner $$1 --samples 0 --out build/grid/$$0_$$1 > build/grid/$$0_$$1.log 2>&1; echo $$? > build/grid/$$0_$$1.rc; echo "$$0 $$1 done (exit $$(cat build/grid/$$0_$$1.rc))"'
 	@$(MAKE) --no-print-directory grid-summary
 
-# The summary of the runs in build/grid, alone.
+# The summary of the runs in build/grid, alone (tools/grid_summary.py: every figure each run printed).
 grid-summary:
-	@for c in $(GRID_CORNERS); do for b in $(GRID_BENCHES); do \
-	  f=build/grid/$${b}_$$c; rc=$$(cat $$f.rc 2>/dev/null || echo none); first=$$(head -1 $$f.log 2>/dev/null); \
-	  rows=$$(sed -n 's/^row \([a-z0-9_]*\), \(missed\|unmet\|failed\)[^:]*: \([^(]*([^)]*)\).*/\1 \3/p; s/^row \([a-z0-9_]*\), not measured: \(.\{0,90\}\).*/\1 not measured: \2/p' $$f.log 2>/dev/null | paste -sd ';' -); \
-	  if ! grep -q "^$$b $$c: [a-z0-9_]*=" $$f.log 2>/dev/null; then echo "$$b $$c: FAILED (exit $$rc): $${first#$$b $$c: }"; \
-	  elif [ -n "$$rows" ]; then echo "$$first; ROWS: $$rows"; \
-	  elif [ "$$rc" != 0 ]; then echo "$$first; FAILED (exit $$rc)"; \
-	  else echo "$$first"; fi; \
-	done; done > build/grid/summary.txt
+	$(PYTHON) tools/grid_summary.py benches/grid.toml build/grid $(GRID_BENCHES) > build/grid/summary.txt
 	@cat build/grid/summary.txt
