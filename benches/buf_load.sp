@@ -1,8 +1,11 @@
 * Kalvo bench buf_load: kalvo_buf's response to its load, with kalvo_bias and an ideal 1.2 V VREF
 * A sourced load current steps 0 -> 20 uA -> 0 (10 ns edges) on VREF_BUF with CL 100 pF, and a DC
-* sweep sources 0 to 50 uA. Figures: load_step_mv (largest excursion from the value before each
-* edge), load_settle_mv (largest |VREF_BUF - final| 2 us after each edge), load_dc_mv (VREF_BUF's
-* move over the sweep); printed only when VREF_BUF is within 100 mV of 1.2 V.
+* sweep runs the load from 5 uA sunk to 50 uA sourced (design review, R3). Figures: load_step_mv
+* (largest excursion from the value before each edge), load_settle_mv (largest |VREF_BUF - final|
+* 2 us after each edge), load_dc_mv (VREF_BUF's move over the sweep, peak to peak); for the
+* datasheet, sink_ua and source_ua, the largest load sunk and sourced with VREF_BUF within 0.5 mV
+* of its unloaded value (DC sweeps to 60 uA sunk and 500 uA sourced). Printed only when VREF_BUF
+* is within 100 mV of 1.2 V.
 .param vdd=3.3
 * The leaf with its loop ports joined, as kalvo_ana joins them; EN high (ENB low).
 Xbuf vref vref_buf en enb vbp vbpc vbn vbnc vdda 0 out out x x kalvo_buf
@@ -19,10 +22,22 @@ op
 let vb = v(vref_buf)
 if abs(vb - 1.2) lt 0.1
   echo "op_ok = 1"
-* DC: VREF_BUF while the sourced load goes from 0 to 50 uA
-  dc il 0 50u 1u
+* DC: VREF_BUF while the load goes from 5 uA sunk (negative) to 50 uA sourced
+  dc il -5u 50u 0.5u
   let load_dc_mv = (vecmax(v(vref_buf)) - vecmin(v(vref_buf)))*1000
   print load_dc_mv
+* The limits: from no load, sinking, then sourcing, until VREF_BUF moves by 0.5 mV
+  dc il 0 -60u -0.25u
+  let vs0 = v(vref_buf)[0]
+  let dvs = abs(v(vref_buf) - vs0)
+  meas dc isink when dvs=5e-4 cross=1
+  let sink_ua = -isink*1e6
+  dc il 0 500u 2u
+  let vo0 = v(vref_buf)[0]
+  let dvo = abs(v(vref_buf) - vo0)
+  meas dc isource when dvo=5e-4 cross=1
+  let source_ua = isource*1e6
+  print sink_ua source_ua
 * Transient: the step down (load on) and up (load off), each against the value before its edge
   tran 2n 60u
 * the datasheet's load-step plot: VREF_BUF against time

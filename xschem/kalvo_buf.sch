@@ -10,6 +10,9 @@ mirror holds VREF_BUF on VF through an output stage with a local loop: the nativ
 its drain X moves with the output and drives the shunt PMOS MSH, which sources the load (a super source follower on a native NMOS).
 The outer loop is broken at OUT/GATE and the local loop at X/XG; the top level joins each pair. EN/ENB (from kalvo_ls): EN low
 cuts the bias lines and the header MH, holds VREF_BUF at VSS and keeps CC's charge for the next wake; RF and CF are never switched.
+The shared lines VBP, VBPC and VBN (kalvo_amp's and kalvo_startup's too) reach the buffer only through RC filters of 2 to 5 us (RBx, CBx),
+and EN switches on the buffer's side of them: the charge that the switches and gates move on EN's edges is drawn from CBx and
+returns to the shared lines spread over microseconds, and no resistor ever joins a shared line to a node held at a rail (design review, R1, Y4).
 The input pair is native because its body is the substrate: a PMOS pair's well follows its tail, which falls by 1.3 V when the
 buffer turns off and kicked VF by 200 mV through 5000 um2 of gate (notes: buf-wake-vf-kick). Beside each device, its reason.} -200 -1340 0 0 0.25 0.25 {}
 C {iopin.sym} -200 -700 0 1 {name=p3 lab=VREF}
@@ -42,12 +45,15 @@ N 2000 300 2800 300 {lab=VSS}
 N 2800 300 3800 300 {lab=VSS}
 N 3800 300 4000 300 {lab=VSS}
 T {enable} 60 -1060 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -880 0 0 {name=MUP W=1 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -880 0 0 {name=MUP W=0.42 L=4 nf=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
 C {lab_pin.sym} 80 -880 0 0 {name=l1 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 120 -880 0 1 {name=l2 sig_type=std_logic lab=VDDA}
 T {MUP: EN low pulls the local PMOS
-gate line VBPL to VDDA (off); small,
-it carries no current} 160 -940 0 0 0.2 0.2 {}
+gate line VBPL to VDDA (off). Weak
+(0.42/4): while EN and ENB cross it
+and MSP are both on for a moment, and
+a 1/0.5 device then drew 10 to 20 mV
+from VBPF (notes: buf-en-kick)} 160 -960 0 0 0.2 0.2 {}
 N 120 -1000 120 -910 {lab=VDDA}
 N 120 -850 120 -825 {lab=VBPL}
 N 120 -825 120 -800 {lab=VBPL}
@@ -55,25 +61,26 @@ C {lab_pin.sym} 120 -825 0 1 {name=l3 sig_type=std_logic lab=VBPL}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -770 0 0 {name=MSP W=2 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
 C {lab_pin.sym} 80 -770 0 0 {name=l4 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 120 -770 0 1 {name=l5 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 120 -740 0 1 {name=l6 sig_type=std_logic lab=VBP}
-T {MSP: passes kalvo_bias's VBP to VBPL
+C {lab_pin.sym} 120 -740 0 1 {name=l6 sig_type=std_logic lab=VBPF}
+T {MSP: passes the filtered VBPF to VBPL
 while EN is high; no DC current, so
 its size only sets the wake time} 160 -790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 0 0 0 {name=MSN W=2 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
 C {lab_pin.sym} 80 0 0 0 {name=l7 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 120 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 120 -30 0 1 {name=l9 sig_type=std_logic lab=VBN}
-T {MSN: passes VBN to VBNL while EN
-is high (a bias line, not in the
-path from VF to VREF_BUF)} 160 -40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 -30 0 1 {name=l9 sig_type=std_logic lab=VBNF}
+T {MSN: passes the filtered VBNF to
+VBNL while EN is high (a bias line,
+not in the path from VF to VREF_BUF)} 160 -40 0 0 0.2 0.2 {}
 N 120 30 120 55 {lab=VBNL}
 N 120 55 120 80 {lab=VBNL}
 C {lab_pin.sym} 120 55 0 1 {name=l10 sig_type=std_logic lab=VBNL}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 110 0 0 {name=MDN W=1 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 110 0 0 {name=MDN W=0.42 L=4 nf=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
 C {lab_pin.sym} 80 110 0 0 {name=l11 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 120 110 0 1 {name=l12 sig_type=std_logic lab=VSS}
 N 120 140 120 300 {lab=VSS}
-T {MDN: EN low pulls VBNL to VSS} 160 100 0 0 0.2 0.2 {}
+T {MDN: EN low pulls VBNL to VSS;
+weak (0.42/4), as MUP} 160 100 0 0 0.2 0.2 {}
 T {filter} 360 -760 0 0 0.3 0.3 {}
 N -200 -700 400 -700 {lab=VREF}
 N 400 -700 400 -670 {lab=VREF}
@@ -225,11 +232,11 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2270 -740 0 1 {name=MPCA W=40 L=4 nf=4 model
 C {lab_pin.sym} 2250 -740 0 0 {name=l58 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2530 -740 0 0 {name=MPCB W=40 L=4 nf=4 model=pfet_g5v0d10v5 spiceprefix=X ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725}
 C {lab_pin.sym} 2550 -740 0 1 {name=l59 sig_type=std_logic lab=VDDA}
-N 2290 -740 2400 -740 {lab=VBPC}
-N 2400 -740 2510 -740 {lab=VBPC}
-C {lab_wire.sym} 2400 -740 0 0 {name=l60 sig_type=std_logic lab=VBPC}
+N 2290 -740 2400 -740 {lab=VBPCF}
+N 2400 -740 2510 -740 {lab=VBPCF}
+C {lab_wire.sym} 2400 -740 0 0 {name=l60 sig_type=std_logic lab=VBPCF}
 T {MPCB: matches MPCA} 2580 -725 0 0 0.2 0.2 {}
-T {PMOS cascodes at VBPC, as
+T {PMOS cascodes at VBPCF, as
 kalvo_amp's (40/4): the
 mirror's VSD does not follow
 OUT or VDDA, so no systematic
@@ -274,10 +281,20 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2780 -560 0 0 {name=MCS W=20 L=0.5 nf=2 mode
 C {lab_pin.sym} 2760 -560 0 0 {name=l73 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 2800 -560 0 1 {name=l74 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 2800 -590 0 1 {name=l75 sig_type=std_logic lab=OUT}
-T {MCS: PMOS switch, on while EN is high (a few kOhm,
-its zero with CC far above the loop's unity gain);
-EN low opens it, so CC keeps the follower's gate
-voltage and the wake needs no slew} 2840 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 -560 0 0 {name=MCSN W=20 L=0.5 nf=2 model=nfet_g5v0d10v5 spiceprefix=X ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145}
+C {lab_pin.sym} 2980 -560 0 0 {name=l130 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 3020 -560 0 1 {name=l131 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3020 -590 0 1 {name=l132 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 3020 -530 0 1 {name=l133 sig_type=std_logic lab=CCT}
+T {MCS, MCSN: transmission gate, on while EN is high
+(a few kOhm, its zero with CC far above the loop's
+unity gain); EN low opens it, so CC keeps the
+follower's gate voltage and the wake needs no slew.
+Both halves, as OUT runs from 0.4 V (VF near 0 at
+start-up) to 1.7 V: the PMOS alone, its body at
+VDDA, is off below OUT = 1.3 V, and CC was then
+cut off during start-up, the loop left with no
+dominant pole (notes: buf-start-up-tracking)} 2840 -760 0 0 0.2 0.2 {}
 N 2800 -530 2800 -500 {lab=CCT}
 N 2800 -500 2800 -470 {lab=CCT}
 C {lab_pin.sym} 2800 -500 0 1 {name=l76 sig_type=std_logic lab=CCT}
@@ -349,3 +366,69 @@ C {lab_pin.sym} 3960 100 0 0 {name=l86 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 4000 100 0 1 {name=l87 sig_type=std_logic lab=VSS}
 N 4000 130 4000 300 {lab=VSS}
 T {MPD: EN low holds VREF_BUF at VSS} 4040 160 0 0 0.2 0.2 {}
+T {bias line filters [R1]} 700 -1060 0 0 0.3 0.3 {}
+T {RBx: three res_high_po 0.35/332 in series (RF's unit), about 1 MOhm; CBx: MIM 24 x 24 um units (CDA's), 1.15 pF each.
+Each filtered line carries no DC current (gates only), so it sits on its shared line in every mode. The charge of an EN edge
+(about 0.1 pC of gates and channels a line) comes from CBx and reaches the shared line as a current spread over the filter's
+time constant: about 0.1 pC / (5 us x 60 uA/V), well under 1 mV on VBN, which the reference loop then follows.} 700 -1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 -880 0 0 {name=RBP1 W=0.35 L=332 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 800 -910 0 0 {name=l100 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 780 -880 0 0 {name=l101 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 -850 0 0 {name=l102 sig_type=std_logic lab=RBP1}
+C {sky130_fd_pr/res_high_po.sym} 800 -780 0 0 {name=RBP2 W=0.35 L=332 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 800 -810 0 0 {name=l103 sig_type=std_logic lab=RBP1}
+C {lab_pin.sym} 780 -780 0 0 {name=l104 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 -750 0 0 {name=l105 sig_type=std_logic lab=RBP2}
+C {sky130_fd_pr/res_high_po.sym} 800 -680 0 0 {name=RBP3 W=0.35 L=332 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 800 -710 0 0 {name=l106 sig_type=std_logic lab=RBP2}
+C {lab_pin.sym} 780 -680 0 0 {name=l107 sig_type=std_logic lab=VSS}
+N 800 -650 800 -620 {lab=VBPF}
+N 800 -620 900 -620 {lab=VBPF}
+N 900 -650 900 -620 {lab=VBPF}
+C {lab_pin.sym} 800 -620 0 0 {name=l108 sig_type=std_logic lab=VBPF}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -680 0 0 {name=CBP W=24 L=24 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 900 -710 0 1 {name=l109 sig_type=std_logic lab=VDDA}
+T {RBP, CBP (4 units, 4.6 pF
+to VDDA): VBP to VBPF, 4.7 us;
+VBPF feeds MPV through MSP} 940 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 -880 0 0 {name=RBC1 W=0.35 L=332 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 1200 -910 0 0 {name=l110 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 1180 -880 0 0 {name=l111 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1200 -850 0 0 {name=l112 sig_type=std_logic lab=RBC1}
+C {sky130_fd_pr/res_high_po.sym} 1200 -780 0 0 {name=RBC2 W=0.35 L=332 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 1200 -810 0 0 {name=l113 sig_type=std_logic lab=RBC1}
+C {lab_pin.sym} 1180 -780 0 0 {name=l114 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1200 -750 0 0 {name=l115 sig_type=std_logic lab=RBC2}
+C {sky130_fd_pr/res_high_po.sym} 1200 -680 0 0 {name=RBC3 W=0.35 L=332 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 1200 -710 0 0 {name=l116 sig_type=std_logic lab=RBC2}
+C {lab_pin.sym} 1180 -680 0 0 {name=l117 sig_type=std_logic lab=VSS}
+N 1200 -650 1200 -620 {lab=VBPCF}
+N 1200 -620 1300 -620 {lab=VBPCF}
+N 1300 -650 1300 -620 {lab=VBPCF}
+C {lab_pin.sym} 1200 -620 0 0 {name=l118 sig_type=std_logic lab=VBPCF}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -680 0 0 {name=CBC W=24 L=24 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1300 -710 0 1 {name=l119 sig_type=std_logic lab=VDDA}
+T {RBC, CBC (2 units, 2.3 pF to
+VDDA, with MPCA/MPCB's 1 pF of
+gate): VBPC to VBPCF, 3.3 us;
+never switched} 1340 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 -880 0 0 {name=RBN1 W=0.35 L=332 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 1600 -910 0 0 {name=l120 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1580 -880 0 0 {name=l121 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1600 -850 0 0 {name=l122 sig_type=std_logic lab=RBN1}
+C {sky130_fd_pr/res_high_po.sym} 1600 -780 0 0 {name=RBN2 W=0.35 L=332 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 1600 -810 0 0 {name=l123 sig_type=std_logic lab=RBN1}
+C {lab_pin.sym} 1580 -780 0 0 {name=l124 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1600 -750 0 0 {name=l125 sig_type=std_logic lab=RBN2}
+C {sky130_fd_pr/res_high_po.sym} 1600 -680 0 0 {name=RBN3 W=0.35 L=332 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 1600 -710 0 0 {name=l126 sig_type=std_logic lab=RBN2}
+C {lab_pin.sym} 1580 -680 0 0 {name=l127 sig_type=std_logic lab=VSS}
+N 1600 -650 1600 -620 {lab=VBNF}
+N 1600 -620 1700 -620 {lab=VBNF}
+N 1700 -620 1700 -590 {lab=VBNF}
+C {lab_pin.sym} 1600 -620 0 0 {name=l128 sig_type=std_logic lab=VBNF}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -560 0 0 {name=CBN W=24 L=24 MF=8 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1700 -530 0 1 {name=l129 sig_type=std_logic lab=VSS}
+T {RBN, CBN (8 units, 9.2 pF to
+VSS): VBN to VBNF, 9.4 us; VBNF
+feeds MTN and MSK through MSN} 1740 -600 0 0 0.2 0.2 {}
