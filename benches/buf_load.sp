@@ -4,7 +4,7 @@
 * (largest excursion from the value before each edge), load_settle_mv (largest |VREF_BUF - final|
 * 2 us after each edge), load_dc_mv (VREF_BUF's move over the sweep, peak to peak); for the
 * datasheet, sink_ua and source_ua, the largest load sunk and sourced with VREF_BUF within 0.5 mV
-* of its unloaded value (DC sweeps to 60 uA sunk and 500 uA sourced). Printed only when VREF_BUF
+* of its unloaded value (DC sweeps to 60 uA sunk and 1 mA sourced). Printed only when VREF_BUF
 * is within 100 mV of 1.2 V.
 .param vdd=3.3
 * The leaf with its loop ports joined, as kalvo_ana joins them; EN high (ENB low).
@@ -28,16 +28,24 @@ if abs(vb - 1.2) lt 0.1
   print load_dc_mv
 * The limits: from no load, sinking, then sourcing, until VREF_BUF moves by 0.5 mV
   dc il 0 -60u -0.25u
+* (each prints the sweep's end when VREF_BUF holds over the whole sweep)
   let vs0 = v(vref_buf)[0]
   let dvs = abs(v(vref_buf) - vs0)
-  meas dc isink when dvs=5e-4 cross=1
-  let sink_ua = -isink*1e6
-  dc il 0 500u 2u
+  let sink_ua = 60
+  if vecmax(dvs) gt 5e-4
+    meas dc isink when dvs=5e-4 cross=1
+    let sink_ua = -isink*1e6
+  end
+  print sink_ua
+  dc il 0 1m 5u
   let vo0 = v(vref_buf)[0]
   let dvo = abs(v(vref_buf) - vo0)
-  meas dc isource when dvo=5e-4 cross=1
-  let source_ua = isource*1e6
-  print sink_ua source_ua
+  let source_ua = 1000
+  if vecmax(dvo) gt 5e-4
+    meas dc isource when dvo=5e-4 cross=1
+    let source_ua = isource*1e6
+  end
+  print source_ua
 * Transient: the step down (load on) and up (load off), each against the value before its edge
   tran 2n 60u
 * the datasheet's load-step plot: VREF_BUF against time

@@ -9,10 +9,11 @@ T {VREF is filtered by RF (res_high_po) and CF (MIM) to VF. An OTA with a native
 mirror holds VREF_BUF on VF through an output stage with a local loop: the native follower MN carries the fixed current VSG/RX, so
 its drain X moves with the output and drives the shunt PMOS MSH, which sources the load (a super source follower on a native NMOS).
 The outer loop is broken at OUT/GATE and the local loop at X/XG; the top level joins each pair. EN/ENB (from kalvo_ls): EN low
-cuts the bias lines and the header MH, holds VREF_BUF at VSS and keeps CC's charge for the next wake; RF and CF are never switched.
-The shared lines VBP, VBPC and VBN (kalvo_amp's and kalvo_startup's too) reach the buffer only through RC filters of 2 to 5 us (RBx, CBx),
-and EN switches on the buffer's side of them: the charge that the switches and gates move on EN's edges is drawn from CBx and
-returns to the shared lines spread over microseconds, and no resistor ever joins a shared line to a node held at a rail (design review, R1, Y4).
+cuts the bias currents and the header MH, holds VREF_BUF at VSS and keeps CC's charge for the next wake; RF and CF are never switched.
+The shared lines VBP, VBPC and VBN (kalvo_amp's and kalvo_startup's too) reach the buffer only through RC filters of 2 to 3 us (RBx, CBx),
+and EN switches on the buffer's side of them, at the bias devices' sources: the charge that the switches and channels move on EN's
+edges is drawn from CBx and returns to the shared lines spread over microseconds, and no resistor ever joins a shared line to a node
+held at a rail (design review, R1, Y4).
 The input pair is native because its body is the substrate: a PMOS pair's well follows its tail, which falls by 1.3 V when the
 buffer turns off and kicked VF by 200 mV through 5000 um2 of gate (notes: buf-wake-vf-kick). Beside each device, its reason.} -200 -1340 0 0 0.25 0.25 {}
 C {iopin.sym} -200 -700 0 1 {name=p3 lab=VREF}
@@ -44,43 +45,6 @@ N 1900 300 2000 300 {lab=VSS}
 N 2000 300 2800 300 {lab=VSS}
 N 2800 300 3800 300 {lab=VSS}
 N 3800 300 4000 300 {lab=VSS}
-T {enable} 60 -1060 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -880 0 0 {name=MUP W=0.42 L=4 nf=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
-C {lab_pin.sym} 80 -880 0 0 {name=l1 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 120 -880 0 1 {name=l2 sig_type=std_logic lab=VDDA}
-T {MUP: EN low pulls the local PMOS
-gate line VBPL to VDDA (off). Weak
-(0.42/4): while EN and ENB cross it
-and MSP are both on for a moment, and
-a 1/0.5 device then drew 10 to 20 mV
-from VBPF (notes: buf-en-kick)} 160 -960 0 0 0.2 0.2 {}
-N 120 -1000 120 -910 {lab=VDDA}
-N 120 -850 120 -825 {lab=VBPL}
-N 120 -825 120 -800 {lab=VBPL}
-C {lab_pin.sym} 120 -825 0 1 {name=l3 sig_type=std_logic lab=VBPL}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -770 0 0 {name=MSP W=2 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
-C {lab_pin.sym} 80 -770 0 0 {name=l4 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 120 -770 0 1 {name=l5 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 120 -740 0 1 {name=l6 sig_type=std_logic lab=VBPF}
-T {MSP: passes the filtered VBPF to VBPL
-while EN is high; no DC current, so
-its size only sets the wake time} 160 -790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 0 0 0 {name=MSN W=2 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
-C {lab_pin.sym} 80 0 0 0 {name=l7 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 120 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 120 -30 0 1 {name=l9 sig_type=std_logic lab=VBNF}
-T {MSN: passes the filtered VBNF to
-VBNL while EN is high (a bias line,
-not in the path from VF to VREF_BUF)} 160 -40 0 0 0.2 0.2 {}
-N 120 30 120 55 {lab=VBNL}
-N 120 55 120 80 {lab=VBNL}
-C {lab_pin.sym} 120 55 0 1 {name=l10 sig_type=std_logic lab=VBNL}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 110 0 0 {name=MDN W=0.42 L=4 nf=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
-C {lab_pin.sym} 80 110 0 0 {name=l11 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 120 110 0 1 {name=l12 sig_type=std_logic lab=VSS}
-N 120 140 120 300 {lab=VSS}
-T {MDN: EN low pulls VBNL to VSS;
-weak (0.42/4), as MUP} 160 100 0 0 0.2 0.2 {}
 T {filter} 360 -760 0 0 0.3 0.3 {}
 N -200 -700 400 -700 {lab=VREF}
 N 400 -700 400 -670 {lab=VREF}
@@ -182,10 +146,18 @@ Weak inversion at 1.3 uA a side (gm about 31 uA/V); VGS about 0.3 V, so TAILN si
 0.8 V at 2.7 V. L 6.5, short for a matched pair, because the weak-inversion channel charge grows as L squared, and
 that charge leaves the gate when the tail stops (1 mV on VF at L 6.5, 10 mV at L 20).} 700 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1130 230 0 0 {name=MTN W=2 L=4 nf=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
-C {lab_pin.sym} 1110 230 0 0 {name=l46 sig_type=std_logic lab=VBNL}
+C {lab_pin.sym} 1110 230 0 0 {name=l46 sig_type=std_logic lab=VBNF}
 C {lab_pin.sym} 1150 230 0 1 {name=l47 sig_type=std_logic lab=VSS}
-N 1150 260 1150 300 {lab=VSS}
-T {MTN: tail, one NMOS bias unit (2/4), 2.6 uA} 1190 250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1150 260 0 1 {name=l134 sig_type=std_logic lab=TS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1480 250 0 0 {name=MTS W=2 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
+C {lab_pin.sym} 1500 220 0 1 {name=l135 sig_type=std_logic lab=TS}
+C {lab_pin.sym} 1460 250 0 0 {name=l136 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1500 250 0 1 {name=l137 sig_type=std_logic lab=VSS}
+N 1500 280 1500 300 {lab=VSS}
+T {MTS: cuts the tail at its source
+while EN is low (2/0.5, about 1 kOhm)} 1540 240 0 0 0.2 0.2 {}
+T {MTN: tail, one NMOS bias unit (2/4), 2.6 uA;
+its gate stays on VBNF} 1190 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 100 0 0 {name=CDA W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1900 70 0 0 {name=l48 sig_type=std_logic lab=DA}
 N 1900 130 1900 300 {lab=VSS}
@@ -265,16 +237,23 @@ equal on both sides, so the
 pair's own output resistance
 makes no offset} 2300 -712 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2380 -420 0 0 {name=MPV W=4 L=4 nf=1 model=pfet_g5v0d10v5 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
-C {lab_pin.sym} 2360 -420 0 0 {name=l67 sig_type=std_logic lab=VBPL}
+C {lab_pin.sym} 2360 -420 0 0 {name=l67 sig_type=std_logic lab=VBPF}
 C {lab_pin.sym} 2400 -420 0 1 {name=l68 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 2400 -450 0 1 {name=l69 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 2400 -450 0 1 {name=l69 sig_type=std_logic lab=PVS}
 N 2400 -390 2400 -375 {lab=VCN}
 N 2400 -375 2400 -360 {lab=VCN}
 C {lab_pin.sym} 2400 -375 0 1 {name=l70 sig_type=std_logic lab=VCN}
 C {sky130_fd_pr/res_high_po.sym} 2400 -330 0 0 {name=RC W=0.35 L=240 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 2380 -330 0 0 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2400 -300 0 1 {name=l72 sig_type=std_logic lab=VREF_BUF}
-T {MPV (half a PMOS unit, 1.3 uA) into RC (res_high_po 0.35/240,
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2180 -380 0 0 {name=MPVS W=2 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
+C {lab_pin.sym} 2160 -380 0 0 {name=l141 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 2200 -380 0 1 {name=l142 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 2200 -410 0 1 {name=l143 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 2200 -350 0 1 {name=l144 sig_type=std_logic lab=PVS}
+T {MPVS: cuts MPV at its
+source while EN is low} 2040 -330 0 0 0.2 0.2 {}
+T {MPV (half a PMOS unit, 1.3 uA, gate on VBPF) into RC (res_high_po 0.35/240,
 about 240 kOhm) to VREF_BUF: VCN = VREF_BUF + 0.2 to 0.4 V. Its
 current returns through VREF_BUF into MSK: no extra supply current} 2440 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2780 -560 0 0 {name=MCS W=20 L=0.5 nf=2 model=pfet_g5v0d10v5 spiceprefix=X ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145}
@@ -354,10 +333,17 @@ N 3800 -400 4000 -400 {lab=VREF_BUF}
 N 4000 -400 4200 -400 {lab=VREF_BUF}
 N 3800 -400 3800 70 {lab=VREF_BUF}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3780 100 0 0 {name=MSK W=10 L=4 nf=1 model=nfet_g5v0d10v5 spiceprefix=X ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029}
-C {lab_pin.sym} 3760 100 0 0 {name=l84 sig_type=std_logic lab=VBNL}
+C {lab_pin.sym} 3760 100 0 0 {name=l84 sig_type=std_logic lab=VBNF}
 C {lab_pin.sym} 3800 100 0 1 {name=l85 sig_type=std_logic lab=VSS}
-N 3800 130 3800 300 {lab=VSS}
-T {MSK: sink, five NMOS bias units (2/4), 14 uA:
+N 3800 130 3800 170 {lab=SKS}
+C {lab_pin.sym} 3800 150 0 1 {name=l138 sig_type=std_logic lab=SKS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3780 200 0 0 {name=MSKS W=4 L=0.5 nf=2 model=nfet_g5v0d10v5 spiceprefix=X ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725}
+C {lab_pin.sym} 3760 200 0 0 {name=l139 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 3800 200 0 1 {name=l140 sig_type=std_logic lab=VSS}
+N 3800 230 3800 300 {lab=VSS}
+T {MSKS: cuts the sink at its source while EN
+is low (4/0.5, about 0.5 kOhm: 7 mV at 14 uA)} 3840 190 0 0 0.2 0.2 {}
+T {MSK: sink, five NMOS bias units (2/4), 14 uA, gate on VBNF:
 the follower's 6, MSH's idle 6.5 and MPV's 1.3;
 with the tail, the buffer's 16.5 uA at tt} 3600 160 0 1 0.2 0.2 {}
 N 4000 -400 4000 70 {lab=VREF_BUF}
@@ -368,9 +354,10 @@ N 4000 130 4000 300 {lab=VSS}
 T {MPD: EN low holds VREF_BUF at VSS} 4040 160 0 0 0.2 0.2 {}
 T {bias line filters [R1]} 700 -1060 0 0 0.3 0.3 {}
 T {RBx: three res_high_po 0.35/332 in series (RF's unit), about 1 MOhm; CBx: MIM 24 x 24 um units (CDA's), 1.15 pF each.
-Each filtered line carries no DC current (gates only), so it sits on its shared line in every mode. The charge of an EN edge
-(about 0.1 pC of gates and channels a line) comes from CBx and reaches the shared line as a current spread over the filter's
-time constant: about 0.1 pC / (5 us x 60 uA/V), well under 1 mV on VBN, which the reference loop then follows.} 700 -1020 0 0 0.2 0.2 {}
+Each filtered line carries no DC current (gates only), so it sits on its shared line in every mode. The bias devices' gates stay on
+the filtered lines in both modes and EN cuts their currents at their sources (MTS, MSKS, MPVS): an EN edge moves only the channel
+charge (about 30 fC a line), which comes from CBx and reaches the shared line spread over the filter's 2.3 to 3.3 us. Short
+filters, so that the buffer's bias follows kalvo_bias at power-up and charging CBx leaves kalvo_bias's start-up alone.} 700 -1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 -880 0 0 {name=RBP1 W=0.35 L=332 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 800 -910 0 0 {name=l100 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 780 -880 0 0 {name=l101 sig_type=std_logic lab=VSS}
@@ -386,11 +373,11 @@ N 800 -650 800 -620 {lab=VBPF}
 N 800 -620 900 -620 {lab=VBPF}
 N 900 -650 900 -620 {lab=VBPF}
 C {lab_pin.sym} 800 -620 0 0 {name=l108 sig_type=std_logic lab=VBPF}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -680 0 0 {name=CBP W=24 L=24 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -680 0 0 {name=CBP W=24 L=24 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 900 -710 0 1 {name=l109 sig_type=std_logic lab=VDDA}
-T {RBP, CBP (4 units, 4.6 pF
-to VDDA): VBP to VBPF, 4.7 us;
-VBPF feeds MPV through MSP} 940 -700 0 0 0.2 0.2 {}
+T {RBP, CBP (2 units, 2.3 pF
+to VDDA): VBP to VBPF, 2.3 us;
+MPV's gate} 940 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 -880 0 0 {name=RBC1 W=0.35 L=332 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1200 -910 0 0 {name=l110 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 1180 -880 0 0 {name=l111 sig_type=std_logic lab=VSS}
@@ -427,8 +414,8 @@ N 1600 -650 1600 -620 {lab=VBNF}
 N 1600 -620 1700 -620 {lab=VBNF}
 N 1700 -620 1700 -590 {lab=VBNF}
 C {lab_pin.sym} 1600 -620 0 0 {name=l128 sig_type=std_logic lab=VBNF}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -560 0 0 {name=CBN W=24 L=24 MF=8 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -560 0 0 {name=CBN W=24 L=24 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1700 -530 0 1 {name=l129 sig_type=std_logic lab=VSS}
-T {RBN, CBN (8 units, 9.2 pF to
-VSS): VBN to VBNF, 9.4 us; VBNF
-feeds MTN and MSK through MSN} 1740 -600 0 0 0.2 0.2 {}
+T {RBN, CBN (2 units, 2.3 pF to
+VSS, with MTN's and MSK's 0.15 pF
+of gate): VBN to VBNF, 2.5 us} 1740 -600 0 0 0.2 0.2 {}
