@@ -337,12 +337,14 @@ C {lab_pin.sym} 3760 100 0 0 {name=l84 sig_type=std_logic lab=VBNF}
 C {lab_pin.sym} 3800 100 0 1 {name=l85 sig_type=std_logic lab=VSS}
 N 3800 130 3800 170 {lab=SKS}
 C {lab_pin.sym} 3800 150 0 1 {name=l138 sig_type=std_logic lab=SKS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3780 200 0 0 {name=MSKS W=4 L=0.5 nf=2 model=nfet_g5v0d10v5 spiceprefix=X ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3780 200 0 0 {name=MSKS W=20 L=0.5 nf=4 model=nfet_g5v0d10v5 spiceprefix=X ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145}
 C {lab_pin.sym} 3760 200 0 0 {name=l139 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 3800 200 0 1 {name=l140 sig_type=std_logic lab=VSS}
 N 3800 230 3800 300 {lab=VSS}
 T {MSKS: cuts the sink at its source while EN
-is low (4/0.5, about 0.5 kOhm: 7 mV at 14 uA)} 3840 190 0 0 0.2 0.2 {}
+is low; 20/0.5, about 0.2 kOhm at 2.7 V: 3 mV
+at 14 uA (at 4/0.5 its 15 mV cut MSK's current
+by 6 % and the load step rose by 0.24 mV)} 3840 190 0 0 0.2 0.2 {}
 T {MSK: sink, five NMOS bias units (2/4), 14 uA, gate on VBNF:
 the follower's 6, MSH's idle 6.5 and MPV's 1.3;
 with the tail, the buffer's 16.5 uA at tt} 3600 160 0 1 0.2 0.2 {}
