@@ -28,14 +28,24 @@ the follower's sink before the loop corrects it.
    then pulled VBPF towards VDDA and VBNF towards VSS.
 3. Hold-downs MUP and MDN weak (0.42/4; they only hold a gate line while off), CBN 8 units
    (9.2 pF, 9.4 us) and CBP 4 units (4.6 pF, 4.7 us), CBC 2 units (2.3 pF with MPCA/MPCB's gate,
-   3.3 us).
+   3.3 us). Rise / fall at the five corners: 0.36 / 0.03 mV at tt, 0.31 / 0.02 at ss_cold, 0.45 / 0.06
+   at ff_hot, 0.33 / 0.03 at ss_hot_2v7, 0.45 / 0.05 at ff_hot_2v7 (on 46f2ecd). But the ramp
+   bench's bias_startup (a locked row, at most 5 %) then read 13.5 % at tt and 27 % at ss_cold
+   (0.015 % before): at power-up CBN charged through RBN from VBN for tens of microseconds (9.4 us
+   time constant, 1.1 V), and that current, small against the bias diode's 2.6 uA, held the beta
+   multiplier's current low at 30 us. The long filters also held the buffer's own bias down until
+   about 30 us (notes: buf-start-up-tracking).
+4. The bias devices' gates left on the filtered lines in both modes (MTN and MSK on VBNF, MPV on
+   VBPF), and EN cutting their currents at their sources (MTS 2/0.5 and MSKS under MTN and MSK,
+   MPVS 2/0.5 over MPV); the hold-downs and pass switches gone. An edge then moves only the
+   channel charge, about a fifth of the gate charge, so two MIM units a line (2.3 to 3.3 us) are
+   enough.
 
-**Fix.** Attempt 3. buf_toggle: VREF's largest move 0.36 mV at tt, 0.31 at ss_cold, 0.45 at
-ff_hot, 0.33 at ss_hot_2v7, 0.45 at ff_hot_2v7 (all after the rise; the fall 0.02 to 0.06 mV);
-wake 2.5 to 5.0 us (`signoff sim signoff/kalvo.toml buf_toggle --corner
-tt,ss_cold,ff_hot,ss_hot_2v7,ff_hot_2v7 -j 2` on 46f2ecd). The planted fault (MSN fed from VBN
-again, no filter) reads 11.8 mV at tt. No filter carries DC current and no resistor joins a
-shared line to a node held at a rail, so the shared lines sit at the same voltage in both modes.
-
-Left: the filters delay the buffer's bias at power-up by their time constants (9.4 us on VBN),
-which the start-up tracking row meets too (notes: buf-start-up-tracking).
+**Fix.** Attempt 4 (commit 9dcb555, with MSKS at 20/0.5 so that its drop does not cut the sink's
+current). buf_toggle: VREF's largest move 0.15 mV at tt, 0.28 at ff_hot, 0.11 at ss_cold, 0.20 at
+ss_hot_2v7, 0.32 at ff_hot_2v7 (after the fall; the rise 0.04 to 0.08 mV); wake 2.3 to 4.7 us
+(`signoff sim signoff/kalvo.toml buf_toggle --corner tt,ss_cold,ff_hot,ss_hot_2v7,ff_hot_2v7 -j 2`
+on 2a2dc39; the closing report gives the run on 9dcb555). bias_startup 0.47 % at worst
+(ss_hot_2v7). The planted fault (MTN's and MSK's gates on VBN again) reads 2.45 mV at tt. No
+filter carries DC current and no resistor joins a shared line to a node held at a rail, so the
+shared lines sit at the same voltage in both modes.

@@ -43,7 +43,9 @@ after kalvo_bias's.
    --corner ... -j 2` on 2a2dc39 with that change): not kept.
 
 **Kept.** Attempt 1 and the short filters (no relaxation; the buffer slews, then tracks). The
-row stays unmet; its figures at the five corners are in the closing report of this branch.
+row stays unmet: buf_track_mv 380.7 mV at tt, 607.3 at ss_cold, 18.4 at ff_hot, 278.0 at
+ss_hot_2v7, 21.5 at ff_hot_2v7 (`signoff sim signoff/kalvo.toml ramp --corner
+tt,ss_cold,ff_hot,ss_hot_2v7,ff_hot_2v7 -j 2` on 9dcb555).
 Meeting it needs an input stage that works from VF near 0.3 V with VCN held off the lagging
 output (attempt 4's direction, with the wake kick repaired) and an outer loop near 500 kHz
 within the noise and current budgets.
