@@ -347,7 +347,7 @@ at 14 uA (at 4/0.5 its 15 mV cut MSK's current
 by 6 % and the load step rose by 0.24 mV)} 3840 190 0 0 0.2 0.2 {}
 T {MSK: sink, five NMOS bias units (2/4), 14 uA, gate on VBNF:
 the follower's 6, MSH's idle 6.5 and MPV's 1.3;
-with the tail, the buffer's 16.5 uA at tt} 3600 160 0 1 0.2 0.2 {}
+with the tail, the buffer's 16.3 uA at tt} 3600 160 0 1 0.2 0.2 {}
 N 4000 -400 4000 70 {lab=VREF_BUF}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3980 100 0 0 {name=MPD W=2 L=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
 C {lab_pin.sym} 3960 100 0 0 {name=l86 sig_type=std_logic lab=ENB}
