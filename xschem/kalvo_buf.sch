@@ -265,6 +265,8 @@ C {lab_pin.sym} 2980 -560 0 0 {name=l130 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 3020 -560 0 1 {name=l131 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3020 -590 0 1 {name=l132 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 3020 -530 0 1 {name=l133 sig_type=std_logic lab=CCT}
+T {MCSN: the NMOS half of CC's
+switch, 20/0.5 as MCS} 3060 -545 0 0 0.2 0.2 {}
 T {MCS, MCSN: transmission gate, on while EN is high
 (a few kOhm, its zero with CC far above the loop's
 unity gain); EN low opens it, so CC keeps the
@@ -362,6 +364,8 @@ charge (about 30 fC a line), which comes from CBx and reaches the shared line sp
 filters, so that the buffer's bias follows kalvo_bias at power-up and charging CBx leaves kalvo_bias's start-up alone.} 700 -1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 -880 0 0 {name=RBP1 W=0.35 L=332 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 800 -910 0 0 {name=l100 sig_type=std_logic lab=VBP}
+T {RBP1-3: VBP to VBPF,
+three 0.35/332 in series} 840 -880 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 -880 0 0 {name=l101 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 -850 0 0 {name=l102 sig_type=std_logic lab=RBP1}
 C {sky130_fd_pr/res_high_po.sym} 800 -780 0 0 {name=RBP2 W=0.35 L=332 mult=1 model=res_high_po spiceprefix=X}
@@ -382,6 +386,8 @@ to VDDA): VBP to VBPF, 2.3 us;
 MPV's gate} 940 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 -880 0 0 {name=RBC1 W=0.35 L=332 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1200 -910 0 0 {name=l110 sig_type=std_logic lab=VBPC}
+T {RBC1-3: VBPC to VBPCF,
+three 0.35/332 in series} 1240 -880 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 -880 0 0 {name=l111 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1200 -850 0 0 {name=l112 sig_type=std_logic lab=RBC1}
 C {sky130_fd_pr/res_high_po.sym} 1200 -780 0 0 {name=RBC2 W=0.35 L=332 mult=1 model=res_high_po spiceprefix=X}
@@ -403,6 +409,8 @@ gate): VBPC to VBPCF, 3.3 us;
 never switched} 1340 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 -880 0 0 {name=RBN1 W=0.35 L=332 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1600 -910 0 0 {name=l120 sig_type=std_logic lab=VBN}
+T {RBN1-3: VBN to VBNF,
+three 0.35/332 in series} 1640 -880 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 -880 0 0 {name=l121 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1600 -850 0 0 {name=l122 sig_type=std_logic lab=RBN1}
 C {sky130_fd_pr/res_high_po.sym} 1600 -780 0 0 {name=RBN2 W=0.35 L=332 mult=1 model=res_high_po spiceprefix=X}
