@@ -30,9 +30,9 @@ RULES = {
     # Tail MT and loads MP1/MP2 (vbp), cascodes MPC (vbpc) and MC (vbnc), folding sinks MB
     # (left), follower sink MS (vbn).
     "kalvo_amp": {"gates": {"vbp", "vbpc", "vbnc", "vbn", "left"}, "startup": set()},
-    # Tail MTN and sink MSK (vbnl), MPV (vbpl), PMOS loads MPA/MPB (na), cascodes MPCA/MPCB
-    # (vbpc) and MNCA/MNCB (vcn).
-    "kalvo_buf": {"gates": {"vbnl", "vbpl", "na", "vbpc", "vcn"}, "startup": set()},
+    # Tail MTN and sink MSK (vbnf), MPV (vbpf), PMOS loads MPA/MPB (na), cascodes MPCA/MPCB
+    # (vbpcf) and MNCA/MNCB (vcn); the bias lines as filtered inside the buffer (design review, R1).
+    "kalvo_buf": {"gates": {"vbnf", "vbpf", "na", "vbpcf", "vcn"}, "startup": set()},
 }
 MIN_ID = 1e-9  # A; below it a device carries no current (the buffer off) and is not judged.
 PARAMS = ("vds", "vdsat", "id")

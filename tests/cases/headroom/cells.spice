@@ -26,15 +26,15 @@ X7 tail tail tail tail sky130_fd_pr__pfet_g5v0d10v5 ad=2.9 pd=20.58 as=0 ps=0 w=
 X8 OUT VSS sky130_fd_pr__cap_mim_m3_1 l=40 w=40
 .ends kalvo_amp
 
-* kalvo_buf (schematic form)
+* kalvo_buf (schematic form; the bias lines as filtered inside it)
 .subckt kalvo_buf VREF VREF_BUF EN ENB VBPC VBN VDDA VSS
-XMUP VBPL EN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1 nf=1 m=1
-XMSN VBN EN VBNL VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 m=1
-XMTN TAILN VBNL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 l=4 w=2 nf=1 m=1
-XMSK VREF_BUF VBNL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 l=4 w=10 nf=1 m=1
-XMPV VCN VBPL VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 l=4 w=4 nf=1 m=1
+XMUP VBPF EN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1 nf=1 m=1
+XMSN VBN EN VBNF VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 m=1
+XMTN TAILN VBNF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 l=4 w=2 nf=1 m=1
+XMSK VREF_BUF VBNF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 l=4 w=10 nf=1 m=1
+XMPV VCN VBPF VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 l=4 w=4 nf=1 m=1
 XMPA PA NA VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 l=20 w=24 nf=2 m=1
-XMPCA NA VBPC PA VDDA sky130_fd_pr__pfet_g5v0d10v5 l=4 w=40 nf=4 m=1
+XMPCA NA VBPCF PA VDDA sky130_fd_pr__pfet_g5v0d10v5 l=4 w=40 nf=4 m=1
 XMNCA NA VCN DA VSS sky130_fd_pr__nfet_05v0_nvt l=5 w=32 nf=4 m=1
 XMI1 DA VREF TAILN VSS sky130_fd_pr__nfet_05v0_nvt l=6.5 w=96 nf=12 m=1
 .ends kalvo_buf
