@@ -18,3 +18,45 @@ Attempt 3: the vbnc diode 0.42/6 with the folding sinks 24/20 (schematic): 1.0 d
 5.5-6.3 dB at tt, ss_cold and ff_hot_2v7. Reverted.
 Open: a vbnc that tracks the sinks' overdrive with less headroom (a low-voltage cascode bias of
 a sink replica) is the next step; the crossing stays listed in the review table.
+
+Fix (design review R2): VBNC from a low-voltage cascode bias in kalvo_bias. MP3 (now 32/4 nf 4)
+hangs on its own PMOS gate line VBPW, from the diode MP7 (32/4, 16 times the unit's ratio at
+about half its current, fed by MN8 4/16 on vbn), so its VDSAT is about a quarter of vbp's
+(0.14 V against 0.34 V at ss, 2.7 V, 85 C, res low). Its current feeds MN3, a diode-connected
+replica of the cascodes MC1/MC2 (8/8, their L and current density, body effect included), over
+MN7 (0.65/20, the sinks' L, gate on vbnc, below saturation), so that vbnc is the cascodes' VGS
+plus XR, and XR follows the folding sinks' VDSAT. Supply current +0.37 uA at tt (ramp: 68.77 uA).
+Loop bench, psna_closed_vs_budget (limit 3 dB), before and after (signoff sim signoff/kalvo.toml
+loop --corner X, and signoff sim benches/grid.toml loop --corner X for the grid points; kalvo_bias
+as committed with this note, kalvo_amp extracted):
+
+| corner | before | after | least VDS - VDSAT after (amp / bias / buf) |
+|---|---|---|---|
+| tt | 1.51 | 1.31 | 97 / MP3 1389 / 129 mV |
+| ss_cold | 2.42 | 0.94 | 72 / - / 95 |
+| ff_hot | 0.61 | 2.30 | 122 / - / 86 |
+| ss_hot_2v7 | 1.15 | 2.63 | 98 / MP3 605 / 144 |
+| ff_hot_2v7 | 0.71 | 2.93 | 103 / MP3 536 / 67 |
+| ss_2v7_hot_rc_low | 22.06 | 6.23 | 147 / MP3 214 / -31 (kalvo_buf's MNCA) |
+| ff_2v7_cold_rc_high | 6.63 | 2.54 | 62 / - / 82 |
+| ff_3v6_cold_rc_high | 5.43 | 1.71 | 71 / - / 86 |
+| sf_2v7_cold | 5.07 | 1.91 | 69 / - / 92 |
+| sf_3v6_cold | 4.11 | 1.46 | 80 / - / 101 |
+| ff_2v7_cold | 3.72 | 1.24 | 77 / - / 109 |
+| ss_3v6_hot_rc_low | 2.34 | 3.88 | 163 / - / 144 |
+
+("-": kalvo_bias's least margin is a diode's own, far above 50 mV.) Every cascode and current
+source of kalvo_bias and kalvo_amp keeps 50 mV or more at these points; MP3 is saturated at each.
+Still open: the row at ss, hot, res low (6.23 dB at 2.7 V, 3.88 dB at 3.6 V). It is no longer a
+headroom miss. The row holds by a cancellation (design note "A larger input pair breaks the
+closed-loop row, which holds by a cancellation"): closed-loop PSNA = (1 - k) h/(1+T), and it reads
+within 3 dB only while k is between 1.71 and 2.41. With vbnc held quiet (1 F to VSS, scratch copies
+of the loop deck) k is 0.97 to 1.08 at the cold ff and sf points, 1.25 to 1.35 at tt, ss_cold,
+ff_hot and ff_hot_2v7, 1.46 at ss_hot_2v7 and 1.60 at ss_2v7_hot_rc_low; vbnc's ripple (30 to
+100 mV/V at 10 kHz) adds 0.5 to 1.5 to it. Before, the cold points missed with k 1.46 to 1.65
+(vbnc added too little); at ss, hot, res low the replica adds about 1.5 (vbnc moves 94 mV/V: the
+bias current's 4.1 %/V on XR's 1.05 V), where at most 0.8 would hold. No vbnc generator tried
+(a plain diode from MP3 on vbp or on VBPW, the replica with MN7 1/20 to 0.8/20 and MN3 4/8 to
+16/8, MN8 2/8 and 4/16, MP3 32/4 to 64/8) held the row at all five corners and both ss, hot, res
+low points at once; the row as written needs the paths into A and SNS that the h bench cannot see
+gone, not tuned.
