@@ -22,11 +22,14 @@ from pathlib import Path
 # one of the block's bias nets (names as the layout labels them; case does not matter). Every net
 # listed must be the gate of some device, so that a renamed net fails instead of dropping devices.
 # Switches (gate on EN, ENB or a rail) and the signal devices are left out by the rule itself;
-# diodes (gate on drain), devices on a start-up net, and devices that carry less than MIN_ID are
-# left out and reported.
+# diodes (gate on drain), devices on a start-up net, devices on a net that the block holds below
+# saturation by design ("triode"), and devices that carry less than MIN_ID are left out and
+# reported.
 RULES = {
-    # Beta multiplier outputs MN2, MP2; cascode-line sources MP3 (vbnc) and MN4 (vbpc).
-    "kalvo_bias": {"gates": {"vbp", "vbn", "vbpc", "vbnc"}, "startup": {"su", "suu"}},
+    # Beta multiplier outputs MN2, MP2; cascode-line sources MP3 (on vbpw, design review R2),
+    # MN8 (vbpw's current) and MN4 (vbpc). MN7 (gate vbnc, drain xr) sits below saturation by
+    # design: the low-voltage cascode bias's level shift, as the folding sinks' VDSAT.
+    "kalvo_bias": {"gates": {"vbp", "vbn", "vbpc", "vbpw", "vbnc"}, "startup": {"su", "suu"}, "triode": {"xr"}},
     # Tail MT and loads MP1/MP2 (vbp), cascodes MPC (vbpc) and MC (vbnc), folding sinks MB
     # (left), follower sink MS (vbn).
     "kalvo_amp": {"gates": {"vbp", "vbpc", "vbnc", "vbn", "left"}, "startup": set()},
@@ -176,6 +179,8 @@ def select(devices: list[Device]) -> tuple[list[Device], list[str]]:
                 left_out.append(f"{block} {d.name} (diode)")
             elif {dn, sn} & rule["startup"]:
                 left_out.append(f"{block} {d.name} (start-up)")
+            elif {dn, sn} & rule.get("triode", set()):
+                left_out.append(f"{block} {d.name} (below saturation by design)")
             else:
                 chosen.append(d)
     return chosen, left_out

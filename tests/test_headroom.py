@@ -37,12 +37,13 @@ def names(devices) -> dict[str, set[str]]:
 def test_selection_by_rule():
     chosen, left_out = headroom.select(headroom.find_devices(CASES / "run.sp", "x1"))
     assert names(chosen) == {
-        "kalvo_bias": {"XMN2", "XMP3", "XMN4"},
+        "kalvo_bias": {"XMN2", "XMN8", "XMP3", "XMN4"},
         "kalvo_amp": {"X0", "X1", "X3", "X4", "X5", "X6"},
         "kalvo_buf": {"XMTN", "XMSK", "XMPV", "XMPA", "XMPCA", "XMNCA"},
     }
     assert all(d.path.startswith("x1.xana.") for d in chosen)
     assert "kalvo_bias XMN6 (start-up)" in left_out
+    assert "kalvo_bias XMN7 (below saturation by design)" in left_out
     assert {"kalvo_bias XMN1 (diode)", "kalvo_bias XMP4 (diode)"} <= set(left_out)
     # The continuation line of XMN2 is read, and the kit wrapper's inner instance named.
     xmn2 = next(d for d in chosen if d.name == "XMN2")
@@ -55,7 +56,7 @@ def test_probe_script(run_dir: Path):
     lines = (run_dir / "probe.cir").read_text().splitlines()
     assert lines[0] == "*ng_script"
     prints = [ln for ln in lines if ln.startswith("print ")]
-    assert len(prints) == 15
+    assert len(prints) == 16
     assert all(ln.endswith(">> op.txt") for ln in prints)
     assert "@m.x1.xana.xamp.x3.msky130_fd_pr__pfet_g5v0d10v5[vdsat]" in "\n".join(prints)
 

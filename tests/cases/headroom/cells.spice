@@ -4,8 +4,11 @@ XMN1 VBN VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 l=4 w=2 nf=1 m=1
 XMN2 VBP VBN RS_TOP VSS sky130_fd_pr__nfet_g5v0d10v5 l=4 w=8 nf=1
 + ad=2.32 as=2.32 m=1
 XMP1 VBP VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 l=4 w=8 nf=1 m=1
-XMP3 VBNC VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 l=8 w=16 nf=1 m=1
-XMN3 VBNC VBNC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 l=8 w=0.42 nf=1 m=1
+XMP7 VBPW VBPW VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 l=4 w=32 nf=4 m=1
+XMN8 VBPW VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 l=16 w=4 nf=1 m=1
+XMP3 VBNC VBPW VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 l=4 w=32 nf=4 m=1
+XMN3 VBNC VBNC XR VSS sky130_fd_pr__nfet_g5v0d10v5 l=8 w=8 nf=1 m=1
+XMN7 XR VBNC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 l=20 w=0.65 nf=1 m=1
 XMN4 VBPC VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 l=4 w=2 nf=1 m=1
 XMP4 VBPC VBPC VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 l=4 w=2 nf=1 m=1
 XMP5 SU VSS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 l=20 w=0.42 nf=1 m=1
