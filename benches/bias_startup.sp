@@ -5,7 +5,7 @@
 * temperature, so their ratio is the currents' ratio (design review, Y3: the current itself
 * follows the resistor's corner, so no absolute window).
 * Figures: bias_err_pct = |I(30 us) - I(200 us)| / I(200 us), in %; ibias_ua, the settled current
-* through RS at 27 C's sheet (V(RS_TOP) / 13 Ru of about 4.3 kOhm, for the record only).
+* through RS at 27 C's sheet (V(RS_TOP) / 13 Ru of about 4.0 kOhm, for the record only).
 .param vdd=3.3
 Xbias vbp vbpc vbn vbnc vdda 0 kalvo_bias
 Cbp vbp vdda 1p
@@ -20,7 +20,7 @@ meas tran b30 find v(xbias.rs_top) at=30u
 meas tran b200 find v(xbias.rs_top) at=200u
 * |I(30 us) - I(200 us)| / I(200 us): the start-up's row, at most 5 % [Y3]
 let bias_err_pct = abs(b30 - b200)/b200*100
-let ibias_ua = b200/(13*4.3k)*1e6
+let ibias_ua = b200/(13*4.0k)*1e6
 print bias_err_pct ibias_ua
 .endc
 .end

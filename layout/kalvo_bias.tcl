@@ -9,7 +9,7 @@
 #   a channel of metal2 tracks, one a net (VBP VBN VBPW VBNC VBPC SU SUU XR RS_TOP VSS);
 #   the NMOS row on one VSS rail: a dummy, MN2 as two 4/4 nf 2 cells either side of MN1 (2/4):
 #   B B A B B in units of 2/4, MN1 at the centroid of MN2; a dummy; then MN8, MN7, MN3, MN4, MN6, MN5;
-#   the RS string: 13 res_high_po_1p41 units (W 1.41, L 17) in one row, a dummy at each end, in a
+#   the RS string: 13 res_high_po_1p41 units (W 1.41, L 15.9) in one row, a dummy at each end, in a
 #   VSS tap ring under the VSS rail, joined end to end in metal1 in a serpentine;
 #   the bypass MIMs, 20 x 20 um, over the device rows: C1 (VBP) and C2 (VBPC) over the PMOS row
 #   with their bottom plates on VDDA, C3 (VBN) and C4 (VBNC) over the NMOS row on VSS.
@@ -187,7 +187,7 @@ via via1 -2.5 $yNb
 
 # --- RS: 13 units and two dummies at the generator's pitch, below the VSS rail ---
 set pitch 1.89
-set lb [expr {(17.0 - 0.16) / 2}]
+set lb [expr {(15.9 - 0.16) / 2}]
 set yhead [expr {$lb + 2.16}]
 set ypad0 [expr {$lb + 0.025}]
 set ypad1 [expr {$lb + 2.13}]
@@ -199,7 +199,7 @@ for {set i 0} {$i < 15} {incr i} {
     set x [expr {$xR0 + $i * $pitch}]
     box [u [expr {$x - 0.705}]] [u [expr {$yR - $yhead}]] [u [expr {$x - 0.705}]] [u [expr {$yR - $yhead}]]
     set nm [expr {$i == 0 ? "RD_1" : ($i == 14 ? "RD_2" : "RS_$i")}]
-    magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 $nm w 1.41 l 17 guard 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 $nm w 1.41 l 15.9 guard 0
 }
 set rx0 [expr {$xR0 - 0.705 - $ring_in - $ring_w}]
 set rx1 [expr {$xR0 + 14 * $pitch + 0.705 + $ring_in + $ring_w}]

@@ -39,18 +39,19 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 680 -250 0 0 {name=MN1 W=2 L=4 nf=1 model=nf
 C {lab_pin.sym} 700 -250 0 1 {name=l1 sig_type=std_logic lab=VSS}
 T {MN1: 1x unit W/L 2/4, diode; its VGS at
 2.5 uA is vbn, copied by the OTA's sinks} 820 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 -250 0 1 {name=MN2 W=8 L=4 nf=1 model=nfet_g5v0d10v5 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 -250 0 1 {name=MN2 W=8 L=4 nf=4 model=nfet_g5v0d10v5 spiceprefix=X ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625}
 C {lab_pin.sym} 400 -250 0 0 {name=l2 sig_type=std_logic lab=VSS}
-T {MN2: 4x MN1 (K = 4): the VGS
-difference across RS sets the current} 280 -290 0 1 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 -480 0 1 {name=MP1 W=8 L=4 nf=1 model=pfet_g5v0d10v5 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625}
+T {MN2: 4x MN1 (K = 4), drawn as four 2/4 fingers,
+MN1's unit: the VGS difference across RS sets the current} 280 -290 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 -480 0 1 {name=MP1 W=8 L=4 nf=2 model=pfet_g5v0d10v5 spiceprefix=X ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625}
 C {lab_pin.sym} 400 -480 0 0 {name=l3 sig_type=std_logic lab=VDDA}
-T {MP1: 1x PMOS unit W/L 8/4, diode: vbp, copied by
+T {MP1: 1x PMOS unit W/L 8/4 as two 4/4 fingers
+(drawn A B B A with MP2), diode: vbp, copied by
 the OTA's tail and loads; overdrive about 0.25 V at
 2.5 uA, for the loads' headroom at 2.7 V [L1]} 280 -520 0 1 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 -480 0 0 {name=MP2 W=8 L=4 nf=1 model=pfet_g5v0d10v5 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 -480 0 0 {name=MP2 W=8 L=4 nf=2 model=pfet_g5v0d10v5 spiceprefix=X ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625}
 C {lab_pin.sym} 700 -480 0 1 {name=l4 sig_type=std_logic lab=VDDA}
-T {MP2: 1x (8/4), mirrors MP1 into MN1
+T {MP2: 1x (8/4, two 4/4 fingers), mirrors MP1 into MN1
 so both branches carry 2.5 uA} 820 -500 0 0 0.2 0.2 {}
 N 400 -600 400 -510 {lab=VDDA}
 N 700 -600 700 -510 {lab=VDDA}
@@ -72,33 +73,34 @@ N 700 -220 700 780 {lab=VSS}
 N 400 -220 400 -200 {lab=RS_TOP}
 N 400 -200 400 -180 {lab=RS_TOP}
 C {lab_pin.sym} 400 -200 0 0 {name=l7 sig_type=std_logic lab=RS_TOP}
-C {sky130_fd_pr/res_high_po.sym} 400 -150 0 0 {name=RS_1 W=1.41 L=17.0 mult=1 model=res_high_po spiceprefix=X}
-T {RS: 13 Ru in series (W/L 1.41/17 each);
+C {sky130_fd_pr/res_high_po.sym} 400 -150 0 0 {name=RS_1 W=1.41 L=15.9 mult=1 model=res_high_po spiceprefix=X}
+T {RS: 13 Ru in series (W/L 1.41/15.9 each);
 2.5 uA x RS = the VGS gap of MN1 and
-MN2 at K = 4} 280 -170 0 1 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 -80 0 0 {name=RS_2 W=1.41 L=17.0 mult=1 model=res_high_po spiceprefix=X}
+MN2 at K = 4 as drawn (the units' finger
+widths set K's VGS gap: L 15.9 keeps 2.5 uA)} 280 -170 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 -80 0 0 {name=RS_2 W=1.41 L=15.9 mult=1 model=res_high_po spiceprefix=X}
 T {RS unit 2} 540 -88 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 -10 0 0 {name=RS_3 W=1.41 L=17.0 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 400 -10 0 0 {name=RS_3 W=1.41 L=15.9 mult=1 model=res_high_po spiceprefix=X}
 T {RS unit 3} 540 -18 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 60 0 0 {name=RS_4 W=1.41 L=17.0 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 400 60 0 0 {name=RS_4 W=1.41 L=15.9 mult=1 model=res_high_po spiceprefix=X}
 T {RS unit 4} 540 52 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 130 0 0 {name=RS_5 W=1.41 L=17.0 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 400 130 0 0 {name=RS_5 W=1.41 L=15.9 mult=1 model=res_high_po spiceprefix=X}
 T {RS unit 5} 540 122 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=RS_6 W=1.41 L=17.0 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=RS_6 W=1.41 L=15.9 mult=1 model=res_high_po spiceprefix=X}
 T {RS unit 6} 540 192 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 270 0 0 {name=RS_7 W=1.41 L=17.0 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 400 270 0 0 {name=RS_7 W=1.41 L=15.9 mult=1 model=res_high_po spiceprefix=X}
 T {RS unit 7} 540 262 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 340 0 0 {name=RS_8 W=1.41 L=17.0 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 400 340 0 0 {name=RS_8 W=1.41 L=15.9 mult=1 model=res_high_po spiceprefix=X}
 T {RS unit 8} 540 332 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 410 0 0 {name=RS_9 W=1.41 L=17.0 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 400 410 0 0 {name=RS_9 W=1.41 L=15.9 mult=1 model=res_high_po spiceprefix=X}
 T {RS unit 9} 540 402 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 480 0 0 {name=RS_10 W=1.41 L=17.0 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 400 480 0 0 {name=RS_10 W=1.41 L=15.9 mult=1 model=res_high_po spiceprefix=X}
 T {RS unit 10} 540 472 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 550 0 0 {name=RS_11 W=1.41 L=17.0 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 400 550 0 0 {name=RS_11 W=1.41 L=15.9 mult=1 model=res_high_po spiceprefix=X}
 T {RS unit 11} 540 542 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 620 0 0 {name=RS_12 W=1.41 L=17.0 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 400 620 0 0 {name=RS_12 W=1.41 L=15.9 mult=1 model=res_high_po spiceprefix=X}
 T {RS unit 12} 540 612 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 690 0 0 {name=RS_13 W=1.41 L=17.0 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 400 690 0 0 {name=RS_13 W=1.41 L=15.9 mult=1 model=res_high_po spiceprefix=X}
 T {RS unit 13} 540 682 0 0 0.2 0.2 {}
 N 400 -120 400 -110 {lab=rs_1}
 C {lab_pin.sym} 400 -120 0 0 {name=l8 sig_type=std_logic lab=rs_1}

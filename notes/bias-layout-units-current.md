@@ -12,7 +12,12 @@ MN2 (schematic 8/4, one finger) is four 2/4 fingers, the width of MN1, and MP1/M
 two 4/4 fingers each in one A B B A cell. The kit's models are binned by finger width, so the
 beta multiplier's K is no longer the schematic's 4 and its current moves; LVS merges parallel
 fingers and cannot see it.
-Attempts: none yet.
-Fix (open): give the schematic the drawn units (MN2 W=8 nf=4, MP1 and MP2 W=8 nf=2), so that the
-schematic simulates what is drawn, and size RS again for about 2.5 uA a branch; then run R2's
-checks again (the VBNC replica and psna_closed_vs_budget were tuned at the schematic's current).
+Attempts: the schematic given the drawn units (MN2 W=8 nf=4, MP1 and MP2 W=8 nf=2) read V(RS_TOP)
+0.12193 V at tt, the extracted block's figure (bias_startup, `signoff sim signoff/kalvo_bias.toml
+bias_startup --corner tt --schematic`); then RS's units at L 15.7 (0.12967 V), 16.2 (0.12653 V)
+and 15.9 um (0.12839 V): with Ru nearly in proportion to L, 15.9 um gives the branch current of
+the 17 um schematic within about 1 to 2 % (0.12839 x 17 / 15.9 = 0.1373 against 0.1348 V).
+Fix: the schematic shows the drawn units, and RS's 13 units are 1.41/15.9 in the schematic and
+the layout script alike. The extracted block reads 0.12826 V at tt, the schematic 0.12839 V;
+signoff run signoff/kalvo_bias.toml SIGNOFF PASS (area 10639 um2). The whole IP's figures at the
+corners are those of the whole run that follows this change (R2's checks included).
