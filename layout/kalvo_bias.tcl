@@ -102,7 +102,7 @@ set nrow {
     MN2b 4 4 2 {RS_TOP {0 2} VBP {1}} VBN {}
     DNR 2 4 1 {} {} dummy
     MN8 4 16 1 {VBPW {1}} VBN {0}
-    MN7 0.65 20 1 {XR {1}} VBNC {0}
+    MN7 0.8 20 1 {XR {1}} VBNC {0}
     MN3 8 8 1 {XR {0} VBNC {1}} VBNC {}
     MN4 2 4 1 {VBPC {1}} VBN {0}
     MN6 2 1 1 {SU {1}} VBN {0}

@@ -187,13 +187,14 @@ T {MN3: diode, a replica of the OTA's cascodes
 MC1/MC2 (L 8, their current density): its VGS,
 body effect included, is theirs, so vbnc sits
 XR above the VGS that the cascodes need} 2040 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1880 -40 0 0 {name=MN7 W=0.65 L=20 nf=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1880 -40 0 0 {name=MN7 W=0.8 L=20 nf=1 model=nfet_g5v0d10v5 spiceprefix=X ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625}
 C {lab_pin.sym} 1900 -40 0 1 {name=l53 sig_type=std_logic lab=VSS}
-T {MN7: W/L 0.65/20 (L of the folding sinks), gate
+T {MN7: W/L 0.8/20 (L of the folding sinks), gate
 on vbnc, below saturation: XR follows the sinks'
-VDSAT (0.34 V at ff cold, 0.81 V at ss hot res low)
-with 60 to 230 mV to spare, so the sinks and MP3
-keep saturation over the whole range [R2]} 2040 -60 0 0 0.2 0.2 {}
+VDSAT, so the sinks and MP3 keep saturation over
+the whole range [R2]; W 0.8 (not 0.65 or 0.5) with
+the drawn units keeps the closed-loop PSNA row's
+balance at ff hot (notes/crossing-ss-hot-rc-low.md)} 2040 -60 0 0 0.2 0.2 {}
 N 1900 -600 1900 -510 {lab=VDDA}
 N 1900 -450 1900 -370 {lab=VBNC}
 N 1900 -370 1900 -330 {lab=VBNC}
