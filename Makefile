@@ -106,12 +106,15 @@ build/layout/%.gds: layout/%.tcl kalvo/core.toml
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl </dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@ (build/layout/$*.log)"; exit 1; }
 
-layout-png: doc/kalvo_core_layout.png doc/kalvo_amp_layout.png
+layout-png: doc/kalvo_core_layout.png doc/kalvo_amp_layout.png doc/kalvo_buf_layout.png
 
 doc/kalvo_core_layout.png: build/layout/kalvo_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@ 1400
 
 doc/kalvo_amp_layout.png: build/layout/kalvo_amp.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@ 900
+
+doc/kalvo_buf_layout.png: build/layout/kalvo_buf.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@ 900
 
 # Parasitic extraction of the drawn leaves, capacitance only (Magic ext2spice, no resistance),
