@@ -2,17 +2,18 @@
 # Run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 #   ../../layout/kalvo_buf.tcl   (make layout); writes kalvo_buf.gds there.
 # Plan, left to right:
-#   the resistor row (RF's four units as a serpentine between dummies, then RBP, RBC and RBN, all
-#   0.35/332 units at the generator's pitch, a dummy at each end, one tap ring);
+#   metal3 lines beside the OTA (VBPF, VBNF, EN, VBPCF, VF, DA);
 #   the OTA centred on x = 0 (the axis of symmetry), bottom to top: the tail MTN, MTS; the native
 #   input pair ABBA over BAAB (A = MI1x on VF, B = MI2x on VREF_BUF); the native cascodes
-#   MNCA|MNCB; the PMOS cascodes MPCA|MPCB; the mirror MPA/MPB and MNU; CF and CC above it;
+#   MNCA|MNCB; the PMOS cascodes MPCA|MPCB; the mirror MPA/MPB and MNU; CF and CC above it, and
+#   over them the resistor row (RF's four units as a serpentine between dummies, then RBP, RBC and
+#   RBN, all 0.35/332 units at the generator's pitch, one tap ring);
 #   a field of metal3 lines, one a net, between the OTA and the output column;
 #   the output column (MPD, MSKS, MSK, MN, MCSN, then MCS, MPV, MPVS, MSH, MH) beside the
 #   VREF_BUF pin, and RC, RX right of it.
 # Below everything: a channel of metal4 lines (VBNF, VBPF, VBPCF, EN, VDDA, VSS) that joins the
-# resistor row, the tail and the output column, and under it the small MIMs (CBN, CDA, CBC, CBP,
-# CDB), each joined to its nets in metal3.
+# lines beside the OTA, the tail and the output column, and under it the small MIMs (CDA, CBN,
+# CBC, CBP, CDB), each joined to its nets in metal3 and metal4.
 # The mirror MPA/MPB is one nf 4 cell, fingers A B B A (columns PA VDDA PB VDDA PA): the pair
 # shares its source columns. The cascodes MPCA|MPCB and MNCA|MNCB are matched pairs side by side,
 # mirrored about the axis, so that only their sources meet there; interleaved fingers would put an
@@ -106,34 +107,41 @@ set P pfet_g5v0d10v5
 set N nfet_g5v0d10v5
 set NV nfet_05v0_nvt
 
-# ============================ Resistor row (left) ============================
-# Slots at the generator's own pitch for nx > 1 (0.83 um: 0.48 um between bodies). Each unit
-# end is a metal1 pad; neighbours in a string are joined by a metal1 bridge over their pads, so
-# each string is a serpentine. RF runs VREF (slot 1, bottom) to VF (slot 4, bottom); the bias
-# filters run from their shared line to the filtered end: VBP and VBPC enter at the top,
-# VBPF and VBPCF leave at the bottom into the channel; VBN enters at the bottom (slot 14) and VBNF
-# leaves at the top (slot 12), down a metal3 line right of the row to the channel's VBNF line and to CBN.
+# ============================ Resistor row (top) ============================
+# Sixteen 0.35/332 units from the kit's generator, each turned to lie along x, stacked at the
+# generator's own pitch for nx > 1 (0.83 um: 0.48 um between bodies), over the MIMs: a dummy,
+# RF1-RF4, a dummy, RBP1-RBP3, RBC1-RBC3, RBN3-RBN1, a dummy; one tap ring (VSS) round them.
+# Each unit end is a metal1 pad; neighbours in a string are joined by a metal1 bridge over their
+# pads, so each string is a serpentine. The filtered ends leave on the left, down metal3 lines
+# beside the OTA: RF runs VREF (slot 1) to VF (slot 4, the line at x = -172); RBP from VBP (slot 6,
+# right) to VBPF (slot 8, the line at -180.5); RBC from VBPC (slot 9, right) to VBPCF (slot 11,
+# the line at -174); RBN from VBN (slot 14, right) to VBNF (slot 12, the line at -178.5).
 set rp 0.83
 set rl 332.0
-set ryc 170.0
-set rx0 -193.45
-proc rxs {i} { return [expr {$::rx0 + $i * $::rp}] }
+set rx0 -168.08
+set ry0 194.1
+proc rys {i} { return [expr {$::ry0 + $i * $::rp + 0.175}] }
 set rnames {RD1 RF1 RF2 RF3 RF4 RD2 RBP1 RBP2 RBP3 RBC1 RBC2 RBC3 RBN3 RBN2 RBN1 RD3}
 set i 0
 foreach n $rnames {
-    box [u [expr {[rxs $i] - 0.175}]] [u [expr {$ryc - $rl/2 - 2.08}]] [u [expr {[rxs $i] - 0.175}]] [u [expr {$ryc - $rl/2 - 2.08}]]
+    box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $n w 0.35 l $rl guard 0
+    select cell $n
+    rotate 90
+    move to [u $rx0] [u [expr {[rys $i] - 0.175}]]
+    select clear
     incr i
 }
-# pads: metal1 from rl/2 - 0.055 to rl/2 + 2.05 um from the centre; pad centre heights
-set ypt [expr {$ryc + $rl/2 + 1.0}]
-set ypb [expr {$ryc - $rl/2 - 1.0}]
-proc bridge {i j y} { rect metal1 [expr {[rxs $i] - 0.125}] [expr {$y - 0.5}] [expr {[rxs $j] + 0.125}] [expr {$y + 0.5}] }
-foreach {i j} {1 2  3 4  7 8  10 11  13 14} { bridge $i $j $ypt }
-foreach {i j} {2 3  6 7  9 10  12 13} { bridge $i $j $ypb }
+# pads: metal1 0.03 to 2.135 um in from each end of the poly (336.16 um); pad centres
+set rx1 [expr {$rx0 + $rl + 4.16}]
+set xpl [expr {$rx0 + 1.08}]
+set xpr [expr {$rx1 - 1.08}]
+proc bridge {i j x} { rect metal1 [expr {$x - 0.5}] [expr {[rys $i] - 0.125}] [expr {$x + 0.5}] [expr {[rys $j] + 0.125}] }
+foreach {i j} {1 2  3 4  7 8  10 11  12 13} { bridge $i $j $xpr }
+foreach {i j} {2 3  6 7  9 10  13 14} { bridge $i $j $xpl }
 # Tap ring (VSS), 0.5 um from the poly, 0.6 um wide
-set rgx0 [expr {[rxs 0] - 0.175 - 1.1}]; set rgx1 [expr {[rxs 15] + 0.175 + 1.1}]
-set rgy0 [expr {$ryc - $rl/2 - 2.08 - 1.1}]; set rgy1 [expr {$ryc + $rl/2 + 2.08 + 1.1}]
+set rgx0 [expr {$rx0 - 1.1}]; set rgx1 [expr {$rx1 + 1.1}]
+set rgy0 [expr {$ry0 - 1.1}]; set rgy1 [expr {[rys 15] + 0.175 + 1.1}]
 foreach {x1 y1 x2 y2} [list $rgx0 $rgy0 $rgx1 [expr {$rgy0 + 0.6}]  $rgx0 [expr {$rgy1 - 0.6}] $rgx1 $rgy1 \
                           $rgx0 $rgy0 [expr {$rgx0 + 0.6}] $rgy1  [expr {$rgx1 - 0.6}] $rgy0 $rgx1 $rgy1] {
     rect psd $x1 $y1 $x2 $y2
@@ -144,61 +152,49 @@ foreach {x1 y1 x2 y2} [list $rgx0 $rgy0 $rgx1 [expr {$rgy0 + 0.6}]  $rgx0 [expr 
 }
 # Dummies: both ends strapped in metal1 to the ring
 foreach i {0 5 15} {
-    set x [rxs $i]
-    rect metal1 [expr {$x - 0.125}] [expr {$ypt - 0.5}] [expr {$x + 0.125}] $rgy1
-    rect metal1 [expr {$x - 0.125}] $rgy0 [expr {$x + 0.125}] [expr {$ypb + 0.5}]
+    set y [rys $i]
+    rect metal1 $rgx0 [expr {$y - 0.125}] [expr {$xpl + 0.5}] [expr {$y + 0.125}]
+    rect metal1 [expr {$xpr - 0.5}] [expr {$y - 0.125}] $rgx1 [expr {$y + 0.125}]
 }
-# Channel lines (metal4), top to bottom
+# Channel lines (metal4) under the OTA, top to bottom
 set yVBNF -6.0; set yVBPF -8.0; set yVBPCF -10.0; set yEN -12.0; set yVDDA -14.0; set yVSS -16.0
-foreach y [list $yVBNF $yVBPF $yVBPCF $yEN $yVDDA $yVSS] { m4 -197.0 $y 1.0 191.0 }
-# Ends that leave at the bottom: via1 on the pad, metal2 down below the ring
-proc rbot {i y} { set x [rxs $i]; via via1 $x [expr {$::ypb - 0.3}]; rect metal2 [expr {$x-0.16}] $y [expr {$x+0.16}] [expr {$::ypb - 0.14}] }
-proc rtop {i y} { set x [rxs $i]; via via1 $x [expr {$::ypt + 0.3}]; rect metal2 [expr {$x-0.16}] [expr {$::ypt + 0.14}] [expr {$x+0.16}] $y }
-# VREF: slot 1's bottom, a metal2 pin below the ring
-rbot 1 -4.5
-pin VREF metal2 [expr {[rxs 1]-0.3}] -4.5 [expr {[rxs 1]+0.3}] -3.0
-# VF: slot 4's bottom, metal2 across to the VF line at x = -172
-rbot 4 -2.3
-m2 [expr {[rxs 4]-0.16}] -2.0 0.6 -171.6
-v2 -172.0 -2.0
-# VBPF (slot 8) and VBPCF (slot 11): via2 below the ring, metal3 down to the channel
-foreach {i y} [list 8 $yVBPF 11 $yVBPCF] {
-    set x [rxs $i]
-    rbot $i -0.6
-    v2 $x -0.6
-    m3 $x [expr {$y - 0.45}] -0.2
-    v3 $x $y
+foreach y [list $yVBNF $yVBPF $yVBPCF $yEN $yVDDA $yVSS] { m4 -181.0 $y 1.0 191.0 }
+# the small MIMs' row below the channel, and the height of its metal4 feeds
+set yM -46.0
+set ytp [expr {$yM + 24.4 + 1.85}]
+# An end that leaves: via1 on its pad, metal2 along the slot out over the ring to x
+proc rright {i x} { set y [rys $i]; via via1 $::xpr $y; rect metal2 $::xpr [expr {$y-0.16}] $x [expr {$y+0.16}] }
+proc rleft {i x} { set y [rys $i]; via via1 $::xpl $y; rect metal2 $x [expr {$y-0.16}] $::xpl [expr {$y+0.16}] }
+# VREF: slot 1's left end, a metal2 pin left of the ring
+rleft 1 -182.0
+pin VREF metal2 -182.0 [expr {[rys 1]-0.16}] -180.5 [expr {[rys 1]+0.16}]
+# The filtered ends onto their lines: VF, VBPF, VBPCF, VBNF
+set xVF -172.0; set xVBPF -180.5; set xVBPCF -174.0; set xVBNF -178.5
+foreach {i x} [list 4 $xVF 8 $xVBPF 11 $xVBPCF 12 $xVBNF] {
+    rleft $i [expr {$x - 0.4}]
+    v2 $x [rys $i]
 }
-# VBN: slot 14's bottom, a metal3 pin below the ring
-set xVBN [rxs 14]
-rbot 14 -0.6
-v2 $xVBN -0.6
-m3 $xVBN -4.0 -0.2
-pin VBN metal3 [expr {$xVBN-0.5}] -4.0 [expr {$xVBN+0.5}] -2.5
-# VBP (slot 6) and VBPC (slot 9): metal2 pins above the ring
-foreach {i n} {6 VBP 9 VBPC} {
-    rtop $i [expr {$rgy1 + 2.0}]
-    pin $n metal2 [expr {[rxs $i]-0.3}] [expr {$rgy1 + 1.0}] [expr {[rxs $i]+0.3}] [expr {$rgy1 + 2.0}]
-}
-# VBNC: the schematic's port has no device in kalvo_buf; its pin stands alone above the ring
-pin VBNC metal2 [expr {[rxs 2]-0.3}] [expr {$rgy1 + 1.0}] [expr {[rxs 2]+0.3}] [expr {$rgy1 + 2.0}]
-# VBNF: slot 12's top, metal2 right over the ring to the VBNF line at x = -178.5
-set xVBNF -178.5
-set yt [expr {$rgy1 + 1.2}]
-rtop 12 [expr {$yt + 0.3}]
-m2 [expr {[rxs 12]-0.16}] $yt 0.6 [expr {$xVBNF + 0.3}]
-v2 $xVBNF $yt
-m3 $xVBNF -20.2 [expr {$yt + 0.4}]
+# VBPF's line down to the channel
+m3 $xVBPF [expr {$yVBPF - 0.45}] [expr {[rys 8] + 0.45}]
+v3 $xVBPF $yVBPF
+lab VBPF metal3 $xVBPF 100.0
+# VBNF's line down past the channel to CBN
+m3 $xVBNF [expr {$ytp + 0.75}] [expr {[rys 12] + 0.45}]
 lab VBNF metal3 $xVBNF 100.0
 # the filtered line onto the channel's VBNF line, which takes it to the gates of MTN and MSK
 v3 $xVBNF $yVBNF
-# VSS: the ring's bottom left corner down to the channel's VSS line
-set x [expr {$rgx0 + 0.3}]
-via via1 $x [expr {$rgy0 + 0.3}]
-rect metal2 [expr {$x-0.16}] -1.0 [expr {$x+0.16}] [expr {$rgy0 + 0.3}]
-v2 $x -1.0
-m3 $x [expr {$yVSS - 0.45}] -0.6
-v3 $x $yVSS
+# VBP, VBPC and VBN: metal2 pins right of the ring
+foreach {i n} {6 VBP 9 VBPC 14 VBN} {
+    rright $i 172.0
+    pin $n metal2 170.5 [expr {[rys $i]-0.16}] 172.0 [expr {[rys $i]+0.16}]
+}
+# VBNC: the schematic's port has no device in kalvo_buf; its pin stands alone above the ring
+pin VBNC metal2 170.5 [expr {$rgy1 + 1.0}] 172.0 [expr {$rgy1 + 1.4}]
+# VSS: the ring's bottom side down in metal3 to CF's plate (VSS)
+via via1 -101.0 [expr {$rgy0 + 0.3}]
+rect metal2 -101.3 [expr {$rgy0 + 0.05}] -98.7 [expr {$rgy0 + 0.55}]
+via via2 -99.0 [expr {$rgy0 + 0.3}] 0.5 0.5
+m3 -99.0 177.0 [expr {$rgy0 + 0.75}]
 
 # ============================ OTA (centred on x = 0) ============================
 # Row heights: NMOS cells 1 um apart (their HV n+ implants need 0.7 um, hvntm.2), PMOS cells of
@@ -233,9 +229,8 @@ foreach {yr names} $rows {
 m2 -172.5 $yVFt 1.8 167.0
 m2 -172.5 $yVFb 1.8 167.0
 m2 -167.0 $yVB 3.0 174.5
-# VF line at x = -172: the pair's A gates, RF's end, CF above
-set xVF -172.0
-m3 $xVF -2.4 180.0
+# VF line at x = -172: the pair's A gates, CF above, RF's end in the row on top
+m3 $xVF [expr {$yVFb - 0.9}] [expr {[rys 4] + 0.45}]
 foreach y [list $yVFt $yVFb] { via via2 $xVF $y 0.5 0.8 }
 lab VF metal3 $xVF 70.0
 # DA line at x = -170 and DB at +170: the pair's drains, the native cascodes' sources, CDA, CDB
@@ -266,9 +261,9 @@ m3 9.0 [expr {$yEN - 0.45}] [expr {$yg + 0.3}]
 v3 9.0 $yEN
 # MTS's ring (its source) to the channel's VSS line
 set yr [expr {$yT - 1.655}]
-via via1 2.47 $yr; m2 2.3 $yr 0.5 5.4; v2 5.0 $yr
-m3 5.0 [expr {$yVSS - 0.45}] [expr {$yr + 0.4}]
-v3 5.0 $yVSS
+via via1 2.47 $yr; m2 2.3 $yr 0.5 6.9; v2 6.5 $yr
+m3 6.5 [expr {$yVSS - 0.45}] [expr {$yr + 0.4}]
+v3 6.5 $yVSS
 
 # --- Native cascodes MNCA|MNCB 32/5 nf 4, mirrored about x = 0, 1 um between their rings ---
 # MNCA columns DA NA DA NA DA, MNCB DB OUT DB OUT DB: DA meets DB at the axis.
@@ -295,7 +290,7 @@ track MPCB [odds 4] [expr {$yPC - 2.5}] 1.2 0.2 18.2
 # VBPCF: the strap out to the line at x = -174, which comes up from the channel
 set ygc [gate MPCA 1 -175.45 17.0]
 gate2m3 -174.0 $ygc
-m3 -174.0 [expr {$yVBPCF - 0.45}] [expr {$ygc + 0.3}]
+m3 -174.0 [expr {$yVBPCF - 0.45}] [expr {[rys 11] + 0.45}]
 v3 -174.0 $yVBPCF
 
 # --- Mirror MPA/MPB: one 48/20 nf 4 cell on the axis, fingers A B B A ---
@@ -434,7 +429,7 @@ proc resend {x ypad y net} {
     v3 $xl $y
     dict lappend ext $net $y
 }
-lassign [resunit RC 240.0 234.0 0.0] xc yc
+lassign [resunit RC 240.0 234.0 -37.0] xc yc
 resend $xc [expr {$yc - 120.0 - 1.0}] [expr {$yc - 120.0 - 3.5}] VREF_BUF
 resend $xc [expr {$yc + 120.0 + 1.0}] [expr {$yc + 120.0 + 3.5}] VCN
 lassign [resunit RX 160.0 240.0 8.0] xc yc
@@ -470,16 +465,14 @@ v3 $xVF $yl
 set yl [mimarray CC 56 40.0 76.0 CCT [dict get $F CCT]]
 v3 [dict get $F CCT] $yl
 dict lappend ext CCT $yl
-# VSS to the plates: a metal4 line at y = 74.5 from the resistor ring's left side
-set x [expr {$rgx0 + 0.3}]
-via via1 $x 74.5; rect metal2 [expr {$x - 1.9}] 74.2 [expr {$x + 0.2}] 74.8; via via2 [expr {$x - 1.5}] 74.5 0.5 0.5
-rect metal3 [expr {$x - 2.95}] 74.05 [expr {$x - 1.05}] 74.95; via via3 [expr {$x - 2.5}] 74.5 0.5 0.5
-m4 [expr {$x - 2.95}] 74.5 1.0 157.0
+# VSS to the plates: a metal4 line at y = 74.5 from the field's VSS line
+m4 -165.5 74.5 1.0 190.45
+v3 [dict get $F VSS] 74.5
+dict lappend ext VSS 74.5
 
 # --- Small MIMs below the channel, each 24 x 24 um: top plate from a metal3 stub and metal4,
 # bottom plate by metal3 straight up to its channel line. Other metal3 keeps 1.4 um from a
 # bottom plate (capm.2b, capm.11) ---
-set yM -46.0
 proc small {name x topnet botnet} {
     global yM
     mim $name 24 $x $yM
@@ -499,25 +492,24 @@ proc small {name x topnet botnet} {
         m4v $xt [expr {$yM + 23.5}] [expr {$yt + 2.3}]
     }
 }
-# CBN (VBNF, VSS) under the resistor row, fed from the VBNF line at x = -178.5 in metal4
-small CBN_1 -206.0 "" VSS
-small CBN_2 -179.0 "" VSS
-small CDA -150.0 "" VSS
-small CBC_1 -122.0 VDDA VBPCF
-small CBC_2 -95.0 VDDA VBPCF
-small CBP_1 -66.0 VDDA VBPF
-small CBP_2 -39.0 VDDA VBPF
-small CDB 164.0 "" VSS
-set ytp [expr {$yM + 24.4 + 1.85}]
-v3 $xVBNF $ytp
-m4 -200.45 $ytp 0.9 -172.55
-foreach x {-200.0 -173.0} { m4v $x [expr {$yM + 23.5}] $ytp }
-# CDA and CDB from the DA and DB lines
-v3 -170.0 [expr {$ytp + 0.3}]
-m4 -170.45 [expr {$ytp + 0.3}] 0.9 -143.55
-m4v -144.0 [expr {$yM + 23.5}] [expr {$ytp + 0.3}]
+# CDA under the DA line; CBN (VBNF, VSS) fed from the VBNF line at x = -178.5 in metal4; CBC,
+# CBP; CDB, fed from the DB line at x = +170 in metal4
+small CDA -176.0 "" VSS
+small CBN_1 -149.0 "" VSS
+small CBN_2 -122.0 "" VSS
+small CBC_1 -95.0 VDDA VBPCF
+small CBC_2 -68.0 VDDA VBPCF
+small CBP_1 -41.0 VDDA VBPF
+small CBP_2 -14.0 VDDA VBPF
+small CDB 13.0 "" VSS
+v3 -170.0 $ytp
+m4v -170.0 [expr {$yM + 23.5}] $ytp
+v3 $xVBNF [expr {$ytp + 1.2}]
+m4 [expr {$xVBNF - 0.45}] [expr {$ytp + 1.2}] 0.9 -115.55
+foreach x {-143.0 -116.0} { m4v $x [expr {$yM + 23.5}] [expr {$ytp + 1.2}] }
 v3 170.0 $ytp
-m4v 170.0 [expr {$yM + 23.5}] $ytp
+m4 18.55 $ytp 0.9 170.45
+m4v 19.0 [expr {$yM + 23.5}] $ytp
 
 # ============================ Lines of the field, ports ============================
 dict for {n ys} $ext {
@@ -525,7 +517,6 @@ dict for {n ys} $ext {
     m3 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.45}] [expr {[tcl::mathfunc::max {*}$ys] + 0.45}]
 }
 lab VCN metal3 [dict get $F VCN] 100.0
-lab VBPF metal4 -100.0 $yVBPF
 lab VBPCF metal4 -100.0 $yVBPCF
 foreach n {VREF_BUF OUT GATE X XG EN ENB VDDA VSS} {
     set x [dict get $F $n]
