@@ -200,43 +200,54 @@ m3 -99.0 177.0 [expr {$rgy0 + 0.75}]
 # Row heights: NMOS cells 1 um apart (their HV n+ implants need 0.7 um, hvntm.2), PMOS cells of
 # one well 0.8 um apart (the wells merge, the rings' contacts keep their spacing), NMOS to PMOS 4 um.
 set yT [cyat $N 2 2.0]
-set yR2 [cyat $NV 8 [expr {$yT + 1.965 + 1.0}] 1]
+# The pair's rows keep 3 um to their neighbours for the VF lines, off the cells.
+set yR2 [cyat $NV 8 [expr {$yT + 1.965 + 3.0}] 1]
 set yR1 [cyat $NV 8 [expr {$yR2 + 4.965 + 1.0}] 1]
-set yNC [cyat $NV 8 [expr {$yR1 + 4.965 + 1.0}]]
+set yNC [cyat $NV 8 [expr {$yR1 + 4.965 + 3.0}]]
 set yPC [cyat $P 10 [expr {$yNC + 4.965 + 4.0}]]
 set yMP [cyat $P 12 [expr {$yPC + 6.015 + 0.8}]]
 
 # --- Input pair: native 96/6.5 nf 12 units, ABBA over BAAB ---
 set ux {-125.73 -41.91 41.91 125.73}
 set rows [list $yR1 {MI1a MI2a MI2b MI1b} $yR2 {MI2c MI1c MI1d MI2d}]
-set yVFt [expr {$yR1 + 4.965}]
-set yVFb [expr {$yR2 - 4.965}]
+# VF is the filter's node (1.2 MOhm, 20 pF): a switching net's wire next to it kicks it on EN_BUF's
+# edges. So the gate lines run off the cells, VF above and below the pair, VREF_BUF between the
+# rows; each unit's strap reaches its line through a metal2 strip over its own gate contacts only
+# and a stub over the ring at the unit's left end; and the source and drain tracks over the
+# gates are 0.6 um (notes: buf-layout-vf-coupling).
+set yVFt [expr {$yR1 + 4.965 + 1.5}]
+set yVFb [expr {$yR2 - 4.965 - 1.5}]
 set yVB [expr {($yR1 + $yR2) / 2}]
 foreach {yr names} $rows {
     foreach name $names x $ux { dev $name $NV 96 6.5 12 $x $yr 1 }
     foreach name $names {
         set a [expr {[string index $name 2] == 1}]
         # sources (TAILN) on the middle track; A drains (DA) above, B drains (DB) below
-        track $name [evens 12] $yr 1.2 -167.0 167.0
-        track $name [odds 12] [expr {$a ? $yr + 2.6 : $yr - 2.6}] 1.2 -170.5 170.5
+        track $name [evens 12] $yr 0.6 -167.0 167.0
+        track $name [odds 12] [expr {$a ? $yr + 2.6 : $yr - 2.6}] 0.6 -170.5 170.5
         # A gates reach VF at the outer rows' edges, B gates VREF_BUF between the rows
         set side [expr {($yr == $yR1) == $a ? 1 : -1}]
         set yg [gate $name $side]
-        lassign $D($name) cx
+        lassign $D($name) cx - - - - - hx
         for {set j 0} {$j < 12} {incr j} { via via1 [expr {$cx + ($j - 5.5) * 6.79}] $yg }
+        set xs [expr {$cx - $hx}]
+        m2 [expr {$xs - 0.16}] $yg 0.5 [expr {$cx + 5.5 * 6.79 + 0.3}]
+        set yl [expr {$a ? ($side > 0 ? $yVFt : $yVFb) : $yVB}]
+        rect metal2 [expr {$xs - 0.16}] [expr {min($yg, $yl)}] [expr {$xs + 0.16}] [expr {max($yg, $yl)}]
     }
 }
-m2 -172.5 $yVFt 1.8 167.0
-m2 -172.5 $yVFb 1.8 167.0
-m2 -167.0 $yVB 3.0 174.5
+m2 -172.5 $yVFt 0.5 [expr {[lindex $ux 3] - 41.41 + 0.16}]
+m2 -172.5 $yVFb 0.5 [expr {[lindex $ux 3] - 41.41 + 0.16}]
+m2 [expr {[lindex $ux 0] - 41.41 - 0.16}] $yVB 0.5 174.5
 # VF line at x = -172: the pair's A gates, CF above, RF's end in the row on top
-m3 $xVF [expr {$yVFb - 0.9}] [expr {[rys 4] + 0.45}]
-foreach y [list $yVFt $yVFb] { via via2 $xVF $y 0.5 0.8 }
+m3 $xVF [expr {$yVFb - 0.45}] [expr {[rys 4] + 0.45}]
+foreach y [list $yVFt $yVFb] { v2 $xVF $y }
 lab VF metal3 $xVF 70.0
 # DA line at x = -170 and DB at +170: the pair's drains, the native cascodes' sources, CDA, CDB
 foreach {x s} {-170.0 1 170.0 -1} {
     m3 $x -20.2 [expr {$yNC + 2.6}]
-    foreach y [list [expr {$yR1 + $s*2.6}] [expr {$yR2 + $s*2.6}] [expr {$yNC + 2.0}]] { via via2 $x $y 0.5 0.8 }
+    foreach y [list [expr {$yR1 + $s*2.6}] [expr {$yR2 + $s*2.6}]] { v2 $x $y }
+    via via2 $x [expr {$yNC + 2.0}] 0.5 0.8
 }
 
 # --- Tail: MTN 2/4 (drain TAILN on the axis) and its switch MTS 2/0.5 ---
@@ -249,7 +260,7 @@ bodytie MTS {0}
 # TAILN on the axis, from the tail's drain up through both pair rows
 m3 0 [expr {$yT + 0.1}] [expr {$yR1 + 0.6}]
 v2 0 [expr {$yT + 0.55}]
-foreach y [list $yR1 $yR2] { via via2 0 $y 0.5 0.8 }
+foreach y [list $yR1 $yR2] { v2 0 $y }
 # MTN's gate to the channel's VBNF line, MTS's gate to EN
 set yg [gate MTN 1 -10.45]
 gate2m3 -9.0 $yg
