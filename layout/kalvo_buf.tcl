@@ -50,7 +50,7 @@ proc lab {name layer x y} { box [u $x] [u $y] [u $x] [u $y]; label $name c $laye
 # (as in kalvo_amp's script). (cx, cy) is the centre of the diffusion. Without bottom gate contacts
 # the generator's cell is shorter and its diffusion sits 0.18 um (PMOS) or 0.155 um (NMOS) below
 # the cell's centre. D: cx cy wf l nf p hx hy(centre to the bottom ring) gate-contact offset top
-proc dev {name kind w l nf cx cy {bot 0}} {
+proc dev {name kind w l nf cx cy {bot 0} {opts {}}} {
     global D
     set wf [expr {$w / double($nf)}]
     set p [expr {$l + 0.29}]
@@ -65,7 +65,7 @@ proc dev {name kind w l nf cx cy {bot 0}} {
     }
     set D($name) [list $cx $cy $wf $l $nf $p $hx [expr {$cy - $fy + $hy}] [expr {$isp ? 0.205 : 0.16}] [expr {$fy + $hy - $cy}]]
     box [u [expr {$cx - $hx}]] [u [expr {$fy - $hy}]] [u [expr {$cx - $hx}]] [u [expr {$fy - $hy}]]
-    magic::gencell sky130::sky130_fd_pr__$kind $name w $wf l $l nf $nf topc 1 botc $bot viagb 100
+    magic::gencell sky130::sky130_fd_pr__$kind $name w $wf l $l nf $nf topc 1 botc $bot viagb 100 {*}$opts
 }
 # The centre height that puts a device's cell bottom at yb
 proc cyat {kind wf yb {bot 0}} {
@@ -219,12 +219,12 @@ set yVFt [expr {$yR1 + 4.965 + 1.5}]
 set yVFb [expr {$yR2 - 4.965 - 1.5}]
 set yVB [expr {($yR1 + $yR2) / 2}]
 foreach {yr names} $rows {
-    foreach name $names x $ux { dev $name $NV 96 6.5 12 $x $yr 1 }
+    foreach name $names x $ux { dev $name $NV 96 6.5 12 $x $yr 1 {diffcov 40 viasrc 40 viadrn 40} }
     foreach name $names {
         set a [expr {[string index $name 2] == 1}]
         # sources (TAILN) on the middle track; A drains (DA) above, B drains (DB) below
-        track $name [evens 12] $yr 0.6 -167.0 167.0
-        track $name [odds 12] [expr {$a ? $yr + 2.6 : $yr - 2.6}] 0.6 -170.5 170.5
+        track $name [evens 12] $yr 0.5 -167.0 167.0
+        track $name [odds 12] [expr {$a ? $yr + 1.0 : $yr - 1.0}] 0.5 -170.5 170.5
         # A gates reach VF at the outer rows' edges, B gates VREF_BUF between the rows
         set side [expr {($yr == $yR1) == $a ? 1 : -1}]
         set yg [gate $name $side]
@@ -246,7 +246,7 @@ lab VF metal3 $xVF 70.0
 # DA line at x = -170 and DB at +170: the pair's drains, the native cascodes' sources, CDA, CDB
 foreach {x s} {-170.0 1 170.0 -1} {
     m3 $x -20.2 [expr {$yNC + 2.6}]
-    foreach y [list [expr {$yR1 + $s*2.6}] [expr {$yR2 + $s*2.6}]] { v2 $x $y }
+    foreach y [list [expr {$yR1 + $s*1.0}] [expr {$yR2 + $s*1.0}]] { v2 $x $y }
     via via2 $x [expr {$yNC + 2.0}] 0.5 0.8
 }
 
