@@ -222,9 +222,17 @@ foreach {yr names} $rows {
     foreach name $names x $ux { dev $name $NV 96 6.5 12 $x $yr 1 {diffcov 40 viasrc 40 viadrn 40} }
     foreach name $names {
         set a [expr {[string index $name 2] == 1}]
-        # sources (TAILN) on the middle track; A drains (DA) above, B drains (DB) below
+        # sources (TAILN) on the middle track; A drains (DA) above, B drains (DB) below. DA's
+        # track runs the row's length; DB's only over the B units, to lines in the gaps at
+        # x = -83.82 and +83.82, so that it crosses no A gate (VF).
         track $name [evens 12] $yr 0.5 -167.0 167.0
-        track $name [odds 12] [expr {$a ? $yr + 1.0 : $yr - 1.0}] 0.5 -170.5 170.5
+        if {$a} {
+            track $name [odds 12] [expr {$yr + 1.0}] 0.5 -170.5 170.5
+        } else {
+            lassign $D($name) cx
+            if {$yr == $yR1} { set x1 -83.02; set x2 84.22 } elseif {$cx < 0} { set x1 -167.02; set x2 -83.42 } else { set x1 83.42; set x2 167.02 }
+            track $name [odds 12] [expr {$yr - 1.0}] 0.5 $x1 $x2
+        }
         # A gates reach VF at the outer rows' edges, B gates VREF_BUF between the rows
         set side [expr {($yr == $yR1) == $a ? 1 : -1}]
         set yg [gate $name $side]
@@ -244,11 +252,20 @@ m3 $xVF [expr {$yVFb - 0.45}] [expr {[rys 4] + 0.45}]
 foreach y [list $yVFt $yVFb] { v2 $xVF $y }
 lab VF metal3 $xVF 70.0
 # DA line at x = -170 and DB at +170: the pair's drains, the native cascodes' sources, CDA, CDB
-foreach {x s} {-170.0 1 170.0 -1} {
+foreach x {-170.0 170.0} {
     m3 $x -20.2 [expr {$yNC + 2.6}]
-    foreach y [list [expr {$yR1 + $s*1.0}] [expr {$yR2 + $s*1.0}]] { v2 $x $y }
     via via2 $x [expr {$yNC + 2.0}] 0.5 0.8
 }
+foreach y [list [expr {$yR1 + 1.0}] [expr {$yR2 + 1.0}]] { v2 -170.0 $y }
+# DB: the B units' tracks to the lines at x = -83.82 (row 2's left unit) and +83.82 (the others
+# and MNCB's sources), joined in metal4 under the pair
+set yDB4 4.8
+v2 83.82 [expr {$yR1 - 1.0}]; v2 83.82 [expr {$yR2 - 1.0}]; v2 -83.82 [expr {$yR2 - 1.0}]
+via via2 83.82 [expr {$yNC + 2.0}] 0.5 0.8
+m3 83.82 [expr {$yDB4 - 0.45}] [expr {$yNC + 2.6}]
+m3 -83.82 [expr {$yDB4 - 0.45}] [expr {$yR2 - 0.55}]
+v3 83.82 $yDB4; v3 -83.82 $yDB4
+m4 -84.27 $yDB4 0.9 84.27
 
 # --- Tail: MTN 2/4 (drain TAILN on the axis) and its switch MTS 2/0.5 ---
 dev MTN $N 2 4 1 -2.145 $yT
