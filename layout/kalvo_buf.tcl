@@ -50,22 +50,26 @@ proc lab {name layer x y} { box [u $x] [u $y] [u $x] [u $y]; label $name c $laye
 # (as in kalvo_amp's script). (cx, cy) is the centre of the diffusion. Without bottom gate contacts
 # the generator's cell is shorter and its diffusion sits 0.18 um (PMOS) or 0.155 um (NMOS) below
 # the cell's centre. D: cx cy wf l nf p hx hy(centre to the bottom ring) gate-contact offset top
+# bot: 0 gate contacts on top only, 1 top and bottom, -1 bottom only (the mirror image of 0).
 proc dev {name kind w l nf cx cy {bot 0} {opts {}}} {
     global D
     set wf [expr {$w / double($nf)}]
     set p [expr {$l + 0.29}]
     set hx [expr {$nf * $p / 2 + 0.67}]
     set isp [string match pfet* $kind]
-    if {$bot} {
+    if {$bot == 1} {
         set hy [expr {$wf / 2 + ($isp ? 1.01 : 0.965)}]
         set fy $cy
+    } elseif {$bot == -1} {
+        set hy [expr {$wf / 2 + ($isp ? 0.835 : 0.81)}]
+        set fy [expr {$cy - ($isp ? 0.18 : 0.155)}]
     } else {
         set hy [expr {$wf / 2 + ($isp ? 0.835 : 0.81)}]
         set fy [expr {$cy + ($isp ? 0.18 : 0.155)}]
     }
     set D($name) [list $cx $cy $wf $l $nf $p $hx [expr {$cy - $fy + $hy}] [expr {$isp ? 0.205 : 0.16}] [expr {$fy + $hy - $cy}]]
     box [u [expr {$cx - $hx}]] [u [expr {$fy - $hy}]] [u [expr {$cx - $hx}]] [u [expr {$fy - $hy}]]
-    magic::gencell sky130::sky130_fd_pr__$kind $name w $wf l $l nf $nf topc 1 botc $bot viagb 100 {*}$opts
+    magic::gencell sky130::sky130_fd_pr__$kind $name w $wf l $l nf $nf topc [expr {$bot >= 0}] botc [expr {$bot != 0}] viagb 100 {*}$opts
 }
 # The centre height that puts a device's cell bottom at yb
 proc cyat {kind wf yb {bot 0}} {
@@ -202,7 +206,7 @@ m3 -99.0 177.0 [expr {$rgy0 + 0.75}]
 set yT [cyat $N 2 2.0]
 # The pair's rows keep 3 um to their neighbours for the VF lines, off the cells.
 set yR2 [cyat $NV 8 [expr {$yT + 1.965 + 3.0}] 1]
-set yR1 [cyat $NV 8 [expr {$yR2 + 4.965 + 1.0}] 1]
+set yR1 [cyat $NV 8 [expr {$yR2 + 4.965 + 2.0}] 1]
 set yNC [cyat $NV 8 [expr {$yR1 + 4.965 + 3.0}]]
 set yPC [cyat $P 10 [expr {$yNC + 4.965 + 4.0}]]
 set yMP [cyat $P 12 [expr {$yPC + 6.015 + 0.8}]]
@@ -219,7 +223,13 @@ set yVFt [expr {$yR1 + 4.965 + 1.5}]
 set yVFb [expr {$yR2 - 4.965 - 1.5}]
 set yVB [expr {($yR1 + $yR2) / 2}]
 foreach {yr names} $rows {
-    foreach name $names x $ux { dev $name $NV 96 6.5 12 $x $yr 1 {diffcov 40 viasrc 40 viadrn 40} }
+    foreach name $names x $ux {
+        # each unit has gate contacts on its line's side only: no contact of one input faces the
+        # other input's line
+        set a [expr {[string index $name 2] == 1}]
+        set side [expr {($yr == $yR1) == $a ? 1 : -1}]
+        dev $name $NV 96 6.5 12 $x $yr [expr {$side > 0 ? 0 : -1}] {diffcov 40 viasrc 40 viadrn 40}
+    }
     foreach name $names {
         set a [expr {[string index $name 2] == 1}]
         # sources (TAILN) on the middle track; A drains (DA) above, B drains (DB) below. DA's
