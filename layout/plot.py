@@ -1,5 +1,6 @@
-"""Generates the layout pictures doc/kalvo_core_layout.png and doc/kalvo_amp_layout.png from the
-GDS files that layout/kalvo_core.tcl and layout/kalvo_amp.tcl write (make layout-png). Run with
+"""Generates the layout pictures doc/kalvo_core_layout.png, doc/kalvo_amp_layout.png and
+doc/kalvo_buf_layout.png from the GDS files that layout/kalvo_core.tcl, layout/kalvo_amp.tcl and
+layout/kalvo_buf.tcl write (make layout-png). Run with
 $PYTHON_EXE, which has the klayout module.
 
     $PYTHON_EXE layout/plot.py build/layout/CELL.gds doc/CELL_layout.png [width_px]
