@@ -111,6 +111,9 @@ set P pfet_g5v0d10v5
 set N nfet_g5v0d10v5
 set NV nfet_05v0_nvt
 
+# The MIM arrays' bottom edge (CF and CC over the OTA; the resistor row over them)
+set yA 80.0
+
 # ============================ Resistor row (top) ============================
 # Sixteen 0.35/332 units from the kit's generator, each turned to lie along x, stacked at the
 # generator's own pitch for nx > 1 (0.83 um: 0.48 um between bodies), over the MIMs: a dummy,
@@ -123,7 +126,7 @@ set NV nfet_05v0_nvt
 set rp 0.83
 set rl 332.0
 set rx0 -168.08
-set ry0 194.1
+set ry0 [expr {$yA + 118.1}]
 proc rys {i} { return [expr {$::ry0 + $i * $::rp + 0.175}] }
 set rnames {RD1 RF1 RF2 RF3 RF4 RD2 RBP1 RBP2 RBP3 RBC1 RBC2 RBC3 RBN3 RBN2 RBN1 RD3}
 set i 0
@@ -204,10 +207,10 @@ m3 -99.0 177.0 [expr {$rgy0 + 0.75}]
 # Row heights: NMOS cells 1 um apart (their HV n+ implants need 0.7 um, hvntm.2), PMOS cells of
 # one well 0.8 um apart (the wells merge, the rings' contacts keep their spacing), NMOS to PMOS 4 um.
 set yT [cyat $N 2 2.0]
-# The pair's rows keep 3 um to their neighbours for the VF lines, off the cells.
-set yR2 [cyat $NV 8 [expr {$yT + 1.965 + 3.0}] 1]
-set yR1 [cyat $NV 8 [expr {$yR2 + 4.965 + 2.0}] 1]
-set yNC [cyat $NV 8 [expr {$yR1 + 4.965 + 3.0}]]
+# The pair's rows keep 4 um to their neighbours and to each other, for the gate lines off the cells.
+set yR2 [cyat $NV 8 [expr {$yT + 1.965 + 4.0}] 1]
+set yR1 [cyat $NV 8 [expr {$yR2 + 4.965 + 4.0}] 1]
+set yNC [cyat $NV 8 [expr {$yR1 + 4.965 + 4.0}]]
 set yPC [cyat $P 10 [expr {$yNC + 4.965 + 4.0}]]
 set yMP [cyat $P 12 [expr {$yPC + 6.015 + 0.8}]]
 
@@ -219,8 +222,8 @@ set rows [list $yR1 {MI1a MI2a MI2b MI1b} $yR2 {MI2c MI1c MI1d MI2d}]
 # rows; each unit's strap reaches its line through a metal2 strip over its own gate contacts only
 # and a stub over the ring at the unit's left end; and the source and drain tracks over the
 # gates are 0.6 um (notes: buf-layout-vf-coupling).
-set yVFt [expr {$yR1 + 4.965 + 1.5}]
-set yVFb [expr {$yR2 - 4.965 - 1.5}]
+set yVFt [expr {$yR1 + 4.965 + 2.0}]
+set yVFb [expr {$yR2 - 4.965 - 2.0}]
 set yVB [expr {($yR1 + $yR2) / 2}]
 foreach {yr names} $rows {
     foreach name $names x $ux {
@@ -411,7 +414,7 @@ set col {
     MH   pfet_g5v0d10v5 40 1 4   VDDA VDDS ENB 1
 }
 set cx 218.0
-set yb 0.0
+set yb 5.0
 set last n
 foreach {name kind w l nf ne no ng body} $col {
     set isp [string match pfet* $kind]
@@ -489,7 +492,7 @@ proc mimarray {pre w x0 y0 net xfeed} {
     foreach c {0 1} { foreach r {0 1} { mim ${pre}_$k $w [expr {$x0 + $c*$px}] [expr {$y0 + $r*$py}]; incr k } }
     set x1 [expr {$x0 + $px + $w + 1.86}]; set y1 [expr {$y0 + $py + $w + 0.4}]
     rect metal3 $x0 [expr {$y0 - 2.5}] $x1 $y1
-    for {set x [expr {$x0 + 5.0}]} {$x < $x1 - 3.0} {set x [expr {$x + 10.0}]} { via via3 $x 74.5 0.5 0.5 }
+    for {set x [expr {$x0 + 5.0}]} {$x < $x1 - 3.0} {set x [expr {$x + 10.0}]} { via via3 $x [expr {$::yA - 1.5}] 0.5 0.5 }
     set yl [expr {$y1 + 1.5}]
     foreach c {0 1} {
         set xc [expr {$x0 + $c*$px + $w/2}]
@@ -498,15 +501,15 @@ proc mimarray {pre w x0 y0 net xfeed} {
     m4 [expr {min($xfeed, $x0 + $w/2 - 2.0)}] $yl 2.0 [expr {max($xfeed, $x0 + $px + $w/2 + 2.0)}]
     return $yl
 }
-set yl [mimarray CF 50 -165.0 76.0 VF $xVF]
+set yl [mimarray CF 50 -165.0 $yA VF $xVF]
 v3 $xVF $yl
-set yl [mimarray CC 56 40.0 76.0 CCT [dict get $F CCT]]
+set yl [mimarray CC 56 40.0 $yA CCT [dict get $F CCT]]
 v3 [dict get $F CCT] $yl
 dict lappend ext CCT $yl
-# VSS to the plates: a metal4 line at y = 74.5 from the field's VSS line
-m4 -165.5 74.5 1.0 190.45
-v3 [dict get $F VSS] 74.5
-dict lappend ext VSS 74.5
+# VSS to the plates: a metal4 line 1.5 um below them from the field's VSS line
+m4 -165.5 [expr {$yA - 1.5}] 1.0 190.45
+v3 [dict get $F VSS] [expr {$yA - 1.5}]
+dict lappend ext VSS [expr {$yA - 1.5}]
 
 # --- Small MIMs below the channel, each 24 x 24 um: top plate from a metal3 stub and metal4,
 # bottom plate by metal3 straight up to its channel line. Other metal3 keeps 1.4 um from a
