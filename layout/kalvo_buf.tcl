@@ -218,10 +218,11 @@ set yMP [cyat $P 12 [expr {$yPC + 6.015 + 0.8}]]
 set ux {-125.73 -41.91 41.91 125.73}
 set rows [list $yR1 {MI1a MI2a MI2b MI1b} $yR2 {MI2c MI1c MI1d MI2d}]
 # VF is the filter's node (1.2 MOhm, 20 pF): a switching net's wire next to it kicks it on EN_BUF's
-# edges. So the gate lines run off the cells, VF above and below the pair, VREF_BUF between the
-# rows; each unit's strap reaches its line through a metal2 strip over its own gate contacts only
-# and a stub over the ring at the unit's left end; and the source and drain tracks over the
-# gates are 0.6 um (notes: buf-layout-vf-coupling).
+# edges, VREF_BUF's most of all (notes: buf-layout-vf-coupling). So each unit has gate contacts on
+# its own line's side only; the gate lines run off the cells, 2 um from the rings, VF above and
+# below the pair, VREF_BUF between the rows; each unit's strap reaches its line through a metal2
+# strip over its own contacts and a stub over the ring at the unit's left end; source and drain
+# contacts and column metal cover 40 % of each finger, and the tracks over the gates are 0.5 um.
 set yVFt [expr {$yR1 + 4.965 + 2.0}]
 set yVFb [expr {$yR2 - 4.965 - 2.0}]
 set yVB [expr {($yR1 + $yR2) / 2}]

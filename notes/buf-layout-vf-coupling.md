@@ -28,9 +28,13 @@ Attempts:
    join under the pair: VF-DB 6 fF, but VF-TAILN rose to 32 fF (DB's
    track had screened it); wake 8.2 us at tt, 10.7 us at ff_hot_2v7 (commit 9fc62b2).
 
-Fix: each unit has gate contacts on its own line's side only (the generator's topc and botc: A
-units towards VF, B units towards VREF_BUF), and the pair's rows are 2 um apart: VF-VREF_BUF
-8.6 fF, VF-DA 36 fF, VF-TAILN 32 fF, VF-DB 6 fF. buf_wake 3.41 us at tt and 6.88 us at
-ff_hot_2v7 (schematic 3.47 and 2.37 us), commit 23f320e
-(`signoff sim signoff/kalvo.toml buf_wake --corner tt,ff_hot_2v7 -j 2`). What is left is mostly
-the units' own gate-to-column coupling, which the schematic's device models do not carry.
+4. Each unit with gate contacts on its own line's side only (the generator's topc and botc: A
+   units towards VF, B units towards VREF_BUF), the pair's rows 2 um apart: VF-VREF_BUF 8.6 fF;
+   buf_wake 3.41 us at tt and 6.88 us at ff_hot_2v7 (schematic 3.47 and 2.37 us), but
+   buf_toggle_wake 10.43 us at ff_hot_2v7 (schematic 2.32 us), commit 23f320e.
+
+Fix: attempt 4 with 4 um between the pair's rows and round them, so that each gate line is 2 um
+from the other input's gate ends: VF-VREF_BUF 6.0 fF, VF-DA 36 fF, VF-TAILN 32 fF, VF-DB 5 fF.
+At ff_hot_2v7 buf_wake 2.34 us and buf_toggle_wake 8.10 us, commit b96e9a1
+(`signoff sim signoff/kalvo.toml buf_toggle buf_wake --corner ff_hot_2v7 -j 2`). What is left is
+mostly the units' own gate-to-column coupling, which the schematic's device models do not carry.
