@@ -60,3 +60,13 @@ bias current's 4.1 %/V on XR's 1.05 V), where at most 0.8 would hold. No vbnc ge
 16/8, MN8 2/8 and 4/16, MP3 32/4 to 64/8) held the row at all five corners and both ss, hot, res
 low points at once; the row as written needs the paths into A and SNS that the h bench cannot see
 gone, not tuned.
+
+With the drawn units (notes/bias-layout-units-current.md: the schematic shows MN2's four 2/4
+fingers and MP1/MP2's 4/4 fingers, RS's units 1.41/15.9) the balance moved at ff hot:
+psna_closed_vs_budget read 3.17 dB at ff_hot and 3.09 dB at ff_hot_2v7 with MN7 0.65/20 (`signoff
+sim signoff/kalvo.toml loop ramp --corner tt,ss_cold,ff_hot,ss_hot_2v7,ff_hot_2v7 -j 2` on
+commit 5d4d8b8-era main, kalvo_bias extracted). MN7's width, schematic bias, the five corners
+(tt / ss_cold / ff_hot / ss_hot_2v7 / ff_hot_2v7; least headroom):
+- 0.5/20: 1.16 / 1.89 / 2.53 / 2.95 / 3.52 dB; 84.4 mV.
+- 0.8/20: 1.63 / 2.30 / 1.69 / 1.39 / 2.06 dB; 60.7 mV (kalvo_amp's folding sink at ff_hot_2v7).
+Kept 0.8/20. The grid's points are judged again by make grid after it.
