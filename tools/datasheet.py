@@ -343,14 +343,28 @@ def pending_keys():
     return keys
 
 
+def drawn_leaves():
+    """The leaves that signoff/kalvo.toml simulates from their layouts ([[cell]] with a layout)."""
+    import tomllib
+    cells = tomllib.loads((ROOT / "signoff" / "kalvo.toml").read_text()).get("cell", [])
+    names = [c["name"] for c in cells if c.get("layout")]
+    if not names:
+        raise RunError("signoff/kalvo.toml names no drawn leaf")
+    return names
+
+
 def results(spec, report, label, limits):
     """The results table: every row of the run, with its limit, worst figure, where and netlist."""
+    drawn = drawn_leaves()
+    words = [n.removeprefix("kalvo_") for n in drawn]
+    words = ", ".join(words[:-1]) + " and " + words[-1] if len(words) > 1 else words[0]
+    extracted = f"extracted {words}"
     worst = {}
     for row in read_csv(spec / "values.csv"):
         worst.setdefault(row["row"], []).append(row)
     pending = pending_keys()
     lines = [f"Figures of {label}. Worst: the figure nearest its limit over every corner (and every",
-             "mismatch sample where the row has samples). Netlist: 'extracted' where kalvo_core and kalvo_amp",
+             "mismatch sample where the row has samples). Netlist: 'extracted' where " + ", ".join(drawn[:-1]) + " and " + drawn[-1],
              "run from their drawn layouts (capacitance only) and the other leaves as schematics; 'model' for",
              "the Python model fitted to those blocks' simulations; 'logic' for Icarus and the OpenROAD flow.",
              "Status 'pending' rows are on signoff/pending with their reason.", "",
@@ -377,13 +391,13 @@ def results(spec, report, label, limits):
         state = "met" if met else ("unmet, pending" if name in pending else "unmet")
         bench = spec_row["figure"].split(".")[0]
         if bench == "model" and name.startswith("buf_"):
-            netlist = "extracted core and amplifier (.noise in the model bench)"
+            netlist = f"{extracted} (.noise in the model bench)"
         elif bench == "model":
             netlist = "model (fitted to the extracted blocks)"
         elif bench in ("logic", "flow"):
             netlist = "logic"
         else:
-            netlist = "extracted core and amplifier"
+            netlist = extracted
         lines.append(f"| {name} | {about} | {limit} {unit} | {fmt(top['value'])} {unit} | {top['where']} | {netlist} | {state} |")
     lines += ["", f"Verdict of the run: {report['verdict']}."]
     return "\n".join(lines)

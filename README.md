@@ -33,9 +33,9 @@ beside it. kalvo_amp, kalvo_bias, kalvo_startup, kalvo_buf, kalvo_mux and kalvo_
 xschem: their .sch and
 .sym are the sources. Only the regular arrays (kalvo_core's unit strings, kalvo_trimsel's switch
 and decoder array) are typed out by `tools/schgen.py` from their block sources in `xschem/src/`
-and committed beside them. kalvo_core and kalvo_amp are also drawn in Magic (`layout/`, one Tcl
-script each on the kit's device generators; pictures in `doc/`), and the whole reference
-simulates their extraction. `spice/kalvo.spice` is the hand-written top (`kalvo_ana`,
+and committed beside them. kalvo_core, kalvo_amp, kalvo_bias and kalvo_buf are also drawn in
+Magic (`layout/`, one Tcl script each on the kit's device generators; pictures in `doc/`), and
+the whole reference simulates their extraction. `spice/kalvo.spice` is the hand-written top (`kalvo_ana`,
 `kalvo_open`, `kalvo`); `rtl/kalvo_tmctl.sv` is the test-mode controller, run in every transient
 bench through ngspice's d_cosim (Icarus); `kalvo/trim.py` is the product trim arithmetic;
 `benches/` holds the benches; `signoff/` the sign-off configurations and the list of open items;
@@ -181,11 +181,11 @@ against its reference model and its reset test in Icarus (tb/logic.py, the sign-
 `logic`) and prints `failures` and `unknown_outputs`. `make flow` takes the controller through the
 kit's stock OpenROAD flow on sky130hd (flow/flow.py with flow/config.mk and flow/constraint.sdc:
 CORNERS = slow fast, 5 % derate) into build/flow/ and prints its violations and worst setup and
-hold slacks. `make layout` draws kalvo_core and kalvo_amp from
+hold slacks. `make layout` draws kalvo_core, kalvo_amp, kalvo_bias and kalvo_buf from
 layout/*.tcl (Magic, the kit's generators) into build/layout/ with their pictures
-doc/kalvo_core_layout.png and doc/kalvo_amp_layout.png, and `make pex` extracts them,
-capacitance only, into build/pex/; signoff/kalvo_core.toml and signoff/kalvo_amp.toml sign
-each drawn leaf off alone (DRC, LVS, one row on the block). `make datasheet` draws the
+doc/kalvo_*_layout.png, and `make pex` extracts them, capacitance only, into build/pex/;
+signoff/kalvo_core.toml, signoff/kalvo_amp.toml, signoff/kalvo_bias.toml and
+signoff/kalvo_buf.toml sign each drawn leaf off alone (DRC, LVS, its rows on the block). `make datasheet` draws the
 datasheet's plots (doc/plots/) and writes its results section and a die's TC budget (doc/datasheet.md) from the whole
 run of signoff/kalvo.toml in build/signoff/kalvo, running it first if there is none; each plot
 names its run. `make crossings` runs each block's shortest bench at the crossings of
