@@ -381,7 +381,7 @@ v3 -176.0 $yEN
 # One metal3 line a net, 2 um apart; tracks of the OTA reach them from the left, tracks of the
 # output column from the right. The OTA's lines take the first four.
 set F [dict create VREF_BUF 174 OUT 176 VCN 178 VDDA 180 VBNF 182 VBPF 184 EN 186 ENB 188 VSS 190 \
-           CCT 192 SKS 194 PVS 196 X 198 XG 200 GATE 202 VDDS 204]
+           CCT 192 SKS 194 PVS 196 GATE 202 VDDS 204]
 # every via2 onto a line widens its extent
 set ext [dict create]
 proc onf {net y} {
@@ -422,9 +422,12 @@ foreach {name kind w l nf ne no ng body} $col {
     if {$isp && $last eq "n"} { set yb [expr {$yb + 3.0}] }
     set wf [expr {$w / double($nf)}]
     set cy [cyat $kind $wf $yb]
-    dev $name $kind $w $l $nf $cx $cy
+    # MN and MSH hold the local loop's node (X at MN's drains, XG at MSH's gate): their contacts and
+    # column metal cover 40 % of each finger, so that less of each column faces the gates beside it
+    set loop [expr {$name in {MN MSH}}]
+    dev $name $kind $w $l $nf $cx $cy 0 [expr {$loop ? {diffcov 40 viasrc 40 viadrn 40} : {}}]
     lassign $D($name) - - - - - - hx hy
-    if {$wf >= 8} { set te 2.5; set th 1.0 } elseif {$wf >= 5} { set te 1.3; set th 0.8 } elseif {$wf >= 4} { set te 1.05; set th 0.6 } else { set te 0.55; set th 0.5 }
+    if {$loop} { set te 0.5; set th 0.4 } elseif {$wf >= 8} { set te 2.5; set th 1.0 } elseif {$wf >= 5} { set te 1.3; set th 0.8 } elseif {$wf >= 4} { set te 1.05; set th 0.6 } else { set te 0.55; set th 0.5 }
     set xr [expr {$cx + $hx - 0.3}]
     if {$body} {
         bodytie $name [evens $nf]
@@ -433,14 +436,25 @@ foreach {name kind w l nf ne no ng body} $col {
     } else {
         track $name [evens $nf] [expr {$cy + $te}] $th [expr {[dict get $F $ne] - 0.4}] $xr
         onf $ne [expr {$cy + $te}]
-        track $name [odds $nf] [expr {$cy - $te}] $th [expr {[dict get $F $no] - 0.4}] $xr
-        onf $no [expr {$cy - $te}]
+        if {$no eq "X"} {
+            # X, the local loop's node, takes no line: MN's drains straight out right to RX
+            set yX [expr {$cy - $te}]
+            track $name [odds $nf] $yX $th [expr {$cx - $hx + 0.3}] [expr {$cx + $hx + 7.3}]
+        } else {
+            track $name [odds $nf] [expr {$cy - $te}] $th [expr {[dict get $F $no] - 0.4}] $xr
+            onf $no [expr {$cy - $te}]
+        }
     }
-    # gate: the strap out to the left, via1, metal2 to its line
+    # gate: the strap out to the left, via1, metal2 to its line (XG, MSH's gate: a short stub only)
     set yg [gate $name 1 [expr {$cx - $hx - 1.45}]]
     via via1 [expr {$cx - $hx - 1.2}] $yg
-    m2 [expr {[dict get $F $ng] - 0.4}] $yg 0.5 [expr {$cx - $hx - 1.0}]
-    onf $ng $yg
+    if {$ng eq "XG"} {
+        m2 [expr {$cx - $hx - 3.0}] $yg 0.5 [expr {$cx - $hx - 1.0}]
+        pin XG metal2 [expr {$cx - $hx - 3.0}] [expr {$yg - 0.25}] [expr {$cx - $hx - 2.0}] [expr {$yg + 0.25}]
+    } else {
+        m2 [expr {[dict get $F $ng] - 0.4}] $yg 0.5 [expr {$cx - $hx - 1.0}]
+        onf $ng $yg
+    }
     # the ring's bottom side to the body's line
     set yr [expr {$cy - $hy}]
     via via1 [expr {$cx - $hx + 0.8}] $yr
@@ -450,8 +464,9 @@ foreach {name kind w l nf ne no ng body} $col {
     set last [expr {$isp ? "p" : "n"}]
 }
 
-# RC (VREF_BUF to VCN) and RX (X to VDDS): single 0.35 um units with the generator's own ring,
-# right of the column; their ends reach the lines in metal4 over the column.
+# RX (X to VDDS) and RC (VREF_BUF to VCN): single 0.35 um units with the generator's own ring,
+# right of the column. RX's X end sits level with MN's drain track, which runs straight onto it;
+# the other ends reach their lines in metal4 over the column.
 proc resunit {name l x yb} {
     box [u $x] [u $yb] [u $x] [u $yb]
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w 0.35 l $l
@@ -471,12 +486,13 @@ proc resend {x ypad y net} {
     v3 $xl $y
     dict lappend ext $net $y
 }
-lassign [resunit RC 240.0 234.0 -37.0] xc yc
+lassign [resunit RX 160.0 234.0 [expr {$yX - 1.645}]] xc yc
+via via1 $xc $yX
+pin X metal2 [expr {$xc - 0.5}] [expr {$yX - 0.25}] $xc [expr {$yX + 0.25}]
+resend $xc [expr {$yc + 80.0 + 1.0}] [expr {$yc + 80.0 + 3.5}] VDDS
+lassign [resunit RC 240.0 240.0 -37.0] xc yc
 resend $xc [expr {$yc - 120.0 - 1.0}] [expr {$yc - 120.0 - 3.5}] VREF_BUF
 resend $xc [expr {$yc + 120.0 + 1.0}] [expr {$yc + 120.0 + 3.5}] VCN
-lassign [resunit RX 160.0 240.0 8.0] xc yc
-resend $xc [expr {$yc - 80.0 - 1.0}] [expr {$yc - 80.0 - 3.5}] X
-resend $xc [expr {$yc + 80.0 + 1.0}] [expr {$yc + 80.0 + 3.5}] VDDS
 
 # ============================ MIMs ============================
 # A MIM unit's cell (lower left at the box) is w + 1.86 by w + 0.4 um; its top plate (metal4) spans
@@ -560,7 +576,7 @@ dict for {n ys} $ext {
 }
 lab VCN metal3 [dict get $F VCN] 100.0
 lab VBPCF metal4 -100.0 $yVBPCF
-foreach n {VREF_BUF OUT GATE X XG EN ENB VDDA VSS} {
+foreach n {VREF_BUF OUT GATE EN ENB VDDA VSS} {
     set x [dict get $F $n]
     set y [tcl::mathfunc::max {*}[dict get $ext $n]]
     pin $n metal3 [expr {$x - 0.5}] [expr {$y - 0.45}] [expr {$x + 0.5}] [expr {$y + 0.45}]
