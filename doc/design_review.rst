@@ -569,6 +569,149 @@ are named with their design notes.
      - the rows with samples
      - noted: the notes give each such figure with its netlist and commit
 
+Round 8: review of the buffered output's landing (R1 to R5) and of the plan for the drawn IP (Y1 to Y6)
+-------------------------------------------------------------------------------------------------------
+
+R1 to R5 and Y3 to Y6 were repaired in the architecture's order item 6, before the drawing; D1 to
+D3 were met while building them. Y1, Y2 and Y5 belong to the drawn top (order item 7, the next
+issue). Figures: the whole run of signoff/kalvo.toml on @RUN@ (2026-12-26), with kalvo_core,
+kalvo_amp, kalvo_bias and kalvo_buf extracted, unless another run is named; the grid's are
+``make grid`` on @GRID@ (doc/grid_record.txt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 40 30 14
+
+   * - Finding
+     - Severity
+     - Failing case, and the fix
+     - Test or run that answers it
+     - Status
+   * - R1 EN_BUF's edges kick VREF
+     - serious
+     - On the whole IP, EN_BUF's rise lifted VREF by 18.0 mV and its fall by 4.3 mV at tt (15 to
+       23 mV in the review): kalvo_buf's switches joined the shared VBP and VBN to gate lines
+       held at the rails, and MPCA/MPCB's 1 pF of gate sat on VBPC. Fix: VBP, VBPC and VBN reach
+       the buffer through about 1 MOhm of res_high_po and 2.3 pF of MIM each (2.3 to 3.3 us); the
+       gates stay on the filtered lines; EN cuts the currents at the devices' sources (MTS,
+       MSKS, MPVS) and CC through a transmission gate. No filter carries DC current, so the
+       shared lines sit at the same voltage in both modes (notes/buf-en-kick.md).
+     - own rows ``buf_toggle_vref`` (1 mV) and ``buf_toggle_wake`` (10 us), bench
+       ``buf_toggle`` on the whole IP; planted fault ``buf_gate_line_unfiltered`` (the gate line
+       joined back to VBN with no filter) fails ``buf_toggle_vref``
+     - answered: @TOGGLE@
+   * - R2 a bias device leaves saturation inside the range
+     - serious
+     - At ss, 2.7 V, 85 C, res low the vbnc source MP3 kept 0.28 V of VSD (VDSAT 0.34 V) and
+       psna_closed_vs_budget read 22.1 dB. Fix: a low-voltage cascode bias: MP3 on its own
+       low-overdrive line VBPW (MP7 32/4, fed by MN8 4/16), feeding a replica of the OTA's
+       cascodes (MN3 8/8) over MN7 (0.8/20, the sinks' L, below saturation), so that vbnc follows
+       the folding sinks' VDSAT. The loop bench prints the least VDS - VDSAT over the current
+       sources and cascodes of kalvo_bias, kalvo_amp and kalvo_buf, selected by one rule a block
+       (their gate nets; benches/headroom.py, with tests) on schematic and extracted netlists
+       alike (notes/crossing-ss-hot-rc-low.md, notes/ngspice-headroom-probe.md).
+     - own row ``bias_headroom`` (50 mV, bench ``loop``); ``make grid``
+     - answered at the five corners: @HEADROOM@; psna_closed_vs_budget @PCVB@. Grid: @GRIDR2@
+   * - R3 the buffer cannot sink
+     - moderate
+     - buf_load's sweep started at 0 uA. The buffer sinks 8.75 uA within 0.5 mV at ss_cold (12.5
+       at tt, 18.75 at ff_hot), so no circuit change: the sweep now runs from 5 uA sunk to 50 uA
+       sourced and the bench prints both limits; the datasheet gives them.
+     - own row ``buf_load_dc`` over the new sweep; buf_load's sink_ua and source_ua
+     - answered: @LOADDC@
+   * - R4 supply current over the range not stated
+     - moderate
+     - The datasheet gave tt only. Fix: a generated table, typical and largest over the five
+       corners and the grid, with the buffer on (ramp) and off (testmode, 40 us after EN_BUF
+       fell), each naming its run.
+     - the datasheet's "Supply current" table (tools/datasheet.py); testmode's idd_on_ua and
+       idd_off_ua; tools/grid_summary.py now keeps every printed figure of a grid run
+     - answered: @CURRENTS@
+   * - R5 the buffer relaxes while its input charges
+     - moderate
+     - CC's switch was a PMOS alone with its body at VDDA, off below OUT of about 1.3 V, so while
+       VF was low the outer loop had no dominant pole and relaxed. Fix kept: CC through a
+       transmission gate: no relaxation at any corner, the buffer slews once VF passes about
+       0.5 V and then tracks. Not met: the native pair and its tail work only above VF of about
+       0.5 V (VF is about 0.46 V at 20 us at tt), VCN follows the lagging output, and a ramp lag
+       of about 19 mV at 20 us needs an outer loop near 500 kHz that the current, noise and 1 nF
+       margin budgets do not leave. Four attempts in notes/buf-start-up-tracking.md.
+     - own row ``buf_track`` (10 mV, bench ``ramp``)
+     - open, pending: @TRACK@
+   * - Y1 the drawn top and the simulated top could differ
+     - (not accepted as stated)
+     - kalvo_analog, kalvo_ana with the three loop pairs joined, for the drawn top's LVS.
+     - the next issue (order item 7)
+     - open: the top cell is not drawn yet
+   * - Y2 the integrator's views match no layout
+     - serious
+     - Views named for drawn cells (kalvo_analog, kalvo_tmctl).
+     - the next issue: signoff's lef check on kalvo_analog
+     - open: no view is built yet
+   * - Y3 kalvo_bias's own row would fail a correct drawing
+     - moderate
+     - The row is the bias's start-up on the block alone, current 20 us after a 10 us ramp within
+       5 % of its final value, with no absolute window.
+     - signoff/kalvo_bias.toml, row ``bias_startup_alone`` (bench bias_startup), on the extracted
+       block
+     - answered: @Y3@
+   * - Y4 cutting a mirror output at its drain still kicks the line
+     - moderate
+     - The filters of R1 carry whatever charge EN moves; EN cuts at the sources behind them, and
+       no gate line is switched.
+     - R1's rows and fault
+     - answered with R1
+   * - Y5 the top's straps are judged only at 100 kHz
+     - moderate
+     - The core and amplifier on their own VSS strap, VREF shielded, the hold-down's current
+       limited; R1's row on the extracted top.
+     - the next issue
+     - open: the top cell is not drawn yet
+   * - Y6 route 4 with the buffer off drives the pin to 0 V
+     - moderate
+     - kalvo_mux's fourth gate is S3 AND EN (a 3.3 V NAND and inverter inside the mux), so route 4
+       with the buffer off leaves the pin undriven. The row's figure is the pin's move under
+       route 4 beyond its own decay into 10 MOhm || 10 pF: a pin at 0 V cannot tell an undriven
+       pin from one held at VSS (notes/mux-route4-buffer-off.md).
+     - testmode bench pass 5 (EN_BUF low, route 4, VBE1, an exit on VBE1): own row
+       ``testmode_route4_off`` (50 mV); its VBE1 read joins ``testmode_route``, its exit
+       ``exit_on_vbe_routes_vref`` and ``exit_on_vbe_pin``
+     - answered: @Y6@; the mux before the fix read 210.1 mV at tt
+   * - D1 the drawn bias carried 10 % less current than its schematic
+     - moderate
+     - The matched drawing splits MN2 into 2/4 fingers (MN1's unit) and MP1/MP2 into 4/4 fingers;
+       the kit's models are binned by finger width, so K and the current moved (V(RS_TOP) 0.1218
+       against 0.1348 V at tt, the whole IP 60.85 against 68.77 uA). LVS merges parallel fingers
+       and cannot see it. Fix: the schematic shows the drawn fingers and RS's units are 1.41/15.9
+       (were 1.41/17) in both (notes/bias-layout-units-current.md).
+     - bias_startup on the extracted block and the schematic: 0.12826 and 0.12839 V on RS at tt
+     - answered
+   * - D2 psna_closed_vs_budget's balance moves with each netlist
+     - serious (as C4)
+     - The row holds while the closed loop's extra supply paths stay in a window (k between 1.71
+       and 2.41 in (1 - k) h/(1+T)); the drawn bias's units took it to 3.17 dB at ff_hot, and
+       extracting the bias moved it by up to 1.3 dB. MN7 went from 0.65/20 to 0.8/20 to hold the
+       five corners. The cause is C4's; no bias sizing held every grid point
+       (notes/crossing-ss-hot-rc-low.md).
+     - own row ``psna_closed_vs_budget``; ``make grid``
+     - answered at the five corners: @PCVB@; open on the grid: @GRIDPCVB@
+   * - D3 the buffer's wiring beside VF slowed its wake
+     - moderate
+     - The first clean drawing of kalvo_buf woke in 37 us at tt: VF, 1.2 MOhm behind RF, had 67 fF
+       to VREF_BUF and 74 fF to DA. The pair's gate lines went off the cells, contacts over 40 %
+       of each finger, DB's tracks over the B units only (notes/buf-layout-vf-coupling.md).
+     - rows ``buf_wake`` and ``buf_toggle_wake`` on the extracted buffer
+     - answered: @WAKE@
+   * - D4 the buffer's cascodes side by side, not interdigitated
+     - minor
+     - "The drawn IP" asks for kalvo_buf's mirror and cascodes interdigitated. The mirror MPA/MPB is
+       one A B B A cell; the cascode pairs MPCA/MPCB and MNCA/MNCB are matched pairs side by side,
+       mirrored about the axis, because interleaving them puts an NA column beside an OUT column
+       (the amplifier's note "Interdigitated cascodes put OUT next to LEFT"). The input pair has no
+       row-end dummies (the amplifier's has).
+     - LVS and the buffer's rows on the extracted block (signoff/kalvo_buf.toml)
+     - noted: the cascodes' mismatch enters buf_dc_samples, met
+
 Grid
 ----
 

@@ -16,13 +16,14 @@ import sys
 import tomllib
 from pathlib import Path
 
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s+=\s+(\S+)$")
 ROW_MISSED = re.compile(r"^row ([a-z0-9_]+), (?:missed|unmet|failed)[^:]*: ([^(]*\([^)]*\))")
 ROW_UNMEASURED = re.compile(r"^row ([a-z0-9_]+), not measured: (.{0,90})")
 
 
 def figures(run_log: Path) -> list[tuple[str, str]]:
-    """The name = value lines that the deck printed, in order, the last value of a name kept."""
+    """The name = value lines that the deck printed (its .meas results and its print lines), in
+    order, the last value of a name kept."""
     found: dict[str, str] = {}
     if run_log.is_file():
         for line in run_log.read_text(errors="replace").splitlines():
