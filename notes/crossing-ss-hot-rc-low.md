@@ -70,3 +70,16 @@ commit 5d4d8b8-era main, kalvo_bias extracted). MN7's width, schematic bias, the
 - 0.5/20: 1.16 / 1.89 / 2.53 / 2.95 / 3.52 dB; 84.4 mV.
 - 0.8/20: 1.63 / 2.30 / 1.69 / 1.39 / 2.06 dB; 60.7 mV (kalvo_amp's folding sink at ff_hot_2v7).
 Kept 0.8/20. The grid's points are judged again by make grid after it.
+
+The whole run of signoff/kalvo.toml on e6435e7 (every leaf that is drawn extracted: core,
+amplifier, bias, buffer) read psna_closed_vs_budget 1.98 / 2.34 / 2.78 / 2.20 / 2.68 dB (tt /
+ss_cold / ff_hot / ss_hot_2v7 / ff_hot_2v7), met, but the locked row model_match 3.58 dB at ff_hot
+and 3.53 dB at ff_hot_2v7: the model is h/(1+T), and the fit adds about 0.8 dB to the 2.7 dB gap.
+Further attempts, loop bench at the five corners with the bias drawn and extracted (psna_closed
+at ff_hot / ff_hot_2v7; least headroom): MN7 0.7/20: 2.96 / 2.94 dB, 87 mV; MN7 0.9/20: 2.57 /
+2.40 dB, 24 mV (kalvo_amp's folding sink out of saturation); MN3 4/8: 2.87 / 2.80 dB; MN3 2/8:
+3.02 / 3.02 dB; MN3 1/8 and 0.42/8: 2.69 / 2.50 dB with ss_cold 2.57 dB; MN8 6/16: 3.38 / 4.03
+dB; the earlier generator (MP3 16/8 on vbp into the 0.42/8 diode) with the drawn units: 15.0 and
+18.8 dB. The gap at ff tracks XR, the level that keeps the folding sinks saturated, so headroom
+and the balance pull against each other. Kept MN7 0.8/20, MN3 8/8, MN8 4/16; model_match stands
+on signoff/pending.
