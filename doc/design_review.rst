@@ -4,13 +4,15 @@ Kalvo design review table
 The one review document of the project. Every round of review and every finding in it, with its
 failing case, its severity, the fix (or why there is none) and the test or run that shows it
 answered, or 'open' with why. "CI" below is ``.ci/run`` on a clean clone with an empty HOME
-(``make test``: pytest, then ``signoff run`` on signoff/kalvo.toml, signoff/kalvo_amp.toml and
+(``make test``: pytest, then ``signoff run`` on signoff/kalvo.toml and on each drawn leaf's own
+configuration, signoff/kalvo_amp.toml, signoff/kalvo_bias.toml, signoff/kalvo_buf.toml and
 signoff/kalvo_core.toml); figures quoted are from the CI run named in the section's head, at the
 five corners of the locked limits: tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -20 C, res and cap
 high), ff_hot (ff, 3.6 V, 85 C, res and cap low), ff_hot_2v7 (ff, 2.7 V, 85 C, res and cap low)
 and ss_hot_2v7 (ss, 2.7 V, 85 C, res and cap high); mismatch rows on 30 fixed-seed samples at tt.
-Since the second issue the core and the amplifier are drawn and the whole reference simulates
-their extraction (capacitance only); the other leaves are schematics.
+Since the second issue the core and the amplifier are drawn, and since round 8 the bias and the
+buffer too; the whole reference simulates their extraction (capacitance only); the other leaves
+are schematics.
 
 Figures: CI run of commit bf9a7f7 (2026-12-25), unless another run is named; rounds 5 to 7 and the
 grid name their runs. Rounds 1 to 3 were first answered on the CI runs of 7c44c2b and f7443d7; every
@@ -574,9 +576,10 @@ Round 8: review of the buffered output's landing (R1 to R5) and of the plan for 
 
 R1 to R5 and Y3 to Y6 were repaired in the architecture's order item 6, before the drawing; D1 to
 D3 were met while building them. Y1, Y2 and Y5 belong to the drawn top (order item 7, the next
-issue). Figures: the whole run of signoff/kalvo.toml on @RUN@ (2026-12-26), with kalvo_core,
+issue). Figures: the whole run of signoff/kalvo.toml on e6435e7 (2026-12-26; the CI run of 40a05eb,
+the same circuits, gave the same figures), with kalvo_core,
 kalvo_amp, kalvo_bias and kalvo_buf extracted, unless another run is named; the grid's are
-``make grid`` on @GRID@ (doc/grid_record.txt).
+``make grid`` on 0e7c1af, whose drawn buffer is the one before 018508c (the X node's wiring); the grid was not run again after it (doc/grid_record.txt).
 
 .. list-table::
    :header-rows: 1
@@ -599,7 +602,7 @@ kalvo_amp, kalvo_bias and kalvo_buf extracted, unless another run is named; the 
      - own rows ``buf_toggle_vref`` (1 mV) and ``buf_toggle_wake`` (10 us), bench
        ``buf_toggle`` on the whole IP; planted fault ``buf_gate_line_unfiltered`` (the gate line
        joined back to VBN with no filter) fails ``buf_toggle_vref``
-     - answered: @TOGGLE@
+     - answered: VREF moves 0.11 (ss_cold) to 0.28 mV (ff_hot_2v7); VREF_BUF within 0.1 % 2.2 (ff_hot) to 8.2 us (ff_hot_2v7) after the rise; the fault reads 2.12 mV at tt (scratch copy of 515fa10). Supply current with the buffer on 67.25 uA at tt (own row supply_current_buf_on, 72 uA)
    * - R2 a bias device leaves saturation inside the range
      - serious
      - At ss, 2.7 V, 85 C, res low the vbnc source MP3 kept 0.28 V of VSD (VDSAT 0.34 V) and
@@ -611,14 +614,14 @@ kalvo_amp, kalvo_bias and kalvo_buf extracted, unless another run is named; the 
        (their gate nets; benches/headroom.py, with tests) on schematic and extracted netlists
        alike (notes/crossing-ss-hot-rc-low.md, notes/ngspice-headroom-probe.md).
      - own row ``bias_headroom`` (50 mV, bench ``loop``); ``make grid``
-     - answered at the five corners: @HEADROOM@; psna_closed_vs_budget @PCVB@. Grid: @GRIDR2@
+     - answered at the five corners: bias_headroom 59.7 mV (ff_hot_2v7, kalvo_amp's folding sink) to 110.6 mV; MP3 saturated at every grid point; psna_closed_vs_budget 1.98 (tt) to 2.78 dB (ff_hot). Grid: psna_closed_vs_budget past 3 dB at three of 28 points (3.92 dB at ss 2.7 V 85 C res/cap low, was 22.1; 3.76 at ff 2.7 V -20 C res/cap high; 3.46 at ss 3.6 V 85 C res/cap low), bias_headroom under 50 mV at three (27.6 and 38.3 mV, kalvo_buf's cascode MNCA; 49.4 mV, kalvo_amp's folding sink): open, on signoff/pending (grid_psna_closed_vs_budget, grid_bias_headroom); and the locked model_match misses at ff_hot and ff_hot_2v7 (3.58 and 3.53 dB) since this repair, pending with its attempts
    * - R3 the buffer cannot sink
      - moderate
      - buf_load's sweep started at 0 uA. The buffer sinks 8.75 uA within 0.5 mV at ss_cold (12.5
        at tt, 18.75 at ff_hot), so no circuit change: the sweep now runs from 5 uA sunk to 50 uA
        sourced and the bench prints both limits; the datasheet gives them.
      - own row ``buf_load_dc`` over the new sweep; buf_load's sink_ua and source_ua
-     - answered: @LOADDC@
+     - answered: buf_load_dc 0.00026 mV worst (ss_cold) from 5 uA sunk to 50 uA sourced; sink limit at 0.5 mV 8.5 uA (ss_cold) to 20 uA (ff_hot), source limit 227 uA (ss_cold) to 1000 uA or more (ff_hot, the sweep's end)
    * - R4 supply current over the range not stated
      - moderate
      - The datasheet gave tt only. Fix: a generated table, typical and largest over the five
@@ -626,7 +629,7 @@ kalvo_amp, kalvo_bias and kalvo_buf extracted, unless another run is named; the 
        fell), each naming its run.
      - the datasheet's "Supply current" table (tools/datasheet.py); testmode's idd_on_ua and
        idd_off_ua; tools/grid_summary.py now keeps every printed figure of a grid run
-     - answered: @CURRENTS@
+     - answered: 67.3 uA typical with the buffer on, 51.1 uA off; 43.6 to 109.2 uA on over the five corners, 40.0 to 119.7 uA over the grid (datasheet, Supply current)
    * - R5 the buffer relaxes while its input charges
      - moderate
      - CC's switch was a PMOS alone with its body at VDDA, off below OUT of about 1.3 V, so while
@@ -637,7 +640,7 @@ kalvo_amp, kalvo_bias and kalvo_buf extracted, unless another run is named; the 
        of about 19 mV at 20 us needs an outer loop near 500 kHz that the current, noise and 1 nF
        margin budgets do not leave. Four attempts in notes/buf-start-up-tracking.md.
      - own row ``buf_track`` (10 mV, bench ``ramp``)
-     - open, pending: @TRACK@
+     - open, pending: buf_track 18.8 mV (ff_hot) to 682.1 mV (ss_cold), limit 10 mV; no relaxation at any corner
    * - Y1 the drawn top and the simulated top could differ
      - (not accepted as stated)
      - kalvo_analog, kalvo_ana with the three loop pairs joined, for the drawn top's LVS.
@@ -654,7 +657,7 @@ kalvo_amp, kalvo_bias and kalvo_buf extracted, unless another run is named; the 
        5 % of its final value, with no absolute window.
      - signoff/kalvo_bias.toml, row ``bias_startup_alone`` (bench bias_startup), on the extracted
        block
-     - answered: @Y3@
+     - answered: bias_startup_alone 0.0 % at tt, ss_cold and ff_hot (signoff run signoff/kalvo_bias.toml, SIGNOFF PASS, on 2901fa8); the whole IP's bias_startup 0.73 % worst (ss_cold)
    * - Y4 cutting a mirror output at its drain still kicks the line
      - moderate
      - The filters of R1 carry whatever charge EN moves; EN cuts at the sources behind them, and
@@ -676,7 +679,7 @@ kalvo_amp, kalvo_bias and kalvo_buf extracted, unless another run is named; the 
      - testmode bench pass 5 (EN_BUF low, route 4, VBE1, an exit on VBE1): own row
        ``testmode_route4_off`` (50 mV); its VBE1 read joins ``testmode_route``, its exit
        ``exit_on_vbe_routes_vref`` and ``exit_on_vbe_pin``
-     - answered: @Y6@; the mux before the fix read 210.1 mV at tt
+     - answered: route4_off_pin_mv 0.012 (ff_hot) to 0.17 mV (ss_cold); the VBE1 read after it within testmode_route (1.71 mV worst, ss_cold); the mux before the fix read 210.1 mV at tt
    * - D1 the drawn bias carried 10 % less current than its schematic
      - moderate
      - The matched drawing splits MN2 into 2/4 fingers (MN1's unit) and MP1/MP2 into 4/4 fingers;
@@ -694,14 +697,14 @@ kalvo_amp, kalvo_bias and kalvo_buf extracted, unless another run is named; the 
        five corners. The cause is C4's; no bias sizing held every grid point
        (notes/crossing-ss-hot-rc-low.md).
      - own row ``psna_closed_vs_budget``; ``make grid``
-     - answered at the five corners: @PCVB@; open on the grid: @GRIDPCVB@
+     - answered at the five corners: 1.98 (tt) to 2.78 dB (ff_hot); open on the grid: three grid points, 3.46 to 3.92 dB (R2 above); model_match, the model against the transistors, misses at ff_hot and ff_hot_2v7 (3.58, 3.53 dB; the fit adds about 0.8 dB), pending
    * - D3 the buffer's wiring beside VF slowed its wake
      - moderate
      - The first clean drawing of kalvo_buf woke in 37 us at tt: VF, 1.2 MOhm behind RF, had 67 fF
        to VREF_BUF and 74 fF to DA. The pair's gate lines went off the cells, contacts over 40 %
        of each finger, DB's tracks over the B units only (notes/buf-layout-vf-coupling.md).
      - rows ``buf_wake`` and ``buf_toggle_wake`` on the extracted buffer
-     - answered: @WAKE@
+     - answered: buf_wake 2.2 to 4.8 us, buf_toggle_wake 2.2 to 8.2 us (ff_hot_2v7) on the extracted buffer
    * - D4 the buffer's cascodes side by side, not interdigitated
      - minor
      - "The drawn IP" asks for kalvo_buf's mirror and cascodes interdigitated. The mirror MPA/MPB is
@@ -718,24 +721,22 @@ Grid
 ``make grid`` (benches/grid.toml, outside CI): the benches with the controller (ramp, testmode)
 and the loop bench at every process (tt, ss, ff, sf, fs) at 2.7 and 3.6 V and at -20 and 85 C,
 and for ss and ff with the passives at the other end as well: 28 corners, 84 runs. Record:
-doc/grid_record.txt, ``make grid`` on commit 408f5b5, 2026-12-26 (design review, S2 and S3).
-Every run ran to its end; none stopped with an error. Earlier grid runs, with their failures
-(notes/buf-op-and-ac-solver.md): on 0139b43, stopped by hand after 60 of 84 runs, the loop bench
-stopped at ss, 2.7 V, -20 C, res/cap low and at ff, 2.7 V, -20 C, res/cap high (no operating
-point) and at ss, 3.6 V, -20 C, res/cap low (divide error), and gave no routed margin at ss,
-2.7 and 3.6 V, -20 C; on 90126a5 every run ran but one, the loop bench at ss, 2.7 V, -20 C, res/cap low
-(30 minutes in the transient fallback).
+doc/grid_record.txt, ``make grid`` on commit 0e7c1af, 2026-12-26 (design review, S2, S3 and R2),
+with kalvo_core, kalvo_amp, kalvo_bias and kalvo_buf extracted; every printed figure of each run is
+kept (tools/grid_summary.py). Every run ran to its end; none stopped with an error. The earlier
+record (408f5b5) is in the file's history; earlier grid runs, with their failures
+(notes/buf-op-and-ac-solver.md): on 0139b43, stopped by hand after 60 of 84 runs; on 90126a5 every
+run ran but one.
 
-- ramp: settle error 0.012 % worst (ss, 3.6 V, 85 C, res/cap low; limit 1 %), bias start 0.066 %
-  worst (limit 5 %), injector 29.7 nA worst (limit 100 nA), VREF_BUF settling 180 us worst (ff,
-  2.7 V, 85 C, res/cap high; limit 300 us). Supply current 40 to 122 uA: above 80 uA at ten
-  hot or low-resistance points, which the row does not bind (the specification states it at tt).
-- testmode: route error 1.574 mV worst (ff, 2.7 V, -20 C, res/cap high; limit 2 mV), exit move
-  0.364 mV and override exit 0.361 mV worst (ff, 3.6 V, 85 C, res/cap high; limit 1 mV), VREF_BUF
-  route 0.327 mV worst (limit 2 mV), exit on VBE1 0.006 mV and its pin 0.154 mV worst.
-- loop: phase margin 49.9 deg worst (ss, 3.6 V, 85 C, res/cap low; limit 45), loop gain at 1 Hz
-  68.6 dB least (limit 60). psna_closed_vs_budget misses at six points (S3 above), 0.69 to 22.1 dB
-  over the 28.
+- ramp: buf_track misses at all 28 points (R5, pending). Supply current 40.0 to 119.7 uA with the
+  buffer on: above 80 uA at nine hot or low-resistance points, which the row does not bind (the
+  specification states it at tt; supply_current_buf_on likewise).
+- testmode: every row met at the 28 points, route 4 with the buffer off included.
+- loop: psna_closed_vs_budget past 3 dB at three points (3.92 dB at ss 2.7 V 85 C res/cap low,
+  3.76 dB at ff 2.7 V -20 C res/cap high, 3.46 dB at ss 3.6 V 85 C res/cap low; six points up to
+  22.1 dB before R2), bias_headroom under 50 mV at three (27.6 mV at ss 2.7 V 85 C res/cap low and
+  38.3 mV at sf 2.7 V 85 C, kalvo_buf's cascode MNCA; 49.4 mV at sf 2.7 V -20 C, kalvo_amp's
+  folding sink). Both on signoff/pending (grid_psna_closed_vs_budget, grid_bias_headroom).
 
 Crossings
 ---------
@@ -802,6 +803,7 @@ Every locked row these benches print holds at every crossing. One own row misses
 ``psna_closed_vs_budget`` at ss_hot_2v7_rc_low, 22.1 dB against 3 dB, with PSNA itself at -96.3 dB
 at DC and -39.2 dB at 100 kHz. Cause and three recorded attempts: notes/crossing-ss-hot-rc-low.md
 (the vbpc diode went from 1/4 to 2/4 for it, which mended h0 there, +0.04 -> -24.3 dB; the vbnc
-source MP3 still leaves saturation, so the folding nodes ride VDDA). Listed: open, and on
-signoff/pending as the project's row ``crossing_ss_hot_2v7_rc_low``; it is not one of the locked
-corners, so no CI row judges it.
+source MP3 then still left saturation, so the folding nodes rode VDDA). Since R2 (round 8) MP3 is
+saturated there and the row reads 3.92 dB at the same point of the grid (make grid on 0e7c1af);
+the crossings were not run again. Listed: open, in signoff/pending's row
+``grid_psna_closed_vs_budget``; it is not one of the locked corners, so no CI row judges it.
