@@ -3,9 +3,9 @@
 * (VCCD level, 10 ns edges) is high at the operating point, falls at 20 us and rises at 100 us.
 * Figures: vref_fall_mv and vref_rise_mv (VREF's largest move from its value just before the edge,
 * from the edge to 50 us later), toggle_vref_mv (the larger of the two), toggle_wake_us (from the
-* rise until VREF_BUF stays within 0.1 % of its final value, at 180 us); idd_off_ua, the current
-* from both supplies with the buffer off (mean of 80-100 us), for the datasheet; printed only when
-* VREF and VREF_BUF are within 100 mV of 1.2 V at the start and the end.
+* rise until VREF_BUF stays within 0.1 % of its final value, at 180 us); printed only when VREF
+* and VREF_BUF are within 100 mV of 1.2 V at the start and the end. The supply current with the
+* buffer off is the testmode bench's (idd_off_ua), which the datasheet reads.
 .param vdd=3.3 vccd=1.8
 .include ../spice/kalvo.spice
 Xdut vdda 0 vccd vref tpin 0 0 0 0 0 0 0 vref_buf en_buf kalvo
@@ -18,7 +18,7 @@ Cpin tpin 0 10p
 Cbuf vref_buf 0 100p
 Rbuf vref_buf 0 24k
 .control
-save v(vref) v(vref_buf) i(vdd) i(vccd)
+save v(vref) v(vref_buf)
 tran 10n 180u
 meas tran vr0 find v(vref) at=19.99u
 meas tran vb0 find v(vref_buf) at=19.99u
@@ -43,11 +43,7 @@ if ok
   let verr = abs(v(vref_buf) - vbend)/vbend
   meas tran twake when verr=1e-3 cross=last from=100u
   let toggle_wake_us = (twake - 100u)*1e6
-* the supply current with the buffer off, settled
-  meas tran idd_off avg i(vdd) from=80u to=100u
-  meas tran iccd_off avg i(vccd) from=80u to=100u
-  let idd_off_ua = -(idd_off + iccd_off)*1e6
-  print vref_fall_mv vref_rise_mv toggle_vref_mv toggle_wake_us idd_off_ua
+  print vref_fall_mv vref_rise_mv toggle_vref_mv toggle_wake_us
 else
   echo "op_ok = 0"
 end
