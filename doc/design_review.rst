@@ -715,6 +715,26 @@ kalvo_amp, kalvo_bias and kalvo_buf extracted, unless another run is named; the 
      - LVS and the buffer's rows on the extracted block (signoff/kalvo_buf.toml)
      - noted: the cascodes' mismatch enters buf_dc_samples, met
 
+Round 9: the documents against the rows (V1)
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 40 30 14
+
+   * - Finding
+     - Severity
+     - Failing case, and the fix
+     - Test or run that answers it
+     - Status
+   * - V1 documents overclaimed
+     - moderate
+     - buf_loop, buf_psna_band and buf_wake hold only at their benches' load and off time; RST_N
+       at power-up, reset from VBE routes and TCK's corner were unstated or wrong. The datasheet
+       now states them.
+     - none: documents only
+     - answered
+
 Grid
 ----
 

@@ -36,7 +36,7 @@ sys.path.insert(0, str(ROOT))
 from kalvo import serial  # noqa: E402
 from kalvo.serial import CMD_EXIT, CMD_ROUTE_VBE1, CMD_ROUTE_VBE2, CMD_ROUTE_VBUF, CMD_ROUTE_VREF, KEY, Wait  # noqa: E402
 
-PERIOD = 3e-6   # one TCK of break-before-make must outlast the VREF switch's slowed opening (1.8 us at ss_cold)
+PERIOD = 3e-6   # one TCK of break-before-make must outlast the VREF switch's slowed opening, longest at ss_hot_2v7
 START = 40e-6
 SETTLE_VREF, SETTLE_VBE = 100e-6, 150e-6
 AFTER_EXIT = 60e-6

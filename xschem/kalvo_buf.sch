@@ -283,9 +283,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -440 0 0 {name=CC W=56 L=56 MF=4 model=ca
 N 2800 -410 2800 300 {lab=VSS}
 T {CC: four MIM 56 x 56 um, 25 pF to VSS: the outer
 loop's dominant pole, unity gain 125 to 260 kHz
-(59 deg or more at 1 nF, settling within 2 us of a
-load step); its size sets the buffer's own noise,
-a few times kT/CC} 2840 -400 0 0 0.2 0.2 {}
+(59 deg or more at 1 nF with no DC load, settling
+within 2 us of a load step); its size sets the
+buffer's own noise, a few times kT/CC} 2840 -400 0 0 0.2 0.2 {}
 T {output stage} 3400 -1060 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3780 -930 0 0 {name=MH W=40 L=1 nf=4 model=pfet_g5v0d10v5 spiceprefix=X ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725}
 C {lab_pin.sym} 3760 -930 0 0 {name=l77 sig_type=std_logic lab=ENB}
@@ -308,7 +308,7 @@ current, VSG(MSH)/RX, 5.5 to 7.5
 uA, and X's resistance: the
 local loop's gain (about 25) and
 its pole at X, for 55 deg or
-more at 20 pF} 3540 -785 0 1 0.2 0.2 {}
+more at 20 pF with no DC load} 3540 -785 0 1 0.2 0.2 {}
 N 3500 -690 3500 -650 {lab=X}
 N 3300 -650 3500 -650 {lab=X}
 N 3500 -650 3500 -530 {lab=X}

@@ -70,7 +70,7 @@ their footer. The rest of this sheet is fixed text, kept with the design.
 | EN_BUF | input | VCCD | buffer enable, active high; low, or VCCD absent: the buffer is off (100 nA or less) and VREF_BUF is held at VSS |
 | TPIN | inout | analog | test pin; open (undriven) when test mode is off and when VCCD is absent |
 | TRIM[3:0] | input | VCCD | fuse code, two's complement; 0 (unblown) selects the centre tap |
-| RST_N | input | VCCD | controller reset, active low, asynchronous |
+| RST_N | input | VCCD | controller reset, active low, asynchronous; held low from power-up until VCCD is up |
 | TCK | input | VCCD | serial clock from the tester |
 | TDI | input | VCCD | serial data, MSB first, sampled on TCK rising |
 
@@ -84,7 +84,7 @@ their footer. The rest of this sheet is fixed text, kept with the design.
 | VREF load | up to 2 pF, no DC current |
 | VREF_BUF load | 20 pF to 1 nF to VSS, DC from 5 uA sunk to 50 uA sourced |
 | Test pin load (tester) | 10 MOhm in parallel with 10 pF |
-| TCK (tester) | up to 333 kHz in the benches (one TCK must outlast the VREF switch's slowed opening, 1.8 us at ss_cold) |
+| TCK (tester) | up to 333 kHz in the benches (one TCK must outlast the VREF switch's slowed opening, which is longest at ss_hot_2v7) |
 
 The five sign-off corners: tt (3.3 V, 27 C, VCCD 1.8 V), ss_cold (ss, 2.7 V, -20 C, resistors
 and capacitors high, VCCD 1.6 V), ff_hot (ff, 3.6 V, 85 C, low, VCCD 1.95 V), ff_hot_2v7 (ff,
@@ -111,15 +111,17 @@ the bias current follows the resistor corner (res low, hot: highest).
 
 ## Power-up
 
-VDDA and VCCD may come in either order. The bias generator and the start-up injector bring VREF
-up within 20 us of a 10 us VDDA ramp at every corner (start-up plot below). The fuse code reaches
-the core through level shifters powered from VCCD: **while VCCD is absent the code reads 0 (the
-untrimmed centre tap) and the test pin stays open**. The trim therefore holds from VCCD's
-arrival: VREF settles first to its untrimmed value, within 20 us of VDDA, and then to its
-trimmed value within 20 us of VCCD reaching its level. A system that needs the trimmed VREF
-must count the settling from the later of the two supplies. The benches ramp and ramp_late
-show both orders with fuse code -5 (rows settle, late_logic_supply_settle,
-late_logic_trim_settle, late_logic_trim_step and late_logic_supply_pin).
+VDDA and VCCD may come in either order. The controller has no reset of its own. RST_N must be held
+low from power-up until VCCD is up (the chip's power-on reset) and never tied high; without that
+reset SEL, the override and the lock come up unknown. The bias generator and the start-up injector
+bring VREF up within 20 us of a 10 us VDDA ramp at every corner (start-up plot below). The fuse
+code reaches the core through level shifters powered from VCCD: **while VCCD is absent the code
+reads 0 (the untrimmed centre tap) and the test pin stays open**. The trim therefore holds from
+VCCD's arrival: VREF settles first to its untrimmed value, within 20 us of VDDA, and then to its
+trimmed value within 20 us of VCCD reaching its level. A system that needs the trimmed VREF must
+count the settling from the later of the two supplies. The benches ramp and ramp_late show both
+orders with fuse code -5 (rows settle, late_logic_supply_settle, late_logic_trim_settle,
+late_logic_trim_step and late_logic_supply_pin).
 
 ## The buffered output (VREF_BUF, EN_BUF)
 
@@ -138,23 +140,31 @@ the ADCs' reference lines. VREF itself, and its rows, are the same with the buff
   buf_load_dc). Measured limits at 0.5 mV (buf_load bench, the CI run of 40a05eb): sink 8.5 uA
   at ss_cold, 12.75 uA at tt and ss_hot_2v7, 19 to 20 uA at ff; source 227 uA at ss_cold, 270 uA at
   ss_hot_2v7, 365 uA at ff_hot_2v7, 901 uA at tt, 1000 uA or more at ff_hot (the sweep's end).
+  At the ends of this range the buffer's loops have far less than 45 deg of phase margin, and
+  VREF_BUF rings after a load step: 50 uA sourced into 20 pF, and 5 uA sunk into 1 nF at ss_cold,
+  fail buf_loop.
+- **Supply rejection**: into 20 pF VREF_BUF's supply rejection near 10 MHz is above -32 dB at
+  ss_hot_2v7 (that case fails buf_psna_band, which holds into 100 pF).
 - **EN_BUF's edges** move VREF by 0.28 mV at most (row buf_toggle_vref, limit 1 mV): the buffer's
   bias lines reach it through RC filters of 2.3 to 3.3 us and EN cuts its currents behind them.
 - **EN_BUF low, or VCCD absent** (the level shifter's unpowered state reads low): the buffer draws
-  100 nA or less (row buf_off) and an NMOS holds VREF_BUF at VSS. VF stays charged, so after
-  EN_BUF rises VREF_BUF is back within 0.1 % in 10 us or less (row buf_wake): a power-down mode
-  between frames.
+  100 nA or less (row buf_off) and an NMOS holds VREF_BUF at VSS. VF stays charged. After a
+  power-down of 80 us or less VREF_BUF is back within 0.1 % in 10 us or less once EN_BUF rises
+  (rows buf_wake and buf_toggle_wake); after a longer one it is not, because EN_BUF's rise kicks
+  VF by a few millivolts, which then decays through RF CF: a 400 us power-down fails the 10 us.
 - The tester reads VREF_BUF on TPIN through the fourth route (0x14) as a check after the trim
   (below); the trim itself reads VREF, VBE1 and VBE2.
 
 ## Trim and test mode
 
 ### Serial frames
-The controller is reset by RST_N low (release it while TCK is low). A frame is exactly nine TCK
-rising edges: on edges 1 to 8 TDI is shifted in, MSB first; edge 9 completes the frame (TDI is
-not sampled). The first frame after reset is compared with the 8-bit key as a whole: a match
-unlocks; anything else blocks every later frame until the next reset. Unlocked, each frame is a
-command:
+The controller is reset by RST_N low (release it while TCK is low). Reset opens every switch at
+once. From a VBE route VREF then moves by several millivolts while it recovers from the pin's load
+(that case fails testmode_exit), so leave test mode by 0x3A, or reset only from the VREF, VREF_BUF
+or no route. A frame is exactly nine TCK rising edges: on edges 1 to 8 TDI is shifted in, MSB
+first; edge 9 completes the frame (TDI is not sampled). The first frame after reset is compared
+with the 8-bit key as a whole: a match unlocks; anything else blocks every later frame until the
+next reset. Unlocked, each frame is a command:
 
 | Frame | Command | Effect (on the frame's 9th edge) |
 |---|---|---|

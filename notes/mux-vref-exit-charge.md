@@ -16,6 +16,6 @@ inverse of S0, so the unpowered state (S = 0, SB = VDDA) still opens the route.
 
 **Left for the loop.** Slow edges send nearly all of the charge to the low-impedance VREF side:
 15.6 fC at ff_hot (9.9 fC with fast edges). The follower has to absorb it; on VREF's 2 pF alone
-it would be 7.8 mV. The testmode bench's exit from the VREF route is the check. The NMOS gate
-reaches 10 % of VDDA 1.8 us after S0 falls at ss_cold, so the one-TCK break-before-make gap needs
-a TCK period of at least about 2 us.
+it would be 7.8 mV. The testmode bench's exit from the VREF route is the check. The one-TCK
+break-before-make gap must outlast the switch's slowed opening (the NMOS gate falling to 10 % of
+VDDA after S0 falls), which is longest at ss_hot_2v7; the benches' TCK is 333 kHz.
